@@ -1,0 +1,44 @@
+# LugVband build
+
+CELLS := lvb_input_stage lvb_gain_stage lvb_ptat lvb_bias_dist
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/lugvband.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlists sim check signoff clean
+
+all: netlists
+
+# python environment
+$(VENV)/.stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# xschem netlists of the leaf cells
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit" >&2; rm -f $@; exit 1; }
+
+# main figures at the typical corner
+sim: netlists $(VENV)/.stamp
+	signoff sim $(CONFIG) sp --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) startup --corner tt
+	signoff sim $(CONFIG) tran --corner tt
+
+# measurement tests
+check: netlists $(VENV)/.stamp
+	$(PYTHON) -m pytest -v tests
+
+# whole sign-off run
+signoff: netlists $(VENV)/.stamp
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+* LugVband noise figure at 60 GHz
+
+.include ../spice/lvb_coil.spice
+.include ../spice/lvb_xfmr.spice
+.include ../spice/lvb_lna.spice
+.param hg=1
+
+* supply and mode pin
+Vdd vdd_src 0 dc {vdd}
+Lsup vdd_src vdd_l 0.5n
+Rsup vdd_l VDD 0.2
+Vhg hg_src 0 dc {hg*vdd}
+Rhg hg_src HG 1k
+
+* source at 290 K, noiseless load
+Vsrc src 0 dc 0 ac 1
+Rsrc src RFIN 50 temp=16.85
+Cpad RFIN 0 25f
+Rload RFOUT 0 50 noisy=0
+
+xdut RFIN RFOUT HG VDD 0 lvb_lna
+
+.noise v(RFOUT) Vsrc lin 1 60e9 60e9
+
+.control
+run
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,28 @@
+* LugVband S-parameters 1 to 120 GHz
+
+.include ../spice/lvb_coil.spice
+.include ../spice/lvb_xfmr.spice
+.include ../spice/lvb_lna.spice
+.param hg=1
+
+* supply and mode pin
+Vdd vdd_src 0 dc {vdd}
+Lsup vdd_src vdd_l 0.5n
+Rsup vdd_l VDD 0.2
+Vhg hg_src 0 dc {hg*vdd}
+Rhg hg_src HG 1k
+
+* ports and pad
+V1 RFIN 0 dc 0 ac 1 portnum=1 z0=50
+Cpad RFIN 0 25f
+V2 RFOUT 0 dc 0 ac 0 portnum=2 z0=50
+
+xdut RFIN RFOUT HG VDD 0 lvb_lna
+
+.sp lin 239 1e9 120e9
+
+.control
+run
+wrs2p sp.s2p
+.endc
+.end
