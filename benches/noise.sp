@@ -12,15 +12,17 @@ Rsup vdd_l VDD 0.2
 Vhg hg_src 0 dc {hg*vdd}
 Rhg hg_src HG 1k
 
-* source at 290 K, noiseless load
+* source at the circuit temperature, noiseless load
+* ngspice adds an instance temp to the circuit one in .noise, so the
+* measurement script refers the figure to a 290 K source instead.
 Vsrc src 0 dc 0 ac 1
-Rsrc src RFIN 50 temp=16.85
+Rsrc src RFIN 50
 Cpad RFIN 0 25f
 Rload RFOUT 0 50 noisy=0
 
 xdut RFIN RFOUT HG VDD 0 lvb_lna
 
-.noise v(RFOUT) Vsrc lin 1 60e9 60e9
+.noise v(RFOUT) Vsrc lin 3 59e9 61e9
 
 .control
 run

@@ -23,6 +23,7 @@ xdut RFIN RFOUT HG VDD 0 lvb_lna
 
 .control
 run
+let Rbase = 50
 wrs2p sp.s2p
 .endc
 .end

@@ -1,0 +1,253 @@
+# RF measurement script tests
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "rfmeas.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+sys.path.insert(0, str(SCRIPT.parent))
+import rfmeas  # noqa: E402
+
+HEADER = "# Hz S RI R 50\n"
+
+
+def run(*args):
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def write_s2p(path, freq, s11, s21, s12, s22):
+    lines = [HEADER]
+    for row in zip(freq, s11, s21, s12, s22):
+        values = [row[0]]
+        for value in row[1:]:
+            values += [complex(value).real, complex(value).imag]
+        lines.append(" ".join(f"{value:.9e}" for value in values) + "\n")
+    path.write_text("".join(lines))
+    return path
+
+
+def attenuator(freq):
+    # Build the ABCD chain of the attenuator deck
+    z0 = 50.0
+    omega = 2 * np.pi * freq
+    zc = 1 / (1j * omega * 100e-15)
+    a = 1 + 20 / 100
+    b = 20 + zc * (1 + 20 / 100)
+    c = np.full_like(zc, 1 / 100)
+    d = 1 + zc / 100
+    total = a + b / z0 + c * z0 + d
+    s11 = (a + b / z0 - c * z0 - d) / total
+    s21 = 2 / total
+    s22 = (-a + b / z0 - c * z0 + d) / total
+    return s11, s21, s21, s22
+
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def swapped(source, target):
+    lines = []
+    for line in source.read_text().splitlines():
+        fields = line.split()
+        if line.startswith(("!", "#")) or len(fields) != 9:
+            lines.append(line)
+            continue
+        order = [0, 7, 8, 5, 6, 3, 4, 1, 2]
+        lines.append(" ".join(fields[index] for index in order))
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+# S-parameters
+
+def test_attenuator_s21():
+    code, figures, _ = run("sp", CASES / "att.s2p")
+    assert code == 0
+    grid = np.array([57e9, 64e9])
+    expected = np.interp(60e9, grid, db(attenuator(grid)[1]))
+    assert figures["s21_db"] == pytest.approx(expected, abs=2e-3)
+    assert figures["s21_db"] == pytest.approx(db(attenuator(np.array([60e9]))[1])[0], abs=0.05)
+
+
+def test_attenuator_s11_and_mu():
+    code, figures, _ = run("sp", CASES / "att.s2p")
+    freq = np.arange(1e9, 121e9, 7e9)
+    s11, s21, s12, s22 = attenuator(freq)
+    band = (freq >= 57e9) & (freq <= 64e9)
+    assert figures["s11_max_db"] == pytest.approx(np.max(db(s11[band])), abs=2e-3)
+    mu = rfmeas.stability_mu(s11, s12, s21, s22)
+    assert figures["mu_min"] == pytest.approx(np.min(mu), abs=2e-4)
+    assert figures["mu_min"] >= 1
+
+
+def test_swapped_ports_attenuator(tmp_path):
+    _, forward, _ = run("sp", CASES / "att.s2p")
+    code, reverse, _ = run("sp", swapped(CASES / "att.s2p", tmp_path / "rev.s2p"))
+    assert code == 0
+    freq = np.arange(1e9, 121e9, 7e9)
+    s22 = attenuator(freq)[3]
+    band = (freq >= 57e9) & (freq <= 64e9)
+    assert reverse["s11_max_db"] == pytest.approx(np.max(db(s22[band])), abs=2e-3)
+    assert abs(reverse["s11_max_db"] - forward["s11_max_db"]) > 3
+    assert reverse["s21_db"] == pytest.approx(forward["s21_db"], abs=1e-3)
+
+
+def test_swapped_ports_amplifier(tmp_path):
+    _, forward, _ = run("sp", CASES / "amp_feedback.s2p")
+    code, reverse, _ = run("sp", swapped(CASES / "amp_feedback.s2p", tmp_path / "rev.s2p"))
+    assert code == 0
+    assert forward["s21_db"] == pytest.approx(20 * np.log10(4.189925), abs=1e-3)
+    assert reverse["s21_db"] == pytest.approx(20 * np.log10(2.084540e-2), abs=1e-3)
+
+
+@pytest.mark.parametrize("slope, worst", [(1.0, -11.0), (-1.0, -7.0)])
+def test_s11_worst_at_band_edge(tmp_path, slope, worst):
+    # Place grid points off the band edges so that both edges are interpolated
+    freq = np.array([1e9, 55e9, 58e9, 61e9, 63e9, 66e9, 120e9])
+    offset = -20.0 if slope > 0 else -5.0
+    level = offset + slope * (freq - 55e9) / 1e9
+    s11 = 10 ** (level / 20)
+    path = write_s2p(tmp_path / "edge.s2p", freq, s11, np.full(7, 0.5), np.full(7, 0.01), np.full(7, 0.1))
+    code, figures, _ = run("sp", path)
+    assert code == 0
+    assert figures["s11_max_db"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_mu_known_values():
+    _, stable, _ = run("sp", CASES / "amp_stable.s2p")
+    _, unstable, _ = run("sp", CASES / "amp_unstable.s2p")
+    assert stable["mu_min"] == pytest.approx(2.0, abs=1e-4)
+    assert unstable["mu_min"] == pytest.approx(0.8, abs=1e-4)
+
+
+# Noise
+
+@pytest.mark.parametrize("name, expected", [("noise_thru.txt", 0.0), ("noise_pad.txt", 3.0)])
+def test_noise_figure(name, expected):
+    code, figures, _ = run("noise", CASES / name)
+    assert code == 0
+    assert figures["nf_db"] == pytest.approx(expected, abs=0.01)
+
+
+def write_noise(path, density):
+    path.write_text("".join(f" {f:.8e}  {density:.8e} \n" for f in (59e9, 60e9, 61e9)))
+    return path
+
+
+@pytest.mark.parametrize("added, expected", [(0.0, 0.0), (1.0, 10 * math.log10(1 + 358.15 / 290))])
+def test_noise_hot_source(tmp_path, added, expected):
+    # Source and a matched pad at 85 C, so the source's own noise is taken out at 358.15 K
+    boltzmann = 1.380649e-23
+    density = math.sqrt(4 * boltzmann * 358.15 * 50 * (1 + added))
+    path = write_noise(tmp_path / "hot.txt", density)
+    code, figures, _ = run("noise", path, "--source-temp-c", 85)
+    assert code == 0
+    assert figures["nf_db"] == pytest.approx(expected, abs=0.01)
+    code, plain, _ = run("noise", path)
+    assert plain["nf_db"] == pytest.approx(10 * math.log10(358.15 / 290 * (1 + added)), abs=0.01)
+
+
+def test_noise_below_source_fails(tmp_path):
+    path = write_noise(tmp_path / "cold.txt", 1e-10)
+    code, figures, _ = run("noise", path, "--source-temp-c", 85)
+    assert code != 0 and not figures
+
+
+# Tone
+
+def write_tone(path, amplitude, seed=1):
+    # Draw non-uniform steps as ngspice does, with DC and a harmonic on top
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.3e-12, 0.7e-12, 700)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    voltage = 0.3 + amplitude * np.sin(2 * np.pi * 60e9 * time + 0.4) \
+        + 0.1 * amplitude * np.sin(2 * np.pi * 120e9 * time)
+    path.write_text("".join(f" {t:.8e}  {v:.8e} \n" for t, v in zip(time, voltage)))
+    return path
+
+
+def tone(path, t0=100e-12, t1=300e-12):
+    return run("tone", path, "--f0", 60e9, "--pin-dbm", -40, "--rload", 50, "--t0", t0, "--t1", t1)
+
+
+def test_tone_gain(tmp_path):
+    # A matched source of -40 dBm gives half its EMF across the load
+    matched = np.sqrt(8 * 50 * 1e-7) / 2
+    code, once, _ = tone(write_tone(tmp_path / "a.txt", matched))
+    assert code == 0
+    assert once["gain_db"] == pytest.approx(0.0, abs=0.05)
+    _, twice, _ = tone(write_tone(tmp_path / "b.txt", 2 * matched))
+    assert twice["gain_db"] - once["gain_db"] == pytest.approx(6.0206, abs=0.01)
+
+
+def test_tone_short_window(tmp_path):
+    code, figures, message = tone(write_tone(tmp_path / "a.txt", 1e-3), t1=250e-12)
+    assert code != 0 and not figures and "10" in message
+
+
+# Bad inputs
+
+def test_missing_file(tmp_path):
+    for command in ("sp", "noise"):
+        code, figures, message = run(command, tmp_path / "absent")
+        assert code != 0 and not figures and message
+
+
+def test_empty_file(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    for command in ("sp", "noise"):
+        code, figures, message = run(command, empty)
+        assert code != 0 and not figures and message
+    code, figures, _ = tone(empty)
+    assert code != 0 and not figures
+
+
+def test_garbled_line(tmp_path):
+    lines = (CASES / "att.s2p").read_text().splitlines()
+    lines[10] = lines[10][:30] + "x" + lines[10][31:]
+    garbled = tmp_path / "garbled.s2p"
+    garbled.write_text("\n".join(lines) + "\n")
+    code, figures, message = run("sp", garbled)
+    assert code != 0 and not figures and ":11:" in message
+
+    noise = tmp_path / "noise.txt"
+    noise.write_text((CASES / "noise_pad.txt").read_text().replace("6.00000000e+10", "6.0000000oe+10"))
+    code, figures, _ = run("noise", noise)
+    assert code != 0 and not figures
+
+    text = write_tone(tmp_path / "tone.txt", 1e-3).read_text().splitlines()
+    text[300] = text[300][:12]
+    (tmp_path / "tone.txt").write_text("\n".join(text) + "\n")
+    code, figures, _ = tone(tmp_path / "tone.txt")
+    assert code != 0 and not figures
+
+
+def test_out_of_range(tmp_path):
+    freq = np.array([1e9, 30e9, 59e9])
+    ones = np.full(3, 0.5)
+    code, figures, message = run("sp", write_s2p(tmp_path / "low.s2p", freq, ones, ones, ones, ones))
+    assert code != 0 and not figures and "60 GHz" in message
+
+    freq = np.array([58e9, 62e9, 120e9])
+    code, figures, message = run("sp", write_s2p(tmp_path / "band.s2p", freq, ones, ones, ones, ones))
+    assert code != 0 and not figures and "57 to 64" in message
+
+    noise = tmp_path / "far.txt"
+    noise.write_text(" 5.00000000e+10  1.0e-09 \n 7.00000000e+10  1.0e-09 \n")
+    code, figures, _ = run("noise", noise)
+    assert code != 0 and not figures

@@ -1,0 +1,125 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -200 0 0 {name=pVDD lab=VDD}
+C {iopin.sym} -400 -160 0 0 {name=pVSS lab=VSS}
+C {iopin.sym} -400 -120 0 0 {name=pPBIAS lab=PBIAS}
+C {iopin.sym} -400 -80 0 0 {name=pHG lab=HG}
+C {iopin.sym} -400 -40 0 0 {name=pVB1 lab=VB1}
+C {iopin.sym} -400 0 0 0 {name=pVB23 lab=VB23}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=ML1A l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=d1a}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {12 always-on copies of the mirror device, 10 uA per finger} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MS1A l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=d1a}
+C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {dummy switch, one finger per leg finger, so every finger sees the same drop} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=ML1B l=2u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 1 {name=l9 sig_type=std_logic lab=d1b}
+C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {25 high-gain copies of the mirror device} 660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MS1B l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 230 0 1 {name=l13 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=hgb}
+C {lab_pin.sym} 620 170 0 1 {name=l15 sig_type=std_logic lab=d1b}
+C {lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {drain switch, about 10 mV drop per finger} 660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=ML23A l=2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l17 sig_type=std_logic lab=d23a}
+C {lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 20 570 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 600 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {10 always-on copies of the mirror device, 10 uA per finger} 60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MS23A l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 830 0 1 {name=l21 sig_type=std_logic lab=VB23}
+C {lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 770 0 1 {name=l23 sig_type=std_logic lab=d23a}
+C {lab_pin.sym} 20 800 0 1 {name=l24 sig_type=std_logic lab=VDD}
+T {dummy switch, one finger per leg finger, so every finger sees the same drop} 60 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=ML23B l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l25 sig_type=std_logic lab=d23b}
+C {lab_pin.sym} 580 600 0 0 {name=l26 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 620 570 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 600 0 1 {name=l28 sig_type=std_logic lab=VDD}
+T {16 high-gain copies of the mirror device} 660 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MS23B l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 830 0 1 {name=l29 sig_type=std_logic lab=VB23}
+C {lab_pin.sym} 580 800 0 0 {name=l30 sig_type=std_logic lab=hgb}
+C {lab_pin.sym} 620 770 0 1 {name=l31 sig_type=std_logic lab=d23b}
+C {lab_pin.sym} 620 800 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {drain switch, about 10 mV drop per finger} 660 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=QR1A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 -30 0 1 {name=l33 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1380 0 0 0 {name=l34 sig_type=std_logic lab=br1}
+C {lab_pin.sym} 1420 30 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {VB1 reference, 2 units against 8 in Q1} 1460 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=QR1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 -30 0 1 {name=l37 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1580 0 0 0 {name=l38 sig_type=std_logic lab=br1}
+C {lab_pin.sym} 1620 30 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 0 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RR1 w=1e-6 l=30e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {lab_pin.sym} 1400 170 0 0 {name=l41 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1400 230 0 0 {name=l42 sig_type=std_logic lab=br1}
+T {R_ref = 4 x Rb = 8 kohm} 1460 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 600 0 0 {name=QR23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 570 0 1 {name=l43 sig_type=std_logic lab=VB23}
+C {lab_pin.sym} 1380 600 0 0 {name=l44 sig_type=std_logic lab=br23}
+C {lab_pin.sym} 1420 630 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 600 0 1 {name=l46 sig_type=std_logic lab=VSS}
+T {VB23 reference, 1 unit against 3 in Q2 and in Q3} 1460 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RR23 w=1e-6 l=22.5e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {lab_pin.sym} 1400 770 0 0 {name=l47 sig_type=std_logic lab=VB23}
+C {lab_pin.sym} 1400 830 0 0 {name=l48 sig_type=std_logic lab=br23}
+T {R_ref = 3 x Rb = 6 kohm} 1460 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 30 0 1 {name=l49 sig_type=std_logic lab=hgb}
+C {lab_pin.sym} 2180 0 0 0 {name=l50 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 2220 -30 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
+T {mode inverter} 2260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 170 0 1 {name=l53 sig_type=std_logic lab=hgb}
+C {lab_pin.sym} 2180 200 0 0 {name=l54 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 2220 230 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 200 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 2200 400 0 0 {name=RPD w=0.5e-6 l=73e-6 model=rhigh spiceprefix=X b=0 m=1 body=VSS}
+C {lab_pin.sym} 2200 370 0 0 {name=l57 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 2200 430 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {about 200 kohm, an open HG pin selects low power} 2260 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CB1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -30 0 0 {name=l59 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 2800 30 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {VB1 bypass, about 2.4 pF} 2860 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 200 0 0 {name=CB23 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 170 0 0 {name=l61 sig_type=std_logic lab=VB23}
+C {lab_pin.sym} 2800 230 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {VB23 bypass, about 2.4 pF} 2860 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3200 -30 0 0 {name=l63 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 3200 30 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {wire load to Q1} 3260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3200 170 0 0 {name=l65 sig_type=std_logic lab=VB23}
+C {lab_pin.sym} 3200 230 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {wire load to Q2 and Q3} 3260 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3200 370 0 0 {name=l67 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 3200 430 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {wire load along the leg gates} 3260 380 0 0 0.2 0.2 {}
+T {MOS as/ad/ps/pd are left at zero, the kit wrapper fills them from w and ng} -400 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2860 600 0 0 {name=CPB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2860 570 0 0 {name=lpb1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2860 630 0 0 {name=lpb2 sig_type=std_logic lab=PBIAS}
+T {PBIAS held to VDD, about 1.4 pF, against the drain-switch kick through the leg Cgd} 2920 580 0 0 0.2 0.2 {}
