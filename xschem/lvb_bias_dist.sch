@@ -22,12 +22,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=d1a}
 C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {dummy switch, one finger per leg finger, so every finger sees the same drop} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=ML1B l=2u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=ML1B l=1u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l9 sig_type=std_logic lab=d1b}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {25 high-gain copies of the mirror device} 660 -20 0 0 0.2 0.2 {}
+T {25 high-gain copies at half the mirror's W and L, a quarter of the gate charge that a switch edge moves} 660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MS1B l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 1 {name=l13 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=hgb}
@@ -46,12 +46,12 @@ C {lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 770 0 1 {name=l23 sig_type=std_logic lab=d23a}
 C {lab_pin.sym} 20 800 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {dummy switch, one finger per leg finger, so every finger sees the same drop} 60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=ML23B l=2u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=ML23B l=1u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 630 0 1 {name=l25 sig_type=std_logic lab=d23b}
 C {lab_pin.sym} 580 600 0 0 {name=l26 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 620 570 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 600 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {16 high-gain copies of the mirror device} 660 580 0 0 0.2 0.2 {}
+T {16 high-gain copies at half the mirror's W and L} 660 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MS23B l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 830 0 1 {name=l29 sig_type=std_logic lab=VB23}
 C {lab_pin.sym} 580 800 0 0 {name=l30 sig_type=std_logic lab=hgb}
@@ -83,14 +83,14 @@ C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RR23 w=1e-6 l=22.5e-6 model=rppd spice
 C {lab_pin.sym} 1400 770 0 0 {name=l47 sig_type=std_logic lab=VB23}
 C {lab_pin.sym} 1400 830 0 0 {name=l48 sig_type=std_logic lab=br23}
 T {R_ref = 3 x Rb = 6 kohm} 1460 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 30 0 1 {name=l49 sig_type=std_logic lab=hgn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MIP l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 30 0 1 {name=l49 sig_type=std_logic lab=hgb}
 C {lab_pin.sym} 2180 0 0 0 {name=l50 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 2220 -30 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 0 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {mode inverter} 2260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 1 {name=l53 sig_type=std_logic lab=hgn}
+T {mode inverter, long and weak, so hgb takes about 100 ns per edge and PBIAS can follow the switches} 2260 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 200 0 0 {name=MIN l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 170 0 1 {name=l53 sig_type=std_logic lab=hgb}
 C {lab_pin.sym} 2180 200 0 0 {name=l54 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 2220 230 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 200 0 1 {name=l56 sig_type=std_logic lab=VSS}
@@ -123,61 +123,3 @@ C {sg13g2_pr/cap_cmim.sym} 2860 600 0 0 {name=CPB model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 2860 570 0 0 {name=lpb1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2860 630 0 0 {name=lpb2 sig_type=std_logic lab=PBIAS}
 T {PBIAS held to VDD, about 1.4 pF, against the drain-switch kick through the leg Cgd} 2920 580 0 0 0.2 0.2 {}
-T {drain-switch gate, NOR of HG and the dump gate, so the dump is on before a drain switch opens} 3800 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 0 0 0 {name=MNA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 -30 0 1 {name=lx1 sig_type=std_logic lab=hgb}
-C {lab_pin.sym} 3780 0 0 0 {name=lx2 sig_type=std_logic lab=HG}
-C {lab_pin.sym} 3820 30 0 1 {name=lx3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3820 0 0 1 {name=lx4 sig_type=std_logic lab=VSS}
-T {pull-down, fast turn-on of the drain switches} 3860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 -30 0 1 {name=lx5 sig_type=std_logic lab=hgb}
-C {lab_pin.sym} 4180 0 0 0 {name=lx6 sig_type=std_logic lab=hgd}
-C {lab_pin.sym} 4220 30 0 1 {name=lx7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4220 0 0 1 {name=lx8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 200 0 0 {name=MPA1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 170 0 1 {name=lx9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3780 200 0 0 {name=lx10 sig_type=std_logic lab=HG}
-C {lab_pin.sym} 3820 230 0 1 {name=lx11 sig_type=std_logic lab=nora}
-C {lab_pin.sym} 3820 200 0 1 {name=lx12 sig_type=std_logic lab=VDD}
-T {weak series pull-up, slow turn-off} 3860 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 200 0 0 {name=MPA2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 170 0 1 {name=lx13 sig_type=std_logic lab=nora}
-C {lab_pin.sym} 4180 200 0 0 {name=lx14 sig_type=std_logic lab=hgd}
-C {lab_pin.sym} 4220 230 0 1 {name=lx15 sig_type=std_logic lab=hgb}
-C {lab_pin.sym} 4220 200 0 1 {name=lx16 sig_type=std_logic lab=VDD}
-T {dump gate, NOR of the inverted HG and the drain-switch gate} 3800 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 500 0 0 {name=MNB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 470 0 1 {name=lx17 sig_type=std_logic lab=hgd}
-C {lab_pin.sym} 3780 500 0 0 {name=lx18 sig_type=std_logic lab=hgn}
-C {lab_pin.sym} 3820 530 0 1 {name=lx19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3820 500 0 1 {name=lx20 sig_type=std_logic lab=VSS}
-T {pull-down, fast turn-on of the dumps} 3860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 500 0 0 {name=MNB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 470 0 1 {name=lx21 sig_type=std_logic lab=hgd}
-C {lab_pin.sym} 4180 500 0 0 {name=lx22 sig_type=std_logic lab=hgb}
-C {lab_pin.sym} 4220 530 0 1 {name=lx23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4220 500 0 1 {name=lx24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 700 0 0 {name=MPB1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 670 0 1 {name=lx25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3780 700 0 0 {name=lx26 sig_type=std_logic lab=hgn}
-C {lab_pin.sym} 3820 730 0 1 {name=lx27 sig_type=std_logic lab=norb}
-C {lab_pin.sym} 3820 700 0 1 {name=lx28 sig_type=std_logic lab=VDD}
-T {weak series pull-up, slow turn-off} 3860 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 700 0 0 {name=MPB2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 670 0 1 {name=lx29 sig_type=std_logic lab=norb}
-C {lab_pin.sym} 4180 700 0 0 {name=lx30 sig_type=std_logic lab=hgb}
-C {lab_pin.sym} 4220 730 0 1 {name=lx31 sig_type=std_logic lab=hgd}
-C {lab_pin.sym} 4220 700 0 1 {name=lx32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MD1B l=0.13u w=200u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 1 {name=lx33 sig_type=std_logic lab=d1b}
-C {lab_pin.sym} 980 200 0 0 {name=lx34 sig_type=std_logic lab=hgd}
-C {lab_pin.sym} 1020 230 0 1 {name=lx35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 200 0 1 {name=lx36 sig_type=std_logic lab=VDD}
-T {dump, one finger per leg finger, holds d1b near 0.55 V in low power} 1060 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=MD23B l=0.13u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 770 0 1 {name=lx37 sig_type=std_logic lab=d23b}
-C {lab_pin.sym} 980 800 0 0 {name=lx38 sig_type=std_logic lab=hgd}
-C {lab_pin.sym} 1020 830 0 1 {name=lx39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 800 0 1 {name=lx40 sig_type=std_logic lab=VDD}
-T {dump, one finger per leg finger} 1060 780 0 0 0.2 0.2 {}
