@@ -4,6 +4,8 @@
 .include ../spice/lvb_xfmr.spice
 .include ../spice/lvb_lna.spice
 .param hg=1
+.param tone_start=4u
+.param fine_start={tone_start - 10p}
 
 * supply ramp from zero
 Vdd vdd_src 0 pwl(0 0 10n {vdd})
@@ -14,20 +16,29 @@ Rsup vdd_l VDD 0.2
 Ehg hg_src 0 vdd_src 0 {hg}
 Rhg hg_src HG 1k
 
-* -40 dBm available, tone starts at 4 us
+* -40 dBm available, tone starts at a zero crossing after the bias has settled
 * 6.325 mV peak open-circuit into 50 ohm
-Vsrc src 0 dc 0 sin(0 6.325m 60e9 4u)
+Vsrc src 0 dc 0 sin(0 6.325m 60e9 {tone_start})
 Rsrc src RFIN 50
 Cpad RFIN 0 25f
 Rload RFOUT 0 50
 
 xdut RFIN RFOUT HG VDD 0 lvb_lna
 
+* step pacer for the tone
+* ngspice keeps one maximum step for a whole run, and gear damps the tone at
+* the steps that the settling needs, so the truncation error of Cpace holds the
+* step near 0.1 ps from fine_start on. Vmark's breakpoints shorten the first
+* step there, because sine sources set none and a long step would miss Vpace.
+Vmark mark 0 pwl(0 0 {fine_start} 0 {fine_start + 1p} 1)
+Vpace pace 0 sin(0 1 300e9 {fine_start})
+Cpace pace 0 1p
+
 .control
 save v(RFOUT)
 
-* large steps while the bias settles, fine ones after the tone starts
-tran 20n 4.0015u 3.9999u uic
+* coarse steps while the bias settles, paced ones from the tone on
+tran 20n 4.0015u 3.9999u 2n uic
 wrdata tone.txt v(RFOUT)
 .endc
 .end

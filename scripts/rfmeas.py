@@ -256,15 +256,27 @@ def noise_figure(freq, inoise, path="noise data", source_temp_c=T_REF - 273.15):
     return {"nf_db": 10 * math.log10(factor)}
 
 
-def tone_gain(time, voltage, f0, pin_dbm, rload, t0, t1, path="tone data"):
+def tone_gain(time, voltage, f0, pin_dbm, rload, t0, t1, path="tone data", max_step=None):
     if not (f0 > 0 and rload > 0 and math.isfinite(pin_dbm)):
         raise InputError("f0 and rload must be positive and pin-dbm finite")
     if not t1 > t0:
         raise InputError("t1 must be later than t0")
+    if max_step is not None and not max_step > 0:
+        raise InputError("max-step must be positive")
     check_increasing(time, path, "time")
     span = time[-1] - time[0]
     if t0 < time[0] - EDGE_SLACK * span or t1 > time[-1] + EDGE_SLACK * span:
         raise InputError(f"{path}: window {t0:g} to {t1:g} s lies outside the data")
+
+    # Refuse coarse steps: the integrator damps a tone that it samples sparsely.
+    if max_step is not None:
+        first = max(int(np.searchsorted(time, t0, side="right")) - 1, 0)
+        last = min(int(np.searchsorted(time, t1, side="left")) + 1, len(time))
+        largest = float(np.max(np.diff(time[first:last])))
+        log(f"{path}: largest time step in the window is {largest * 1e12:.3g} ps")
+        if largest > max_step:
+            raise InputError(f"{path}: time step of {largest * 1e12:.3g} ps in the window, "
+                             f"at most {max_step * 1e12:.3g} ps allowed")
 
     # Fit a whole number of periods into the window
     periods = int(math.floor((t1 - t0) * f0 * (1 + 1e-9)))
@@ -310,6 +322,8 @@ def build_parser():
     tone.add_argument("--rload", type=float, default=Z0)
     tone.add_argument("--t0", type=float, required=True)
     tone.add_argument("--t1", type=float, required=True)
+    tone.add_argument("--max-step", type=float,
+                      help="largest simulator time step allowed in the window, in seconds")
     return parser
 
 
@@ -328,7 +342,7 @@ def main(argv=None):
             time, voltage = read_wrdata(args.file)
             log(f"{args.file}: {len(time)} points, {time[0]:g} to {time[-1]:g} s")
             figures = tone_gain(time, voltage, args.f0, args.pin_dbm, args.rload,
-                                args.t0, args.t1, args.file)
+                                args.t0, args.t1, args.file, args.max_step)
     except InputError as error:
         log(f"error: {error}")
         return 1

@@ -180,8 +180,9 @@ def write_tone(path, amplitude, seed=1):
     return path
 
 
-def tone(path, t0=100e-12, t1=300e-12):
-    return run("tone", path, "--f0", 60e9, "--pin-dbm", -40, "--rload", 50, "--t0", t0, "--t1", t1)
+def tone(path, t0=100e-12, t1=300e-12, *options):
+    return run("tone", path, "--f0", 60e9, "--pin-dbm", -40, "--rload", 50, "--t0", t0, "--t1", t1,
+               *options)
 
 
 def test_tone_gain(tmp_path):
@@ -192,6 +193,37 @@ def test_tone_gain(tmp_path):
     assert once["gain_db"] == pytest.approx(0.0, abs=0.05)
     _, twice, _ = tone(write_tone(tmp_path / "b.txt", 2 * matched))
     assert twice["gain_db"] - once["gain_db"] == pytest.approx(6.0206, abs=0.01)
+
+
+def test_tone_step_limit(tmp_path):
+    # Steps of 0.3 to 0.7 ps pass a 1 ps limit and read the same gain as without it
+    matched = np.sqrt(8 * 50 * 1e-7) / 2
+    path = write_tone(tmp_path / "a.txt", 2 * matched)
+    code, limited, message = tone(path, 100e-12, 300e-12, "--max-step", 1e-12)
+    assert code == 0 and "ps" in message
+    assert limited["gain_db"] == pytest.approx(6.0206, abs=0.05)
+    code, figures, message = tone(path, 100e-12, 300e-12, "--max-step", 0.5e-12)
+    assert code != 0 and not figures and "time step" in message
+
+
+def test_tone_gap_in_window(tmp_path):
+    # A 10 ps hole inside the window fails the limit, one before the window does not
+    path = write_tone(tmp_path / "a.txt", 1e-3)
+    lines = path.read_text().splitlines()
+    inside = tmp_path / "inside.txt"
+    inside.write_text("\n".join(lines[:400] + lines[420:]) + "\n")
+    code, figures, message = tone(inside, 100e-12, 300e-12, "--max-step", 1e-12)
+    assert code != 0 and not figures and "time step" in message
+    before = tmp_path / "before.txt"
+    before.write_text("\n".join(lines[:50] + lines[70:]) + "\n")
+    code, figures, _ = tone(before, 100e-12, 300e-12, "--max-step", 1e-12)
+    assert code == 0 and "gain_db" in figures
+
+
+@pytest.mark.parametrize("limit", [0, -1e-12])
+def test_tone_bad_step_limit(tmp_path, limit):
+    code, figures, _ = tone(write_tone(tmp_path / "a.txt", 1e-3), 100e-12, 300e-12, "--max-step", limit)
+    assert code != 0 and not figures
 
 
 def test_tone_short_window(tmp_path):
