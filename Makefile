@@ -3,11 +3,13 @@
 CELLS := lvb_input_stage lvb_gain_stage lvb_ptat lvb_bias_dist
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/lugvband.toml
+CROSSING_CONFIG := benches/crossings.toml
+CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSING_CONFIG))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists sim check signoff clean
+.PHONY: all netlists sim check signoff crossings clean
 
 all: netlists
 
@@ -35,6 +37,18 @@ sim: netlists $(VENV)/.stamp
 # measurement tests
 check: netlists $(VENV)/.stamp
 	$(PYTHON) -m pytest -v tests
+
+# shortest benches at the crossings, outside CI
+crossings: netlists $(VENV)/.stamp
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  echo "crossing $$corner"; \
+	  signoff sim $(CROSSING_CONFIG) startup sp noise mode --corner $$corner --samples 0 -j 3 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+	    || echo "crossing $$corner has misses or failed runs"; \
+	done
+	$(PYTHON) scripts/crossings_table.py $(CROSSING_CONFIG) build/crossings > build/crossings/table.rst
+	@echo "table in build/crossings/table.rst"
 
 # whole sign-off run
 signoff: netlists $(VENV)/.stamp
