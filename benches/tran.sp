@@ -16,9 +16,11 @@ Rsup vdd_l VDD 0.2
 Ehg hg_src 0 vdd_src 0 {hg}
 Rhg hg_src HG 1k
 
-* -40 dBm available, tone starts at a zero crossing after the bias has settled
-* 6.325 mV peak open-circuit into 50 ohm
-Vsrc src 0 dc 0 sin(0 6.325m 60e9 {tone_start})
+* -50 dBm available, tone starts at a zero crossing after the bias has settled
+* At -40 dBm the fast cold corner, where the gain is highest, compressed by
+* 0.4 dB, so the tone is 10 dB lower to read the small-signal gain.
+* 2.0 mV peak open-circuit into 50 ohm
+Vsrc src 0 dc 0 sin(0 2.0m 60e9 {tone_start})
 Rsrc src RFIN 50
 Cpad RFIN 0 25f
 Rload RFOUT 0 50

@@ -189,11 +189,18 @@ def sp_figures(freq, sparams):
         raise InputError("the data do not cover 1 to 120 GHz")
     points = band_points(freq, *STABILITY_SPAN)
     mu = stability_mu(*(interpolate_complex(freq, values, points) for values in (s11, s12, s21, s22)))
-    mu_min = float(np.min(mu))
+    worst = int(np.argmin(mu))
+    mu_min = float(mu[worst])
     if not math.isfinite(mu_min):
         raise InputError("mu is undefined over 1 to 120 GHz")
 
-    return {"s21_db": s21_db, "s11_max_db": s11_max_db, "mu_min": mu_min}
+    # Stability in band, apart from the low-frequency floor
+    points = band_points(freq, *BAND)
+    mu_band = stability_mu(*(interpolate_complex(freq, values, points) for values in (s11, s12, s21, s22)))
+
+    return {"s21_db": s21_db, "s11_max_db": s11_max_db, "mu_min": mu_min,
+            "mu_min_ghz": float(band_points(freq, *STABILITY_SPAN)[worst] / 1e9),
+            "mu_band_min": float(np.min(mu_band))}
 
 
 def read_wrdata(path):

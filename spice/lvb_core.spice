@@ -11,13 +11,29 @@ xg3 C2 B3 C3 VB23 VSS lvb_gain_stage
 xptat VDD VSS PBIAS lvb_ptat
 xbias VDD VSS PBIAS HG VB1 VB23 lvb_bias_dist
 
-* output DC block
-XCout C3 RFOUT cap_cmim w=7e-6 l=7e-6 m=1
+* output DC block, about 26 fF, series arm of the output match
+XCout C3 RFOUT cap_cmim w=3.95e-6 l=3.95e-6 m=1
 
-* Q1 tank capacitor
-* A fixed MIM across Lc1 dominates Q2's input capacitance, so Q1's tank
-* and the input match do not move with the mode.
-XCt1 C1 VC1 cap_cmim w=6e-6 l=6e-6 m=1
+* RFOUT pull-down, 1 kohm
+* It gives the blocked output a DC path and real loss below the band, where
+* both ports are otherwise lossless and mu sits at exactly 1.
+XRpd RFOUT VSS VSS rppd w=1e-6 l=3.62e-6 m=1 b=0
+
+* collector tank capacitors
+* Fixed MIMs across the coils outweigh the next base's capacitance, so the
+* tanks and the input match move little between the modes.
+XCt1 C1 VC1 cap_cmim w=5.05e-6 l=5.05e-6 m=1
+XCt2 C2 VC2 cap_cmim w=3.1e-6 l=3.1e-6 m=1
+XCt3 C3 VC3 cap_cmim w=3.1e-6 l=3.1e-6 m=1
+
+* tank loss
+* Q1 sees its collector tank through Cmu, and below the band an inductive
+* tank gives the input a negative resistance in low power. 400 ohm across
+* Lc1 keeps mu above 1 at the fast cold corners. Rs2 and Rs3 trade about
+* 3 dB of gain at every corner for mu and S22.
+XRs1 C1 VC1 VSS rppd w=1e-6 l=1.28e-6 m=1 b=0
+XRs2 C2 VC2 VSS rppd w=1e-6 l=3.23e-6 m=1 b=0
+XRs3 C3 VC3 VSS rppd w=1e-6 l=3.52e-6 m=1 b=0
 
 * supply filters
 XRf1 VDD VC1 VSS rsil w=5e-6 l=2e-6 m=1 b=0

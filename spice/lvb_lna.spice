@@ -1,6 +1,6 @@
 * LugVband LNA with coils
 
-.subckt lvb_lna RFIN RFOUT HG VDD VSS lb=130p le=10p lc1=100p lc2=150p lc3=150p
+.subckt lvb_lna RFIN RFOUT HG VDD VSS lb=132p le=7.3p lc1=108.5p lc2=122p lc3=111p
 
 xcore VDD VSS HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 lvb_core
 

@@ -134,6 +134,23 @@ def test_mu_known_values():
     assert unstable["mu_min"] == pytest.approx(0.8, abs=1e-4)
 
 
+@pytest.mark.parametrize("dip_ghz, band_mu", [(30, 1.25), (60, 1.1111)])
+def test_mu_in_band_and_where(tmp_path, dip_ghz, band_mu):
+    # With S12 = 0, mu is 1/|S22|, so each dip in |S22| sets a known mu
+    freq = np.array([1e9, 20e9, 30e9, 40e9, 57e9, 60e9, 64e9, 90e9, 120e9])
+    s22 = np.full(len(freq), 0.5)
+    other = 30 if dip_ghz == 60 else 60
+    s22[freq == dip_ghz * 1e9] = 0.9
+    s22[freq == other * 1e9] = 0.8
+    path = write_s2p(tmp_path / "dip.s2p", freq, np.full(len(freq), 0.1), np.full(len(freq), 4.0),
+                     np.zeros(len(freq)), s22)
+    code, figures, _ = run("sp", path)
+    assert code == 0
+    assert figures["mu_min"] == pytest.approx(1 / 0.9, abs=1e-4)
+    assert figures["mu_min_ghz"] == pytest.approx(dip_ghz, abs=1e-3)
+    assert figures["mu_band_min"] == pytest.approx(band_mu, abs=1e-4)
+
+
 # Noise
 
 @pytest.mark.parametrize("name, expected", [("noise_thru.txt", 0.0), ("noise_pad.txt", 3.0)])

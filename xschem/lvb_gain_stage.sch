@@ -9,10 +9,10 @@ C {iopin.sym} -400 -260 0 0 {name=p2 lab=B}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=C}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=VB}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=Cc model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=Cc model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -130 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} -200 -70 0 0 {name=l2 sig_type=std_logic lab=B}
-T {Cc coupling MIM, series arm of the interstage match} -170 -120 0 0 0.2 0.2 {}
+T {Cc coupling MIM, about 105 fF, series arm of the interstage match} -170 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 100 0 0 {name=Rb w=0.5e-6 l=3.62e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} -200 70 0 0 {name=l3 sig_type=std_logic lab=VB}
 C {lab_pin.sym} -200 130 0 0 {name=l4 sig_type=std_logic lab=B}

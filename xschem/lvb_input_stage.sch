@@ -11,10 +11,10 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=E1}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=C1}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=VB1}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=Cin model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -100 0 0 {name=Cin model=cap_cmim w=7.85e-6 l=7.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -130 0 0 {name=l1 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} -200 -70 0 0 {name=l2 sig_type=std_logic lab=INAC}
-T {Cin input DC block, part of the input resonance} -170 -120 0 0 0.2 0.2 {}
+T {Cin input DC block, about 95 fF, sets the input resonance with Lb, Le and the pad} -170 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 100 0 0 {name=Rb w=0.5e-6 l=3.62e-6 model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {lab_pin.sym} -200 70 0 0 {name=l3 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} -200 130 0 0 {name=l4 sig_type=std_logic lab=B1}
