@@ -1,0 +1,621 @@
+# LugVband core layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build $root/build/layout
+set kit $::env(PDK_ROOT)/ihp-sg13g2
+
+# Layout dimensions in um
+set grid 0.005
+set hbt_pitch_x 6.7             ;# kit npn13G2 cells abut on their pSD rings
+set hbt_pitch_y 7.11
+set pad_offset 0.55             ;# B and C pads left of the emitter centre, E pad right
+set lane 0.3                    ;# Metal2 lanes from device terminals to tracks
+set track 0.4                   ;# Metal3 tracks above a row
+set track_pitch 0.8
+set spine 0.6                   ;# Metal4 spines joining rows
+set spine_pitch 1.2
+
+# Terminals of the kit's npn13G2 cell, around its origin
+set npn(base) {-0.975 -1.26 0.975 -1.02}
+set npn(collector) {-0.925 1.01 0.925 1.25}
+set npn(emitter) {-0.925 -0.785 0.925 0.77}
+
+# ---------------------------------------------------------------------------
+# Netlists
+
+# Return a value in um from a SPICE number
+proc microns {text} {
+    set text [string tolower $text]
+    if {![regexp {^([-+0-9.e]+)([a-z]*)$} $text -> number suffix]} {
+        error "cannot read the size '$text'"
+    }
+    if {[regexp {^[0-9.]+e[-+]?[0-9]+$} $number] || $suffix eq ""} {
+        set scale 1e6
+    } else {
+        set scale [dict get {f 1e-9 p 1e-6 n 1e-3 u 1.0 m 1e3} [string index $suffix 0]]
+    }
+    if {$suffix ne "" && ![string match {[fpnum]*} $suffix]} { error "unknown unit in '$text'" }
+    return [expr {double($number) * $scale}]
+}
+
+# Read subcircuits into subckt(NAME) = {ports elements}
+proc read_spice {path} {
+    global subckt
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    set name ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set name [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] { if {![string match *=* $word]} { lappend ports $word } }
+            set elements {}
+        } elseif {$first eq ".ends"} {
+            set subckt($name) [list $ports $elements]
+            set name ""
+        } elseif {$name ne "" && [string index $first 0] eq "x"} {
+            set nodes {}
+            set params {}
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                    dict set params [string tolower $key] $value
+                } else {
+                    lappend nodes $word
+                }
+            }
+            lappend elements [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end] $params]
+        }
+    }
+}
+
+# Flatten a subcircuit into device(PATH) = {model nodes params}
+proc flatten {name prefix connections} {
+    global subckt device_paths device
+    lassign $subckt($name) ports elements
+    foreach element $elements {
+        lassign $element instance nodes model params
+        set flat {}
+        foreach node $nodes {
+            if {[dict exists $connections $node]} {
+                lappend flat [dict get $connections $node]
+            } else {
+                lappend flat $prefix$node
+            }
+        }
+        if {[info exists subckt($model)]} {
+            flatten $model $prefix$instance/ [concat {*}[lmap port [lindex $subckt($model) 0] value $flat {list $port $value}]]
+        } elseif {$model ne "cparasitic"} {
+            set path $prefix$instance
+            lappend device_paths $path
+            set device($path) [list $model $flat $params]
+        }
+    }
+}
+
+proc connections {ports} {
+    set pairs {}
+    foreach port $ports { lappend pairs $port $port }
+    return $pairs
+}
+
+foreach file [list $root/spice/lvb_core.spice {*}[glob $root/build/netlist/lvb_*.spice]] {
+    read_spice $file
+}
+set device_paths {}
+set core_ports [lindex $subckt(lvb_core) 0]
+flatten lvb_core "" [connections $core_ports]
+
+proc model_of {path} { return [lindex $::device($path) 0] }
+proc nodes_of {path} { return [lindex $::device($path) 1] }
+proc size_of {path key} { return [microns [dict get [lindex $::device($path) 2] $key]] }
+proc count_of {path key} { return [dict get [lindex $::device($path) 2] $key] }
+
+# Devices of a subcircuit instance whose names match a pattern, in netlist order
+proc devices {pattern} {
+    return [lsearch -all -inline -glob $::device_paths $pattern]
+}
+
+# ---------------------------------------------------------------------------
+# Device cells
+
+proc number {value} {
+    return [string map {. p - m} [format %g $value]]
+}
+
+# Make a kit PCell once, read it into Magic and return its cell name
+proc pcell {kind args} {
+    global build kit device_cells
+    set name $kind
+    set settings {}
+    foreach {key value} $args {
+        append name _$key[number $value]
+        if {$key eq "ng"} {
+            lappend settings $key:$value
+        } else {
+            lappend settings $key:[format %gu $value]
+        }
+    }
+    if {[info exists device_cells($name)]} { return $name }
+    set gds $build/cells/$name.gds
+    if {![file exists $gds] || [file mtime $gds] < [file mtime $::root/layout/pcell.py]} {
+        file mkdir $build/cells
+        set ::env(KLAYOUT_PATH) $kit/libs.tech/klayout
+        exec klayout -zz -r $::root/layout/pcell.py -rd pcell=$kind -rd cell=$name \
+            -rd out=$gds -rd params=[join $settings ,] >@ stdout 2>@ stderr
+    }
+    source $build/cells/$name.tcl
+    gds readonly true
+    gds read $gds
+    set device_cells($name) 1
+    return $name
+}
+
+# ---------------------------------------------------------------------------
+# Drawing
+
+proc snap {value} {
+    return [expr {round($value / $::grid) * $::grid}]
+}
+
+proc box_at {x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box_at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# Vias from metal LOW up to metal HIGH over one rectangle (6 is TopMetal1)
+proc vias {low high x1 y1 x2 y2} {
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc metal {level} {
+    return [lindex {- metal1 metal2 metal3 metal4 metal5 metal6 metal7} $level]
+}
+
+# Net label on metal in the top cell
+proc pin {text level x1 y1 x2 y2} {
+    rect [metal $level] $x1 $y1 $x2 $y2
+    box_at $x1 $y1 $x2 $y2
+    label $text FreeSans 0.3 0 0 0 c [metal $level]
+}
+
+# Place a cell with its origin at x y; orientations 0 180 h v
+proc place {cell x y {orient 0}} {
+    global placed
+    set x [snap $x]
+    set y [snap $y]
+    set magic_orient [dict get {0 0 180 180 h h v v} $orient]
+    getcell $cell $magic_orient child 0 0 parent ${x}um ${y}um
+    set id [llength [array names placed]]
+    set placed($id) [list $cell $x $y $orient]
+    return $id
+}
+
+# A rectangle of a placed cell in layout coordinates
+proc moved {id rectangle} {
+    lassign $::placed($id) cell x y orient
+    lassign $rectangle x1 y1 x2 y2
+    switch $orient {
+        0 { set r [list $x1 $y1 $x2 $y2] }
+        180 { set r [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]] }
+        h { set r [list [expr {-$x2}] $y1 [expr {-$x1}] $y2] }
+        v { set r [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]] }
+    }
+    lassign $r x1 y1 x2 y2
+    return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+}
+
+proc part {id key {index ""}} {
+    set cell [lindex $::placed($id) 0]
+    set value $::device($cell,$key)
+    if {$index ne ""} { set value [lindex $value $index] }
+    return [moved $id $value]
+}
+
+proc centre_x {rectangle} { return [expr {([lindex $rectangle 0] + [lindex $rectangle 2]) / 2.0}] }
+proc centre_y {rectangle} { return [expr {([lindex $rectangle 1] + [lindex $rectangle 3]) / 2.0}] }
+
+# ---------------------------------------------------------------------------
+# Record of drawn devices, for a partial comparison while drawing
+
+set drawn {}
+proc drawn {args} {
+    foreach path $args { lappend ::drawn $path }
+}
+
+# ---------------------------------------------------------------------------
+# Rows and channels
+#
+# A row is a strip of devices. Each device terminal that leaves its device
+# is a pin, a point on Metal2 from which a lane runs up into the channel
+# above the row. The channel holds one Metal3 track for each net, and a net
+# that several rows share runs on to its Metal4 spine at the left edge.
+
+set rows {}
+set spines {}
+set spine_left 0.0
+
+proc row_begin {name y} {
+    global row
+    set row(name) $name
+    set row(y) $y
+    set row(pins) {}
+    set row(top) $y
+    set row(right) 0
+}
+
+proc row_pin {net x y} {
+    lappend ::row(pins) [list $net [snap $x] [snap $y]]
+}
+
+proc row_reach {top right} {
+    global row
+    set row(top) [expr {max($row(top), $top)}]
+    set row(right) [expr {max($row(right), $right)}]
+}
+
+proc row_end {} {
+    global row rows
+    lappend rows [list $row(name) $row(pins) $row(top) $row(right)]
+}
+
+proc spine_x {net} {
+    global spines spine_left spine_pitch spine
+    if {![dict exists $spines $net]} {
+        dict set spines $net [list [expr {$spine_left + $spine / 2.0 + [dict size $spines] * $spine_pitch}] {}]
+    }
+    return [lindex [dict get $spines $net] 0]
+}
+
+proc spine_tap {net y} {
+    global spines
+    spine_x $net
+    dict set spines $net [list [lindex [dict get $spines $net] 0] [concat [lindex [dict get $spines $net] 1] $y]]
+}
+
+# Lanes, tracks and spine vias of one channel; returns the channel's top
+proc channel {pins base outward} {
+    global lane track track_pitch spine
+    set nets {}
+    foreach pin $pins {
+        lassign $pin net x y
+        dict lappend nets $net $x
+    }
+    set spans {}
+    dict for {net xs} $nets {
+        set low [expr {min([tcl::mathfunc::min {*}$xs] - $lane / 2.0, [tcl::mathfunc::max {*}$xs] - 1.0)}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + $lane / 2.0}]
+        if {$net in $outward} { set low [expr {[spine_x $net] - $spine / 2.0}] }
+        lappend spans [list $net $low $high]
+    }
+    set ends {}
+    set place {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set chosen -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] < $low - 0.6} { set chosen $k; break }
+        }
+        if {$chosen < 0} { set chosen [llength $ends]; lappend ends 0 }
+        lset ends $chosen $high
+        dict set place $net [list [expr {$base + $track_pitch * $chosen + $track / 2.0}] $low $high]
+    }
+    dict for {net where} $place {
+        lassign $where y low high
+        hwire metal3 $y $low $high $track
+        if {$net in $outward} {
+            set x [spine_x $net]
+            vias 3 4 [expr {$x - $spine / 2.0}] [expr {$y - $track / 2.0}] [expr {$x + $spine / 2.0}] [expr {$y + $track / 2.0}]
+            spine_tap $net $y
+        }
+    }
+    foreach pin $pins {
+        lassign $pin net x y
+        set top [lindex [dict get $place $net] 0]
+        vwire metal2 $x $y [expr {$top + $track / 2.0}] $lane
+        vias 2 3 [expr {$x - $lane / 2.0}] [expr {$top - $track / 2.0}] [expr {$x + $lane / 2.0}] [expr {$top + $track / 2.0}]
+    }
+    return [expr {$base + $track_pitch * [llength $ends]}]
+}
+
+# Spines from their lowest to their highest tap
+proc draw_spines {} {
+    global spines spine
+    dict for {net where} $spines {
+        lassign $where x taps
+        if {[llength $taps] < 2} continue
+        vwire metal4 $x [expr {[tcl::mathfunc::min {*}$taps] - 0.3}] [expr {[tcl::mathfunc::max {*}$taps] + 0.3}] $spine
+    }
+}
+
+# ---------------------------------------------------------------------------
+# MOS devices in a row
+#
+# The kit's MOS PCell leaves its gates and wells open. Each device gets a
+# poly bar under its gates with contacts and a Metal1 strap, and each
+# source or drain strip a via up to its lane.
+
+set mos_gap 1.6                 ;# between devices in a row
+set gate_bar {-0.95 -0.1}       ;# poly bar under the active, relative to its bottom
+set gate_strap {-0.8 -0.3}
+
+# Place one MOS PCell with its active's lower left at x y; returns its right edge
+proc mos_place {cell x y nets gate_net} {
+    global device gate_bar gate_strap lane
+    lassign $device($cell,active) ax1 ay1 ax2 ay2
+    set id [place $cell [expr {$x - $ax1}] [expr {$y - $ay1}]]
+    set active [part $id active]
+    lassign $active left bottom right top
+    set gates $device($cell,gate)
+    set length [expr {[lindex $gates 0 2] - [lindex $gates 0 0]}]
+
+    # gate bar, contacts and strap
+    set bar_left [expr {$left - 0.9}]
+    rect poly $bar_left [expr {$bottom + [lindex $gate_bar 0]}] [expr {$right + 0.05}] [expr {$bottom + [lindex $gate_bar 1]}]
+    set contacts [list [expr {$left - 0.57}]]
+    if {$length >= 0.5} {
+        foreach gate $gates { lappend contacts [centre_x [moved $id $gate]] }
+    }
+    foreach cx $contacts {
+        rect pc [expr {$cx - 0.18}] [expr {$bottom - 0.72}] [expr {$cx + 0.18}] [expr {$bottom - 0.36}]
+    }
+    rect metal1 [expr {$left - 0.8}] [expr {$bottom + [lindex $gate_strap 0]}] [expr {[lindex $contacts end] + 0.25}] [expr {$bottom + [lindex $gate_strap 1]}]
+    set gx [expr {$left - 0.575}]
+    rect metal1 [expr {$gx - 0.2}] [expr {$bottom - 0.8}] [expr {$gx + 0.2}] [expr {$bottom - 0.3}]
+    vias 1 2 [expr {$gx - $lane / 2.0}] [expr {$bottom - 0.8}] [expr {$gx + $lane / 2.0}] [expr {$bottom - 0.3}]
+    row_pin $gate_net $gx [expr {$bottom - 0.55}]
+
+    # source and drain strips
+    set index 0
+    foreach strip $device($cell,sd) {
+        set s [moved $id $strip]
+        set cx [centre_x $s]
+        set net [lindex $nets [expr {$index % [llength $nets]}]]
+        rect metal1 [expr {$cx - 0.145}] [expr {$top - 0.6}] [expr {$cx + 0.145}] $top
+        vias 1 2 [expr {$cx - 0.145}] [expr {$top - 0.6}] [expr {$cx + 0.145}] [expr {$top - 0.1}]
+        row_pin $net $cx [expr {$top - 0.35}]
+        incr index
+    }
+    row_reach $top [lindex [part $id bbox] 2]
+    return [list $id $left $bottom $right $top]
+}
+
+# One device from the netlist: MOS nodes are d g s b
+proc mos {path x y} {
+    lassign [nodes_of $path] drain gate source body
+    set kind [expr {[string match *pmos [model_of $path]] ? "pmos" : "nmos"}]
+    set cell [pcell $kind w [size_of $path w] l [size_of $path l] ng [count_of $path ng]]
+    drawn $path
+    return [mos_place $cell $x $y [list $source $drain] $gate]
+}
+
+# Well tie strip under a MOS row, its Metal1 taken up at the left end
+proc row_tie {kind net x1 x2 y} {
+    global lane
+    set diffusion [expr {$kind eq "ntap" ? "ntap" : "ptap"}]
+    rect $diffusion $x1 $y $x2 [expr {$y + 0.6}]
+    rect ${diffusion}c [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.48}]
+    rect metal1 $x1 [expr {$y + 0.05}] $x2 [expr {$y + 0.55}]
+    rect metal1 [expr {$x1 - 0.9}] [expr {$y + 0.05}] $x1 [expr {$y + 0.55}]
+    set px [expr {$x1 - 0.6}]
+    vias 1 2 [expr {$px - $lane / 2.0}] [expr {$y + 0.05}] [expr {$px + $lane / 2.0}] [expr {$y + 0.55}]
+    row_pin $net $px [expr {$y + 0.3}]
+}
+
+# ---------------------------------------------------------------------------
+# PTAT array
+#
+# The 4 small-group units sit at the centre of a 6 by 6 array of the 36
+# units and the 32 large-group units around them, so both groups share one
+# centroid. A ring of shorted dummies and a substrate tie ring close it.
+# Bases, emitters and collectors rise to Metal3 buses along each row, which
+# Metal4 trunks over the dummy columns join. The small group's collector
+# reaches its base bus through a Metal4 stub, and its emitter leaves on
+# Metal4 over its column to the dummy row, which is VSS.
+
+set ptat_size 8                 ;# units on a side, dummies included
+set ptat_small {{3 3} {4 3} {3 4} {4 4}}
+set bus_y {base -2.2 emitter 0.0 collector 2.2}
+set bus_width 0.5
+set trunk_offset {base -2.2 collector -1.0 emitter 0.2}
+
+proc npn_pads {x y {which {base emitter collector}}} {
+    global pad_offset
+    set xb [expr {$x - $pad_offset}]
+    set xe [expr {$x + $pad_offset}]
+    if {"base" in $which} {
+        rect metal1 [expr {$xb - 0.25}] [expr {$y - 2.45}] [expr {$xb + 0.25}] [expr {$y - 1.02}]
+        vias 1 3 [expr {$xb - 0.2}] [expr {$y - 2.45}] [expr {$xb + 0.2}] [expr {$y - 1.95}]
+    }
+    if {"collector" in $which} {
+        rect metal1 [expr {$xb - 0.25}] [expr {$y + 1.01}] [expr {$xb + 0.25}] [expr {$y + 2.45}]
+        vias 1 3 [expr {$xb - 0.2}] [expr {$y + 1.95}] [expr {$xb + 0.2}] [expr {$y + 2.45}]
+    }
+    if {"emitter" in $which} {
+        vias 2 3 [expr {$xe - 0.2}] [expr {$y - 0.25}] [expr {$xe + 0.2}] [expr {$y + 0.25}]
+    }
+}
+
+# Short a dummy's terminals on Metal1
+proc npn_short {x y} {
+    rect metal1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+}
+
+# Substrate tie ring with Metal1 over it
+proc tie_ring {x1 y1 x2 y2 width} {
+    foreach side [list \
+            [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+            [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+            [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+            [list [expr {$x2 - $width}] $y1 $x2 $y2]] {
+        lassign $side a b c d
+        rect ptap $a $b $c $d
+        rect ptapc [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+        rect metal1 $a $b $c $d
+    }
+}
+
+# Draw the array with its lower left corner at x0 y0; returns its top right
+proc ptat_array {x0 y0} {
+    global ptat_size ptat_small hbt_pitch_x hbt_pitch_y bus_y bus_width trunk_offset pad_offset lane
+    set margin 1.3
+    set last [expr {$ptat_size - 1}]
+    set cx1 [expr {$x0 + $margin}]
+    set cy1 [expr {$y0 + $margin}]
+    set cx2 [expr {$cx1 + $ptat_size * $hbt_pitch_x}]
+    set cy2 [expr {$cy1 + $ptat_size * $hbt_pitch_y}]
+    set small [devices xptat/XQA*]
+    set large [devices xptat/XQB*]
+    drawn {*}$small {*}$large {*}[devices xptat/XQD*]
+    if {[llength $small] != [llength $ptat_small] || [llength $large] != ($ptat_size - 2) ** 2 - [llength $ptat_small]} {
+        error "the PTAT array has room for [llength $ptat_small] and [expr {($ptat_size - 2) ** 2 - [llength $ptat_small]}] units"
+    }
+    set cell [pcell_npn]
+    set x_of {}
+    set y_of {}
+    for {set k 0} {$k < $ptat_size} {incr k} {
+        lappend x_of [expr {$cx1 + 3.35 + $k * $hbt_pitch_x}]
+        lappend y_of [expr {$cy1 + 3.33 + $k * $hbt_pitch_y}]
+    }
+
+    # units and their pads
+    for {set row 0} {$row < $ptat_size} {incr row} {
+        for {set col 0} {$col < $ptat_size} {incr col} {
+            set x [lindex $x_of $col]
+            set y [lindex $y_of $row]
+            place $cell $x $y
+            if {$row == 0 || $col == 0 || $row == $last || $col == $last} {
+                npn_short $x $y
+                if {$col == 0} { rect metal1 [expr {$cx1 - 1.0}] [expr {$y - 0.4}] [expr {$x - 0.9}] [expr {$y + 0.4}] }
+                if {$col == $last} { rect metal1 [expr {$x + 0.9}] [expr {$y - 0.4}] [expr {$cx2 + 1.0}] [expr {$y + 0.4}] }
+                if {$row == 0} { rect metal1 [expr {$x - 0.4}] [expr {$cy1 - 1.0}] [expr {$x + 0.4}] [expr {$y - 1.2}] }
+                if {$row == $last} { rect metal1 [expr {$x - 0.4}] [expr {$y + 1.2}] [expr {$x + 0.4}] [expr {$cy2 + 1.0}] }
+            } else {
+                npn_pads $x $y
+            }
+        }
+    }
+
+    # row buses, broken around the small group
+    set left_gap [expr {[lindex $x_of 2] + 3.0}]
+    set right_gap [expr {[lindex $x_of 5] - 3.0}]
+    for {set row 1} {$row < $last} {incr row} {
+        set y [lindex $y_of $row]
+        dict for {bus offset} $bus_y {
+            set by [expr {$y + $offset}]
+            if {$bus ne "base" && ($row == 3 || $row == 4)} {
+                hwire metal3 $by $cx1 $left_gap $bus_width
+                hwire metal3 $by $right_gap $cx2 $bus_width
+            } else {
+                hwire metal3 $by $cx1 $cx2 $bus_width
+            }
+        }
+    }
+
+    # small group: collector to base bus, emitter out to a dummy
+    foreach unit $ptat_small {
+        lassign $unit col row
+        set x [lindex $x_of $col]
+        set y [lindex $y_of $row]
+        set xc [expr {$x - $pad_offset}]
+        set xe [expr {$x + $pad_offset}]
+        vwire metal4 $xc [expr {$y - 2.45}] [expr {$y + 2.45}] 0.4
+        vias 3 4 [expr {$xc - 0.2}] [expr {$y - 2.45}] [expr {$xc + 0.2}] [expr {$y - 1.95}]
+        vias 3 4 [expr {$xc - 0.2}] [expr {$y + 1.95}] [expr {$xc + 0.2}] [expr {$y + 2.45}]
+        set dummy [lindex $y_of [expr {$row >= $ptat_size / 2 ? $last : 0}]]
+        vwire metal4 $xe $y $dummy 0.4
+        vias 3 4 [expr {$xe - 0.2}] [expr {$y - 0.25}] [expr {$xe + 0.2}] [expr {$y + 0.25}]
+        vias 2 4 [expr {$xe - 0.2}] [expr {$dummy - 0.25}] [expr {$xe + 0.2}] [expr {$dummy + 0.25}]
+    }
+
+    # trunks over both dummy columns; the left ones leave at the top
+    set exit_y [expr {$cy2 + 2.0}]
+    foreach col [list 0 $last] {
+        dict for {bus offset} $trunk_offset {
+            set x [expr {[lindex $x_of $col] + $offset}]
+            set low [expr {[lindex $y_of 1] + [dict get $bus_y $bus] - 0.3}]
+            set high [expr {[lindex $y_of [expr {$last - 1}]] + [dict get $bus_y $bus] + 0.3}]
+            if {$col == 0} { set high [expr {$exit_y + 0.25}] }
+            vwire metal4 $x $low $high 0.6
+            for {set row 1} {$row < $last} {incr row} {
+                set by [expr {[lindex $y_of $row] + [dict get $bus_y $bus]}]
+                vias 3 4 [expr {$x - 0.3}] [expr {$by - 0.25}] [expr {$x + 0.3}] [expr {$by + 0.25}]
+            }
+            if {$col == 0} {
+                vias 2 4 [expr {$x - 0.3}] [expr {$exit_y - 0.25}] [expr {$x + 0.3}] [expr {$exit_y + 0.25}]
+                set net [dict get {base xptat/vbq collector PBIAS emitter xptat/ep} $bus]
+                row_pin $net $x $exit_y
+                if {$bus eq "emitter"} { set ::ep_trunk [list $x $exit_y] }
+            }
+        }
+    }
+
+    # substrate ties around the array, taken up at the top right
+    tie_ring [expr {$cx1 - 1.0}] [expr {$cy1 - 1.0}] [expr {$cx2 + 1.0}] [expr {$cy2 + 1.0}] 0.6
+    set vx [expr {$cx2 - 2.0}]
+    rect metal1 [expr {$vx - 0.3}] [expr {$cy2 + 0.4}] [expr {$vx + 0.3}] [expr {$exit_y + 0.25}]
+    vias 1 2 [expr {$vx - $lane / 2.0}] [expr {$exit_y - 0.25}] [expr {$vx + $lane / 2.0}] [expr {$exit_y + 0.25}]
+    row_pin VSS $vx $exit_y
+    row_reach [expr {$exit_y + 0.3}] [expr {$cx2 + 1.0}]
+    return [list [expr {$cx2 + 1.0}] [expr {$cy2 + 1.0}]]
+}
+
+# The kit's own npn13G2 cell
+proc pcell_npn {} {
+    global kit device_cells
+    if {![info exists device_cells(npn13G2)]} {
+        gds readonly true
+        gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+        set device_cells(npn13G2) 1
+    }
+    return npn13G2
+}
+
+# ---------------------------------------------------------------------------
+# Output
+
+# The drawn devices as a netlist of their own, for a partial comparison
+proc write_drawn {path} {
+    set ports {}
+    set lines {}
+    foreach device $::drawn {
+        set nodes [lmap node [nodes_of $device] {string map {/ _} $node}]
+        foreach node $nodes { if {$node in $::core_ports && $node ni $ports} { lappend ports $node } }
+        set params [lindex $::device($device) 2]
+        set words [list X[string map {/ _} $device] {*}$nodes [model_of $device]]
+        dict for {key value} $params { lappend words $key=$value }
+        lappend lines [join $words]
+    }
+    set handle [open $path w]
+    puts $handle "* drawn part of lvb_core\n.subckt lvb_core [join $ports]\n[join $lines \n]\n.ends"
+    close $handle
+}
