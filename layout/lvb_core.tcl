@@ -141,7 +141,7 @@ proc pcell {kind args} {
     set settings {}
     foreach {key value} $args {
         append name _$key[number $value]
-        if {$key eq "ng"} {
+        if {$key in {ng b}} {
             lappend settings $key:$value
         } else {
             lappend settings $key:[format %gu $value]
@@ -155,7 +155,7 @@ proc pcell {kind args} {
         exec klayout -zz -r $::root/layout/pcell.py -rd pcell=$kind -rd cell=$name \
             -rd out=$gds -rd params=[join $settings ,] >@ stdout 2>@ stderr
     }
-    source $build/cells/$name.tcl
+    uplevel #0 [list source $build/cells/$name.tcl]
     gds readonly true
     gds read $gds
     set device_cells($name) 1
@@ -400,9 +400,10 @@ proc mos_place {cell x y nets gate_net} {
         set s [moved $id $strip]
         set cx [centre_x $s]
         set net [lindex $nets [expr {$index % [llength $nets]}]]
-        rect metal1 [expr {$cx - 0.145}] [expr {$top - 0.6}] [expr {$cx + 0.145}] $top
-        vias 1 2 [expr {$cx - 0.145}] [expr {$top - 0.6}] [expr {$cx + 0.145}] [expr {$top - 0.1}]
-        row_pin $net $cx [expr {$top - 0.35}]
+        set via_bottom [expr {$top - $bottom >= 1.0 ? $top - 0.6 : $top + 0.1}]
+        rect metal1 [expr {$cx - 0.145}] [expr {min($via_bottom, $top - 0.3)}] [expr {$cx + 0.145}] [expr {$via_bottom + 0.5}]
+        vias 1 2 [expr {$cx - 0.145}] $via_bottom [expr {$cx + 0.145}] [expr {$via_bottom + 0.5}]
+        row_pin $net $cx [expr {$via_bottom + 0.25}]
         incr index
     }
     row_reach $top [lindex [part $id bbox] 2]
@@ -421,9 +422,10 @@ proc mos {path x y} {
 # Well tie strip under a MOS row, its Metal1 taken up at the left end
 proc row_tie {kind net x1 x2 y} {
     global lane
-    set diffusion [expr {$kind eq "ntap" ? "ntap" : "ptap"}]
+    set diffusion [expr {$kind eq "ntap" ? "nsd" : "ptap"}]
+    set contact [expr {$kind eq "ntap" ? "nsc" : "ptapc"}]
     rect $diffusion $x1 $y $x2 [expr {$y + 0.6}]
-    rect ${diffusion}c [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.48}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.48}]
     rect metal1 $x1 [expr {$y + 0.05}] $x2 [expr {$y + 0.55}]
     rect metal1 [expr {$x1 - 0.9}] [expr {$y + 0.05}] $x1 [expr {$y + 0.55}]
     set px [expr {$x1 - 0.6}]
@@ -618,4 +620,282 @@ proc write_drawn {path} {
     set handle [open $path w]
     puts $handle "* drawn part of lvb_core\n.subckt lvb_core [join $ports]\n[join $lines \n]\n.ends"
     close $handle
+}
+
+# ---------------------------------------------------------------------------
+# Resistors
+#
+# A long resistor is drawn as equal straight segments in series, joined
+# alternately at top and bottom, so that no segment exceeds the longest
+# that fits a row. Its free ends rise to lanes beside the first and last
+# segments.
+
+set segment_longest 25.0
+set segment_space 1.6           ;# between segment bodies
+
+proc segments {length} {
+    set count 1
+    while {$length / $count > $::segment_longest + 1e-9 || abs(round($length / $count / 0.005) * 0.005 - $length / $count) > 1e-9} {
+        incr count
+    }
+    return $count
+}
+
+# Metal1 pad and via over a resistor end; returns its centre
+proc end_pad {rectangle} {
+    lassign $rectangle x1 y1 x2 y2
+    set cx [centre_x $rectangle]
+    set cy [centre_y $rectangle]
+    rect metal1 [expr {$cx - 0.25}] [expr {$cy - 0.25}] [expr {$cx + 0.25}] [expr {$cy + 0.25}]
+    return [list $cx $cy]
+}
+
+# Resistor from the netlist with its lower left body corner at x y; returns its right edge
+proc resistor {path x y} {
+    global device segment_space lane
+    lassign [nodes_of $path] first second
+    set model [model_of $path]
+    set kind [dict get {rppd rppd rhigh rhigh rsil rsil} $model]
+    set width [size_of $path w]
+    set length [size_of $path l]
+    set count [segments $length]
+    set cell [pcell $kind w $width l [expr {$length / $count}] b 0]
+    drawn $path
+    set ids {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign $device($cell,body) bx1 by1 bx2 by2
+        lappend ids [place $cell [expr {$x + $k * ($width + $segment_space) - $bx1}] [expr {$y - $by1}]]
+    }
+
+    # joints between segments
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? 1 : 0}]
+        set a [part [lindex $ids $k] ends $end]
+        set b [part [lindex $ids [expr {$k + 1}]] ends $end]
+        rect metal1 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $b 3]
+    }
+
+    # free ends: the first segment's bottom and the last one's top or bottom
+    set low [part [lindex $ids 0] ends 0]
+    lassign [end_pad $low] cx cy
+    set px [expr {[lindex $low 0] - 0.7}]
+    rect metal1 [expr {$px - 0.2}] [expr {$cy - 0.25}] $cx [expr {$cy + 0.25}]
+    vias 1 2 [expr {$px - $lane / 2.0}] [expr {$cy - 0.25}] [expr {$px + $lane / 2.0}] [expr {$cy + 0.25}]
+    row_pin $first $px $cy
+    set last [lindex $ids end]
+    if {$count % 2 == 1} {
+        lassign [end_pad [part $last ends 1]] cx cy
+        vias 1 2 [expr {$cx - $lane / 2.0}] [expr {$cy - 0.25}] [expr {$cx + $lane / 2.0}] [expr {$cy + 0.25}]
+        row_pin $second $cx $cy
+        set right [expr {$cx + 0.3}]
+    } else {
+        set high [part $last ends 0]
+        lassign [end_pad $high] cx cy
+        set px [expr {[lindex $high 2] + 0.7}]
+        rect metal1 $cx [expr {$cy - 0.25}] [expr {$px + 0.2}] [expr {$cy + 0.25}]
+        vias 1 2 [expr {$px - $lane / 2.0}] [expr {$cy - 0.25}] [expr {$px + $lane / 2.0}] [expr {$cy + 0.25}]
+        row_pin $second $px $cy
+        set right [expr {$px + 0.3}]
+    }
+    set top [lindex [part $last bbox] 3]
+    row_reach $top $right
+    return [expr {max($right, [lindex [part $last bbox] 2])}]
+}
+
+# ---------------------------------------------------------------------------
+# MIM capacitors
+#
+# The top plate leaves on TopMetal1 past the top edge of the bottom plate
+# and drops to Metal2 there. The bottom plate drops to Metal2 from its own
+# margin beside that. Both become pins of the row.
+
+proc mim_cell {path} {
+    drawn $path
+    return [pcell cmim w [size_of $path w] l [size_of $path l]]
+}
+
+# Place a MIM with its lower left MIM corner at x y; returns its right edge
+proc mim {path x y} {
+    global device lane
+    lassign [nodes_of $path] plate bottom_net
+    set cell [mim_cell $path]
+    lassign $device($cell,mim) mx1 my1 mx2 my2
+    set id [place $cell [expr {$x - $mx1}] [expr {$y - $my1}]]
+    lassign [part $id top] tx1 ty1 tx2 ty2
+    lassign [part $id bottom] bx1 by1 bx2 by2
+    set cx [expr {$tx1 + 2.0}]
+    rect metal6 [expr {$cx - 1.0}] $ty2 [expr {$cx + 1.0}] [expr {$by2 + 2.5}]
+    set sy [expr {$by2 + 1.6}]
+    vias 2 6 [expr {$cx - 0.6}] [expr {$sy - 0.6}] [expr {$cx + 0.6}] [expr {$sy + 0.6}]
+    row_pin $plate $cx $sy
+    set bx [expr {$tx2 - 1.0}]
+    vias 2 5 [expr {$bx - 0.3}] [expr {$by2 - 0.5}] [expr {$bx + 0.3}] [expr {$by2 - 0.05}]
+    row_pin $bottom_net $bx [expr {$by2 - 0.3}]
+    row_reach [expr {$by2 + 2.5}] $bx2
+    return $bx2
+}
+
+# ---------------------------------------------------------------------------
+# Leg row
+#
+# Every PMOS that mirrors PBIAS with the mirror's finger shares one long
+# device. Its drain strips are dealt out so that each device's drains spread
+# evenly over the row, the PTAT mirror pair at its centre. A dummy of two
+# fingers with its gate on VDD closes each end.
+
+proc leg_devices {} {
+    set found {}
+    foreach path $::device_paths {
+        if {[model_of $path] ne "sg13_lv_pmos" || $path in $::drawn} continue
+        lassign [nodes_of $path] drain gate source body
+        if {$gate ne "PBIAS" || $source ne "VDD"} continue
+        if {abs([size_of $path l] - $::leg_length) > 1e-6} continue
+        if {abs([size_of $path w] / [count_of $path ng] - $::leg_finger) > 1e-6} continue
+        lappend found $path
+    }
+    return $found
+}
+
+proc leg_row {x y} {
+    global mos_gap
+    set legs [leg_devices]
+    set slots {}
+    set total 0
+    foreach path $legs {
+        set fingers [count_of $path ng]
+        if {$fingers % 2} { error "$path has an odd number of fingers, so its drains cannot all be shared" }
+        incr total $fingers
+    }
+    set drains [expr {$total / 2}]
+    foreach path $legs {
+        set count [expr {[count_of $path ng] / 2}]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend slots [list [expr {($k + 0.5) * $drains / $count}] [lindex [nodes_of $path] 0]]
+        }
+    }
+    set nets {}
+    foreach slot [lsort -real -index 0 $slots] {
+        lappend nets VDD [lindex $slot 1]
+    }
+    lappend nets VDD
+    drawn {*}$legs
+
+    set dummy [pcell pmos w [expr {2 * $::leg_finger}] l $::leg_length ng 2]
+    set main [pcell pmos w [expr {$total * $::leg_finger}] l $::leg_length ng $total]
+    set left [mos_place $dummy $x $y {VDD} VDD]
+    set x [expr {[lindex $left 3] + $mos_gap}]
+    set row [mos_place $main $x $y $nets PBIAS]
+    set x [expr {[lindex $row 3] + $mos_gap}]
+    set right [mos_place $dummy $x $y {VDD} VDD]
+    return [lindex $right 3]
+}
+
+# ---------------------------------------------------------------------------
+# Generic MOS rows
+
+proc mos_kind {path} {
+    return [expr {[string match *pmos [model_of $path]] ? "pmos" : "nmos"}]
+}
+
+proc mos_row {paths kind x y} {
+    global mos_gap
+    set start $x
+    set x [expr {$x + 1.5}]
+    set top $y
+    foreach path $paths {
+        set placed [mos $path $x $y]
+        set x [expr {[lindex $placed 3] + $mos_gap}]
+        set top [expr {max($top, [lindex $placed 4])}]
+    }
+    set right [expr {$x - $mos_gap + 0.3}]
+    if {$kind eq "pmos"} {
+        row_tie ntap VDD [expr {$start + 0.8}] $right [expr {$y - 2.0}]
+        rect nwell [expr {$start - 0.3}] [expr {$y - 2.4}] [expr {$right + 0.4}] [expr {$top + 0.35}]
+    } else {
+        row_tie ptap VSS [expr {$start + 0.8}] $right [expr {$y - 2.0}]
+    }
+    row_reach $top $right
+    return $right
+}
+
+# Nets that a list of devices brings to its row
+proc row_nets {paths} {
+    set nets {}
+    foreach path $paths {
+        set model [model_of $path]
+        switch -glob $model {
+            sg13_lv_pmos { lappend nets {*}[lrange [nodes_of $path] 0 2] VDD }
+            sg13_lv_nmos { lappend nets {*}[lrange [nodes_of $path] 0 2] VSS }
+            default { lappend nets {*}[lrange [nodes_of $path] 0 1] }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Nets that appear in more than one group, plus the given ones
+proc shared_nets {groups extra} {
+    set seen {}
+    foreach group $groups {
+        foreach net [lsort -unique $group] { dict incr seen $net }
+    }
+    set shared $extra
+    dict for {net count} $seen { if {$count > 1 && $net ni $shared} { lappend shared $net } }
+    return $shared
+}
+
+# ---------------------------------------------------------------------------
+# Bias block: PTAT array, resistors and MIMs, NMOS row, PMOS row, leg row
+
+set row_space 3.2               ;# from a channel's top to the next row's active
+
+proc bias_block {x y outward} {
+    global row_space
+    row_begin base $y
+    lassign [ptat_array $x $y] right top
+    foreach path $::bias_rows(base) {
+        set right [expr {$right + 2.0}]
+        switch -glob [model_of $path] {
+            cap_cmim { set right [mim $path $right [expr {$y + 1.3}]] }
+            default { set right [resistor $path [expr {$right + 0.9}] [expr {$y + 1.3}]] }
+        }
+    }
+    row_end
+    set y [expr {[channel $::row(pins) [expr {$::row(top) + 1.0}] $outward] + $row_space}]
+
+    foreach kind {nmos pmos} {
+        row_begin $kind $y
+        mos_row $::bias_rows($kind) $kind $x $y
+        row_end
+        set y [expr {[channel $::row(pins) [expr {$::row(top) + 1.0}] $outward] + $row_space}]
+    }
+
+    row_begin legs $y
+    leg_row [expr {$x + 1.0}] $y
+    rect nwell [expr {$x + 0.2}] [expr {$y - 2.4}] [expr {$::row(right) + 0.4}] [expr {$::row(top) + 0.35}]
+    row_tie ntap VDD [expr {$x + 1.0}] $::row(right) [expr {$y - 2.0}]
+    row_end
+    return [channel $::row(pins) [expr {$::row(top) + 1.0}] $outward]
+}
+
+# Sort the bias devices into rows before anything is drawn
+proc plan_bias {rf} {
+    global bias_rows leg_length leg_finger
+    set leg_length [size_of xptat/XMP1 l]
+    set leg_finger [expr {[size_of xptat/XMP1 w] / [count_of xptat/XMP1 ng]}]
+    set legs [leg_devices]
+    foreach kind {base nmos pmos} { set bias_rows($kind) {} }
+    foreach path $::device_paths {
+        if {$path in $rf || $path in $legs || [string match xptat/XQ* $path]} continue
+        switch -glob [model_of $path] {
+            sg13_lv_pmos { lappend bias_rows(pmos) $path }
+            sg13_lv_nmos { lappend bias_rows(nmos) $path }
+            rppd - rhigh - rsil - cap_cmim { lappend bias_rows(base) $path }
+            default { error "no place for $path ([model_of $path])" }
+        }
+    }
+    return [list \
+        [concat {xptat/vbq PBIAS xptat/ep VSS} [row_nets $bias_rows(base)]] \
+        [row_nets $bias_rows(nmos)] \
+        [row_nets $bias_rows(pmos)] \
+        [concat [row_nets $legs] VDD PBIAS]]
 }
