@@ -193,7 +193,17 @@ proc vwire {layer x y1 y2 width} {
 # Vias from metal LOW up to metal HIGH over one rectangle (6 is TopMetal1)
 proc vias {low high x1 y1 x2 y2} {
     for {set level $low} {$level < $high} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
+        if {$level == 5} {
+            # TopMetal1 must enclose TopVia1 by 0.42 um, more than Magic draws
+            rect metal6 $x1 $y1 $x2 $y2
+            set inset 0.45
+            if {abs($x2 - $x1) < 2 * $inset + 0.62 || abs($y2 - $y1) < 2 * $inset + 0.62} {
+                error "TopVia1 needs a pad of [expr {2 * $inset + 0.62}] um at $x1 $y1 $x2 $y2"
+            }
+            rect via5 [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+        } else {
+            rect via$level $x1 $y1 $x2 $y2
+        }
     }
 }
 
@@ -724,9 +734,9 @@ proc mim {path x y} {
     lassign [part $id top] tx1 ty1 tx2 ty2
     lassign [part $id bottom] bx1 by1 bx2 by2
     set cx [expr {$tx1 + 2.0}]
-    rect metal6 [expr {$cx - 1.0}] $ty2 [expr {$cx + 1.0}] [expr {$by2 + 2.5}]
     set sy [expr {$by2 + 1.6}]
-    vias 2 6 [expr {$cx - 0.6}] [expr {$sy - 0.6}] [expr {$cx + 0.6}] [expr {$sy + 0.6}]
+    rect metal6 [expr {$cx - 0.9}] $ty2 [expr {$cx + 0.9}] [expr {$sy + 0.9}]
+    vias 2 6 [expr {$cx - 0.9}] [expr {$sy - 0.9}] [expr {$cx + 0.9}] [expr {$sy + 0.9}]
     row_pin $plate $cx $sy
     set bx [expr {$tx2 - 1.0}]
     vias 2 5 [expr {$bx - 0.3}] [expr {$by2 - 0.5}] [expr {$bx + 0.3}] [expr {$by2 - 0.05}]
@@ -899,3 +909,362 @@ proc plan_bias {rf} {
         [row_nets $bias_rows(pmos)] \
         [concat [row_nets $legs] VDD PBIAS]]
 }
+
+# ---------------------------------------------------------------------------
+# RF stages
+#
+# Each stage is one row of unit HBTs between substrate tie strips. The
+# collectors rise on full-width Metal1 into a collector bus over the row,
+# the bases fall into a base bus under it, and the emitters join on a
+# Metal2 and Metal3 bar through the row. Reference HBTs stand at the ends of
+# the rows that they mirror, on their own pads. Under the rows run the
+# substrate bar (VSS) and the bias feeds, and above them the tank MIM, the
+# supply filters and their MIMs.
+
+set feed_y {VB1 1.0 xbias/br1 2.0 VB23 3.0 xbias/br23 4.0}
+set feed_width 0.5
+set rb_bottom 5.2               ;# base feed resistor body, over the feeds
+set vss_bar {9.6 11.1}
+set base_bus {-4.65 -3.45}      ;# around each unit's origin
+set collector_bus {4.1 5.3}
+set unit_y 16.45                ;# row origin over the RF block's bottom
+set tie_width 0.6
+
+# MIM with its lower left MIM corner at x y
+proc cap_at {path x y} {
+    global device
+    set cell [mim_cell $path]
+    lassign $device($cell,mim) mx1 my1 mx2 my2
+    return [place $cell [expr {$x - $mx1}] [expr {$y - $my1}]]
+}
+
+proc cap_span {path} {
+    return [list [size_of $path w] [size_of $path l]]
+}
+
+# Substrate tie strip beside a row
+proc tie_strip {x y1 y2} {
+    global tie_width
+    rect ptap $x $y1 [expr {$x + $tie_width}] $y2
+    rect ptapc [expr {$x + 0.12}] [expr {$y1 + 0.12}] [expr {$x + $tie_width - 0.12}] [expr {$y2 - 0.12}]
+    rect metal1 $x $y1 [expr {$x + $tie_width}] $y2
+}
+
+# Unit HBTs of an RF device on shared buses; returns {left right}
+proc rf_units {paths x0 uy} {
+    global hbt_pitch_x base_bus collector_bus
+    set cell [pcell_npn]
+    set xs {}
+    set k 0
+    foreach path $paths {
+        set x [expr {$x0 + $k * $hbt_pitch_x}]
+        place $cell $x $uy
+        rect metal1 [expr {$x - 0.925}] [expr {$uy + 1.01}] [expr {$x + 0.925}] [expr {$uy + [lindex $collector_bus 0] + 0.1}]
+        rect metal1 [expr {$x - 0.975}] [expr {$uy + [lindex $base_bus 1] - 0.1}] [expr {$x + 0.975}] [expr {$uy - 1.02}]
+        lappend xs $x
+        incr k
+    }
+    drawn {*}$paths
+    set left [expr {[lindex $xs 0] - 0.975}]
+    set right [expr {[lindex $xs end] + 0.975}]
+
+    # collector bus on Metal1 to Metal3, base bus on Metal1 and Metal2
+    set cy1 [expr {$uy + [lindex $collector_bus 0]}]
+    set cy2 [expr {$uy + [lindex $collector_bus 1]}]
+    vias 1 3 $left $cy1 $right $cy2
+    set by1 [expr {$uy + [lindex $base_bus 0]}]
+    set by2 [expr {$uy + [lindex $base_bus 1]}]
+    vias 1 2 $left $by1 $right $by2
+
+    # emitter bar
+    rect metal2 [expr {[lindex $xs 0] - 0.925}] [expr {$uy - 0.785}] [expr {[lindex $xs end] + 0.925}] [expr {$uy + 0.77}]
+    foreach x $xs {
+        vias 2 3 [expr {$x - 0.7}] [expr {$uy - 0.6}] [expr {$x + 0.7}] [expr {$uy + 0.6}]
+    }
+    rect metal3 [expr {[lindex $xs 0] - 0.925}] [expr {$uy - 0.785}] [expr {[lindex $xs end] + 0.925}] [expr {$uy + 0.77}]
+    return [list $left $right]
+}
+
+# Reference HBT on its own pads, collector and base dropped on Metal4 to
+# their feeds, emitter on Metal3 to the substrate bar
+proc rf_reference {path x uy y0} {
+    global pad_offset collector_bus base_bus feed_y vss_bar
+    lassign [nodes_of $path] collector base
+    place [pcell_npn] $x $uy
+    drawn $path
+    set cy1 [expr {$uy + [lindex $collector_bus 0]}]
+    set cy2 [expr {$uy + [lindex $collector_bus 1]}]
+    set by1 [expr {$uy + [lindex $base_bus 0]}]
+    set by2 [expr {$uy + [lindex $base_bus 1]}]
+    rect metal1 [expr {$x - 0.925}] [expr {$uy + 1.01}] [expr {$x + 0.925}] $cy2
+    rect metal1 [expr {$x - 0.975}] $by1 [expr {$x + 0.975}] [expr {$uy - 1.02}]
+    set xc [expr {$x - $pad_offset}]
+    set xb [expr {$x + $pad_offset}]
+    vias 1 4 [expr {$xc - 0.3}] $cy1 [expr {$xc + 0.3}] $cy2
+    vias 1 4 [expr {$xb - 0.3}] $by1 [expr {$xb + 0.3}] $by2
+    foreach {xl net top} [list $xc $collector $cy2 $xb $base $by2] {
+        set fy [expr {$y0 + [dict get $feed_y $net]}]
+        vwire metal4 $xl [expr {$fy - 0.25}] $top 0.6
+        vias 3 4 [expr {$xl - 0.3}] [expr {$fy - 0.25}] [expr {$xl + 0.3}] [expr {$fy + 0.25}]
+        feed_reach $net $xl
+    }
+    vias 2 3 [expr {$xc - 0.3}] [expr {$uy - 0.6}] [expr {$xc + 0.3}] [expr {$uy + 0.6}]
+    vwire metal3 $xc [expr {$y0 + [lindex $vss_bar 0]}] [expr {$uy + 0.6}] 0.6
+}
+
+proc feed_reach {net x} {
+    global feed_end
+    if {![info exists feed_end($net)] || $feed_end($net) < $x} { set feed_end($net) $x }
+}
+
+# Base feed resistor under a base bus: VB end to its feed, other end up into the bus
+proc rf_base_resistor {path x y0 bus_bottom} {
+    global device feed_y rb_bottom
+    lassign [nodes_of $path] feed base
+    set cell [pcell rppd w [size_of $path w] l [size_of $path l] b 0]
+    drawn $path
+    lassign $device($cell,body) bx1 by1 bx2 by2
+    set id [place $cell [expr {$x - $bx1}] [expr {$y0 + $rb_bottom - $by1}]]
+    set low [part $id ends 0]
+    set high [part $id ends 1]
+    set cx [centre_x $low]
+    rect metal1 [expr {$cx - 0.25}] [expr {[lindex $high 1] - 0.05}] [expr {$cx + 0.25}] [expr {$bus_bottom + 0.5}]
+    set fy [expr {$y0 + [dict get $feed_y $feed]}]
+    rect metal1 [expr {$cx - 0.25}] [expr {$fy - 0.25}] [expr {$cx + 0.25}] [expr {[lindex $low 3] + 0.05}]
+    vias 1 3 [expr {$cx - 0.25}] [expr {$fy - 0.25}] [expr {$cx + 0.25}] [expr {$fy + 0.25}]
+    feed_reach $feed $cx
+}
+
+# Stack from a Metal3 bus up to TopMetal1, and a TopMetal1 lead to a MIM top plate
+proc plate_lead {id x1 y1 x2 y2} {
+    vias 3 5 $x1 $y1 $x2 $y2
+    rect metal5 $x1 $y1 $x2 [expr {$y1 + 1.6}]
+    vias 5 6 $x1 $y1 $x2 [expr {$y1 + 1.6}]
+    lassign [part $id top] tx1 ty1 tx2 ty2
+    rect metal6 [expr {min($x1, $tx1)}] [expr {min($y1, $ty1 + 1.0)}] [expr {max($x2, $tx1 + 2.0)}] [expr {max($y1 + 1.6, $ty1 + 3.0)}]
+}
+
+# A row of units between tie strips; returns {row_left units_left units_right row_right unit_x}
+proc rf_row {left uy units before after} {
+    global hbt_pitch_x tie_width
+    set cell_low [expr {$uy - 3.33}]
+    set cell_high [expr {$uy + 3.78}]
+    tie_strip $left $cell_low $cell_high
+    set x [expr {$left + $tie_width + 0.6 + 3.35}]
+    set first [expr {$x + [llength $before] * $hbt_pitch_x}]
+    lassign [rf_units $units $first $uy] unit_left unit_right
+    set after_x [expr {$first + [llength $units] * $hbt_pitch_x}]
+    set right_tie [expr {$after_x + ([llength $after] - 1) * $hbt_pitch_x + 3.35 + 0.6}]
+    tie_strip $right_tie $cell_low $cell_high
+    return [list $left $x $first $after_x [expr {$right_tie + $tie_width}]]
+}
+
+proc rf_block {x0 y0} {
+    global unit_y vss_bar feed_y feed_width feed_end hbt_pitch_x tie_width base_bus collector_bus rf_pins
+    set uy [expr {$y0 + $unit_y}]
+    set by1 [expr {$uy + [lindex $base_bus 0]}]
+    set by2 [expr {$uy + [lindex $base_bus 1]}]
+    set cy1 [expr {$uy + [lindex $collector_bus 0]}]
+    set cy2 [expr {$uy + [lindex $collector_bus 1]}]
+    set vy1 [expr {$y0 + [lindex $vss_bar 0]}]
+    set vy2 [expr {$y0 + [lindex $vss_bar 1]}]
+    set straps {}
+
+    # input DC block, its plates are RFIN and INAC
+    lassign [cap_span xin/XCin] w l
+    set cin [cap_at xin/XCin [expr {$x0 + 0.6}] [expr {$uy - $l / 2.0}]]
+    lassign [part $cin top] tx1 ty1 tx2 ty2
+    pin RFIN 6 $tx1 $ty1 $tx2 $ty2
+    lassign [part $cin bottom] mx1 my1 mx2 my2
+    rect metal5 $mx1 [expr {$my1 - 1.0}] [expr {$mx1 + 2.0}] $my1
+    pin INAC 5 $mx1 [expr {$my1 - 1.0}] [expr {$mx1 + 2.0}] [expr {$my1 - 0.2}]
+
+    # input stage between its two references
+    set q1 [devices xin/XQ1_*]
+    set refs1 [devices xbias/XQR1*]
+    lassign [rf_row [expr {$mx2 + 1.5}] $uy $q1 [lrange $refs1 0 0] [lrange $refs1 1 end]] row1_left ref_left q1_left ref_right row1_right
+    rf_reference [lindex $refs1 0] $ref_left $uy $y0
+    foreach path [lrange $refs1 1 end] {
+        rf_reference $path $ref_right $uy $y0
+        set ref_right [expr {$ref_right + $hbt_pitch_x}]
+    }
+    set q1_right [expr {$q1_left + ([llength $q1] - 1) * $hbt_pitch_x}]
+    lappend straps [expr {$row1_left + $tie_width / 2.0}] [expr {$row1_right - $tie_width / 2.0}]
+    rf_base_resistor xin/XRb [expr {$q1_left + 1.2}] $y0 $by1
+    pin B1 2 [expr {$q1_left - 0.975}] $by1 [expr {$q1_left}] $by2
+    pin E1 3 [expr {$q1_left - 0.925}] [expr {$uy - 0.7}] [expr {$q1_left}] [expr {$uy + 0.7}]
+    pin C1 3 [expr {$q1_left - 0.925}] $cy1 [expr {$q1_left}] $cy2
+
+    # gain stages, each with its coupling MIM in front
+    set left [expr {$row1_right + 1.5}]
+    set c_node [list [expr {$q1_right - 1.0}] [expr {$q1_right + 0.925}]]
+    foreach stage {xg2 xg3} {
+        lassign [cap_span $stage/XCc] w l
+        set cc [cap_at $stage/XCc [expr {$left + 0.6}] [expr {$uy - $l / 2.0}]]
+        lassign [part $cc bottom] mx1 my1 mx2 my2
+        plate_lead $cc {*}[lindex $c_node 0] $cy1 [lindex $c_node 1] $cy2
+        set units [devices $stage/XQ*]
+        set after [expr {$stage eq "xg2" ? [devices xbias/XQR23] : {}}]
+        lassign [rf_row [expr {$mx2 + 1.5}] $uy $units {} $after] row_left first_x unit_left after_x row_right
+        set unit_right [expr {$unit_left + ([llength $units] - 1) * $hbt_pitch_x}]
+        foreach path $after {
+            rf_reference $path $after_x $uy $y0
+            rect metal2 $unit_right [expr {$uy - 0.785}] $after_x [expr {$uy + 0.77}]
+        }
+        lappend straps [expr {$row_left + $tie_width / 2.0}] [expr {$row_right - $tie_width / 2.0}]
+        rect metal3 [expr {$row_left}] [expr {$uy - 0.785}] [expr {$row_right}] [expr {$uy + 0.77}]
+
+        # coupling MIM bottom plate to the base bus
+        rect metal5 $mx2 $by1 [expr {$unit_left - 0.3}] $by2
+        vias 2 5 [expr {$unit_left - 0.975}] $by1 [expr {$unit_left - 0.3}] $by2
+        rf_base_resistor $stage/XRb [expr {$unit_left + 1.2}] $y0 $by1
+        set c_node [list [expr {$unit_right - 1.0}] [expr {$unit_right + 0.925}]]
+        set stage_right($stage) $unit_right
+        set left [expr {$row_right + 1.5}]
+    }
+    pin C2 3 [expr {$stage_right(xg2) - 0.9}] $cy1 [expr {$stage_right(xg2)}] $cy2
+    pin C3 3 [expr {$stage_right(xg3) - 0.9}] $cy1 [expr {$stage_right(xg3)}] $cy2
+
+    # output DC block
+    lassign [cap_span XCout] w l
+    set cout [cap_at XCout [expr {$left + 0.6}] [expr {$uy - $l / 2.0}]]
+    plate_lead $cout {*}[lindex $c_node 0] $cy1 [lindex $c_node 1] $cy2
+    lassign [part $cout bottom] mx1 my1 mx2 my2
+    rect metal5 [expr {$mx2 - 2.0}] [expr {$my1 - 1.0}] $mx2 $my1
+    pin RFOUT 5 [expr {$mx2 - 2.0}] [expr {$my1 - 1.0}] $mx2 [expr {$my1 - 0.2}]
+    set right $mx2
+
+    # substrate bar, emitter straps and ties
+    hwire metal3 [expr {($vy1 + $vy2) / 2.0}] [expr {[spine_x VSS] - 0.3}] $right [expr {$vy2 - $vy1}]
+    spine_tap VSS [expr {($vy1 + $vy2) / 2.0}]
+    vias 3 4 [expr {[spine_x VSS] - 0.3}] $vy1 [expr {[spine_x VSS] + 0.3}] $vy2
+    foreach x $straps {
+        vwire metal3 $x $vy1 [expr {$uy + 0.77}] 0.6
+        vias 1 3 [expr {$x - 0.3}] [expr {$uy - 3.0}] [expr {$x + 0.3}] [expr {$uy + 3.4}]
+    }
+
+    # bias feeds from their spines
+    dict for {net y} $feed_y {
+        if {![info exists feed_end($net)]} continue
+        hwire metal3 [expr {$y0 + $y}] [expr {[spine_x $net] - 0.3}] [expr {$feed_end($net) + 0.3}] $feed_width
+        vias 3 4 [expr {[spine_x $net] - 0.3}] [expr {$y0 + $y - 0.25}] [expr {[spine_x $net] + 0.3}] [expr {$y0 + $y + 0.25}]
+        spine_tap $net [expr {$y0 + $y}]
+    }
+    set rf_pins(c1) [list [expr {$q1_right - 1.0}] [expr {$q1_right + 0.925}]]
+    set rf_pins(stages) [list [list $q1_left $q1_right] [list $stage_right(xg2)] [list $stage_right(xg3)]]
+    return [list $right $cy2]
+}
+
+# ---------------------------------------------------------------------------
+# Supply filters and the tank MIM
+#
+# Over the rows lie the tank MIM of the input stage, a VDD bar on Metal5,
+# each stage's silicided filter resistor, and its filter MIM, whose bottom
+# plates join a VSS bar on Metal5 along their top.
+
+set filter_resistors {XRf1 XRf2 XRf3}
+set filter_caps {XCd1 XCd2 XCd3}
+
+proc supply_block {y nodes c1_node right_limit} {
+    global rf_pins filter_resistors filter_caps device
+    set vdd_y [expr {$y + 9.5}]
+
+    # tank MIM over the input stage's collector bus
+    lassign [cap_span XCt1] w l
+    lassign $c1_node sx1 sy1 sx2 sy2
+    set ct [cap_at XCt1 [expr {$sx1 - 1.6 - $w}] [expr {$y + 2.1}]]
+    plate_lead $ct $sx1 $sy1 $sx2 $sy2
+    lassign [part $ct bottom] bx1 by1 bx2 by2
+    set vc1_x [expr {$bx1 + 1.0}]
+    rect metal5 [expr {$vc1_x - 0.6}] $by2 [expr {$vc1_x + 0.6}] [expr {$vdd_y - 1.6}]
+    vias 4 5 [expr {$vc1_x - 0.6}] [expr {$vdd_y - 2.6}] [expr {$vc1_x + 0.6}] [expr {$vdd_y - 1.6}]
+
+    # VDD bar
+    hwire metal5 [expr {$vdd_y + 1.0}] [expr {[spine_x VDD] - 0.3}] $right_limit 2.0
+    vias 4 5 [expr {[spine_x VDD] - 0.3}] $vdd_y [expr {[spine_x VDD] + 0.3}] [expr {$vdd_y + 2.0}]
+    spine_tap VDD [expr {$vdd_y + 1.0}]
+
+    # one filter for each stage, its MIM's right edge over the stage's output
+    set cap_y [expr {$vdd_y + 8.5}]
+    set top_y $cap_y
+    foreach resistor $filter_resistors cap $filter_caps node $nodes stage {1 2 3} {
+        lassign [cap_span $cap] w l
+        set cd [cap_at $cap [expr {$node + 4.0 - $w}] $cap_y]
+        lassign [part $cd top] tx1 ty1 tx2 ty2
+        lassign [part $cd bottom] bx1 by1 bx2 by2
+        set lx [expr {$tx2 - 1.0}]
+        rect metal6 [expr {$lx - 1.0}] [expr {$by1 - 2.2}] [expr {$lx + 1.0}] [expr {$ty1 + 1.0}]
+        vias 4 6 [expr {$lx - 1.0}] [expr {$by1 - 2.2}] [expr {$lx + 1.0}] [expr {$by1 - 0.6}]
+        set top_y [expr {max($top_y, $by2)}]
+        set plate($stage) [list $bx1 $by2 $bx2]
+
+        # filter resistor under the MIM, VDD end down to the bar
+        set path $resistor
+        lassign [nodes_of $path] supply filtered
+        set cell [pcell rsil w [size_of $path w] l [size_of $path l]]
+        drawn $path
+        lassign $device($cell,body) rx1 ry1 rx2 ry2
+        set rw [expr {$rx2 - $rx1}]
+        set id [place $cell [expr {$lx - 2.0 - $rw - $rx1}] [expr {$vdd_y + 3.5 - $ry1}]]
+        set low [part $id ends 0]
+        set high [part $id ends 1]
+        rect metal1 [lindex $low 0] [expr {[lindex $low 1] - 0.1}] [lindex $low 2] [expr {[lindex $low 3] + 0.1}]
+        vias 1 5 [lindex $low 0] [expr {[lindex $low 1] - 0.1}] [lindex $low 2] [expr {[lindex $low 3] + 0.1}]
+        rect metal5 [lindex $low 0] [expr {$vdd_y + 1.0}] [lindex $low 2] [lindex $low 3]
+        rect metal1 [lindex $high 0] [expr {[lindex $high 1] - 0.1}] [lindex $high 2] [expr {[lindex $high 3] + 0.1}]
+        vias 1 4 [lindex $high 0] [expr {[lindex $high 1] - 0.1}] [lindex $high 2] [expr {[lindex $high 3] + 0.1}]
+        rect metal4 [lindex $high 0] [expr {[lindex $high 1] - 0.1}] [expr {$lx + 1.0}] [expr {$by1 - 0.6}]
+        pin VC$stage 4 [expr {$lx - 1.0}] [expr {$by1 - 2.2}] [expr {$lx + 1.0}] [expr {$by1 - 0.6}]
+        if {$stage == 1} {
+            rect metal4 [expr {$vc1_x - 0.6}] [expr {$vdd_y - 2.6}] [expr {$vc1_x + 0.6}] [expr {$by1 - 1.3}]
+            rect metal4 [expr {$vc1_x - 0.6}] [expr {$by1 - 2.0}] [expr {$lx - 1.0}] [expr {$by1 - 1.3}]
+        }
+    }
+
+    # VSS bar over the filter MIMs
+    set bar_y [expr {$top_y + 1.0}]
+    hwire metal5 $bar_y [expr {[spine_x VSS] - 0.3}] [lindex $plate(3) 2] 1.6
+    foreach stage {1 2 3} {
+        lassign $plate($stage) bx1 by2 bx2
+        rect metal5 $bx1 [expr {$by2 - 0.1}] $bx2 $bar_y
+    }
+    vias 4 5 [expr {[spine_x VSS] - 0.3}] [expr {$bar_y - 0.8}] [expr {[spine_x VSS] + 0.3}] [expr {$bar_y + 0.8}]
+    spine_tap VSS $bar_y
+    return [expr {$bar_y + 0.8}]
+}
+
+# ---------------------------------------------------------------------------
+# Core
+
+load lvb_core
+set rf_devices [concat [devices xin/*] [devices xg2/*] [devices xg3/*] [devices xbias/XQR*] \
+    [devices XCout] [devices XCt1] [devices XRf*] [devices XCd*]]
+set outward [shared_nets [plan_bias $rf_devices] {VDD VSS VB1 VB23 HG xbias/br1 xbias/br23}]
+foreach net $outward { spine_x $net }
+set left [expr {[dict size $spines] * $spine_pitch + 2.0}]
+
+# bias rows, RF stages over them, supply filters on top
+set bias_top [bias_block $left 0 $outward]
+lassign [rf_block $left [expr {$bias_top + 3.0}]] rf_right rf_top
+lassign $rf_pins(stages) first second third
+set c1_node [list [lindex $rf_pins(c1) 0] [expr {$rf_top - 1.2}] [lindex $rf_pins(c1) 1] $rf_top]
+set core_top [supply_block $rf_top [list [lindex $first 1] [lindex $second 0] [lindex $third 0]] $c1_node $rf_right]
+draw_spines
+
+# supply and mode pins on their spines, the probed PTAT node on its trunk
+foreach net {VDD VSS HG} {
+    set x [spine_x $net]
+    set y [tcl::mathfunc::max {*}[lindex [dict get $spines $net] 1]]
+    pin $net 4 [expr {$x - 0.3}] [expr {$y - 1.0}] [expr {$x + 0.3}] [expr {$y - 0.2}]
+}
+lassign $ep_trunk x y
+pin xptat_ep 4 [expr {$x - 0.3}] [expr {$y - 2.0}] [expr {$x + 0.3}] [expr {$y - 1.0}]
+
+# write the layout and the list of drawn devices
+select top cell
+gds write $build/lvb_core.gds
+write_drawn $build/drawn.spice
+set missing [lmap path $device_paths {expr {$path in $drawn ? [continue] : $path}}]
+if {$missing ne ""} { puts "lvb_core.tcl: not drawn: $missing" }
+puts "lvb_core.tcl: wrote $build/lvb_core.gds"
+quit -noprompt
