@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists sim check signoff clean
+.PHONY: all netlists layout layout-picture sim check signoff clean
 
 all: netlists
 
@@ -24,6 +24,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit" >&2; rm -f $@; exit 1; }
+
+# core layout from the netlists and the kit's cells
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/lvb_core.gds
+
+build/layout/lvb_core.gds: layout/lvb_core.tcl layout/pcell.py spice/lvb_core.spice $(NETLISTS)
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lvb_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep -h '^lvb_core.tcl:' build/layout/magic.log || { tail -n 20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# picture of the layout for the documents
+layout-picture: build/layout/lvb_core.gds
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/lvb_core_layout.png -rd width=1400
 
 # main figures at the typical corner
 sim: netlists $(VENV)/.stamp

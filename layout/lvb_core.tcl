@@ -925,10 +925,11 @@ set feed_y {VB1 1.0 xbias/br1 2.0 VB23 3.0 xbias/br23 4.0}
 set feed_width 0.5
 set rb_bottom 5.2               ;# base feed resistor body, over the feeds
 set vss_bar {9.6 11.1}
-set base_bus {-4.65 -3.45}      ;# around each unit's origin
-set collector_bus {4.1 5.3}
+set base_bus {-4.25 -3.65}      ;# around each unit's origin
+set collector_bus {4.1 5.1}
 set unit_y 16.45                ;# row origin over the RF block's bottom
 set tie_width 0.6
+set stack_height 1.8            ;# TopMetal1 is at least 1.64 um wide
 
 # MIM with its lower left MIM corner at x y
 proc cap_at {path x y} {
@@ -959,8 +960,14 @@ proc rf_units {paths x0 uy} {
     foreach path $paths {
         set x [expr {$x0 + $k * $hbt_pitch_x}]
         place $cell $x $uy
-        rect metal1 [expr {$x - 0.925}] [expr {$uy + 1.01}] [expr {$x + 0.925}] [expr {$uy + [lindex $collector_bus 0] + 0.1}]
-        rect metal1 [expr {$x - 0.975}] [expr {$uy + [lindex $base_bus 1] - 0.1}] [expr {$x + 0.975}] [expr {$uy - 1.02}]
+        set cy1 [expr {$uy + [lindex $collector_bus 0]}]
+        set cy2 [expr {$uy + [lindex $collector_bus 1]}]
+        set by1 [expr {$uy + [lindex $base_bus 0]}]
+        set by2 [expr {$uy + [lindex $base_bus 1]}]
+        rect metal1 [expr {$x - 0.4}] [expr {$uy + 1.01}] [expr {$x + 0.4}] $cy2
+        vias 1 4 [expr {$x - 0.4}] $cy1 [expr {$x + 0.4}] $cy2
+        rect metal1 [expr {$x - 0.4}] $by1 [expr {$x + 0.4}] [expr {$uy - 1.02}]
+        vias 1 2 [expr {$x - 0.4}] $by1 [expr {$x + 0.4}] $by2
         lappend xs $x
         incr k
     }
@@ -968,13 +975,9 @@ proc rf_units {paths x0 uy} {
     set left [expr {[lindex $xs 0] - 0.975}]
     set right [expr {[lindex $xs end] + 0.975}]
 
-    # collector bus on Metal1 to Metal3, base bus on Metal1 and Metal2
-    set cy1 [expr {$uy + [lindex $collector_bus 0]}]
-    set cy2 [expr {$uy + [lindex $collector_bus 1]}]
-    vias 1 3 $left $cy1 $right $cy2
-    set by1 [expr {$uy + [lindex $base_bus 0]}]
-    set by2 [expr {$uy + [lindex $base_bus 1]}]
-    vias 1 2 $left $by1 $right $by2
+    # collector bus on Metal4 and base bus on Metal2, narrow and away from the substrate
+    rect metal4 $left $cy1 $right $cy2
+    rect metal2 $left $by1 $right $by2
 
     # emitter bar
     rect metal2 [expr {[lindex $xs 0] - 0.925}] [expr {$uy - 0.785}] [expr {[lindex $xs end] + 0.925}] [expr {$uy + 0.77}]
@@ -1028,7 +1031,8 @@ proc rf_base_resistor {path x y0 bus_bottom} {
     set low [part $id ends 0]
     set high [part $id ends 1]
     set cx [centre_x $low]
-    rect metal1 [expr {$cx - 0.25}] [expr {[lindex $high 1] - 0.05}] [expr {$cx + 0.25}] [expr {$bus_bottom + 0.5}]
+    rect metal1 [expr {$cx - 0.25}] [expr {[lindex $high 1] - 0.05}] [expr {$cx + 0.25}] [expr {$bus_bottom + 0.6}]
+    vias 1 2 [expr {$cx - 0.25}] $bus_bottom [expr {$cx + 0.25}] [expr {$bus_bottom + 0.6}]
     set fy [expr {$y0 + [dict get $feed_y $feed]}]
     rect metal1 [expr {$cx - 0.25}] [expr {$fy - 0.25}] [expr {$cx + 0.25}] [expr {[lindex $low 3] + 0.05}]
     vias 1 3 [expr {$cx - 0.25}] [expr {$fy - 0.25}] [expr {$cx + 0.25}] [expr {$fy + 0.25}]
@@ -1036,12 +1040,26 @@ proc rf_base_resistor {path x y0 bus_bottom} {
 }
 
 # Stack from a Metal3 bus up to TopMetal1, and a TopMetal1 lead to a MIM top plate
+proc c_stack {x1 y1 x2 y2} {
+    vias 4 5 $x1 $y1 $x2 $y2
+    rect metal5 $x1 $y1 $x2 [expr {$y1 + $::stack_height}]
+    vias 5 6 $x1 $y1 $x2 [expr {$y1 + $::stack_height}]
+}
+
+# Collector bus to a MIM on its right, whose top plate spans the bus
 proc plate_lead {id x1 y1 x2 y2} {
-    vias 3 5 $x1 $y1 $x2 $y2
-    rect metal5 $x1 $y1 $x2 [expr {$y1 + 1.6}]
-    vias 5 6 $x1 $y1 $x2 [expr {$y1 + 1.6}]
+    c_stack $x1 $y1 $x2 $y2
     lassign [part $id top] tx1 ty1 tx2 ty2
-    rect metal6 [expr {min($x1, $tx1)}] [expr {min($y1, $ty1 + 1.0)}] [expr {max($x2, $tx1 + 2.0)}] [expr {max($y1 + 1.6, $ty1 + 3.0)}]
+    rect metal6 $x1 $y1 [expr {$tx1 + 1.0}] [expr {$y1 + $::stack_height}]
+}
+
+# MIM placed so that its top plate spans a collector stack's height
+proc cap_beside {path x cy1} {
+    global device
+    set cell [mim_cell $path]
+    lassign $device($cell,mim) mx1 my1 mx2 my2
+    lassign $device($cell,top) tx1 ty1 tx2 ty2
+    return [cap_at $path $x [expr {$cy1 + $::stack_height + ($my2 - $ty2) + 0.2 - ($my2 - $my1)}]]
 }
 
 # A row of units between tie strips; returns {row_left units_left units_right row_right unit_x}
@@ -1093,14 +1111,14 @@ proc rf_block {x0 y0} {
     rf_base_resistor xin/XRb [expr {$q1_left + 1.2}] $y0 $by1
     pin B1 2 [expr {$q1_left - 0.975}] $by1 [expr {$q1_left}] $by2
     pin E1 3 [expr {$q1_left - 0.925}] [expr {$uy - 0.7}] [expr {$q1_left}] [expr {$uy + 0.7}]
-    pin C1 3 [expr {$q1_left - 0.925}] $cy1 [expr {$q1_left}] $cy2
+    pin C1 4 [expr {$q1_left - 0.925}] $cy1 [expr {$q1_left}] $cy2
 
     # gain stages, each with its coupling MIM in front
     set left [expr {$row1_right + 1.5}]
     set c_node [list [expr {$q1_right - 1.0}] [expr {$q1_right + 0.925}]]
     foreach stage {xg2 xg3} {
         lassign [cap_span $stage/XCc] w l
-        set cc [cap_at $stage/XCc [expr {$left + 0.6}] [expr {$uy - $l / 2.0}]]
+        set cc [cap_beside $stage/XCc [expr {$left + 0.6}] $cy1]
         lassign [part $cc bottom] mx1 my1 mx2 my2
         plate_lead $cc {*}[lindex $c_node 0] $cy1 [lindex $c_node 1] $cy2
         set units [devices $stage/XQ*]
@@ -1115,19 +1133,20 @@ proc rf_block {x0 y0} {
         rect metal3 [expr {$row_left}] [expr {$uy - 0.785}] [expr {$row_right}] [expr {$uy + 0.77}]
 
         # coupling MIM bottom plate to the base bus
-        rect metal5 $mx2 $by1 [expr {$unit_left - 0.3}] $by2
+        rect metal5 [expr {$mx2 - 1.5}] $by1 [expr {$unit_left - 0.3}] $by2
+        rect metal5 [expr {$mx2 - 1.5}] $by1 $mx2 $my1
         vias 2 5 [expr {$unit_left - 0.975}] $by1 [expr {$unit_left - 0.3}] $by2
         rf_base_resistor $stage/XRb [expr {$unit_left + 1.2}] $y0 $by1
         set c_node [list [expr {$unit_right - 1.0}] [expr {$unit_right + 0.925}]]
         set stage_right($stage) $unit_right
         set left [expr {$row_right + 1.5}]
     }
-    pin C2 3 [expr {$stage_right(xg2) - 0.9}] $cy1 [expr {$stage_right(xg2)}] $cy2
-    pin C3 3 [expr {$stage_right(xg3) - 0.9}] $cy1 [expr {$stage_right(xg3)}] $cy2
+    pin C2 4 [expr {$stage_right(xg2) - 0.9}] $cy1 [expr {$stage_right(xg2)}] $cy2
+    pin C3 4 [expr {$stage_right(xg3) - 0.9}] $cy1 [expr {$stage_right(xg3)}] $cy2
 
     # output DC block
     lassign [cap_span XCout] w l
-    set cout [cap_at XCout [expr {$left + 0.6}] [expr {$uy - $l / 2.0}]]
+    set cout [cap_beside XCout [expr {$left + 0.6}] $cy1]
     plate_lead $cout {*}[lindex $c_node 0] $cy1 [lindex $c_node 1] $cy2
     lassign [part $cout bottom] mx1 my1 mx2 my2
     rect metal5 [expr {$mx2 - 2.0}] [expr {$my1 - 1.0}] $mx2 $my1
@@ -1167,14 +1186,14 @@ set filter_caps {XCd1 XCd2 XCd3}
 
 proc supply_block {y nodes c1_node right_limit} {
     global rf_pins filter_resistors filter_caps device
-    set vdd_y [expr {$y + 9.5}]
-
-    # tank MIM over the input stage's collector bus
+    # tank MIM over the input stage's collector stack
     lassign [cap_span XCt1] w l
     lassign $c1_node sx1 sy1 sx2 sy2
-    set ct [cap_at XCt1 [expr {$sx1 - 1.6 - $w}] [expr {$y + 2.1}]]
-    plate_lead $ct $sx1 $sy1 $sx2 $sy2
+    set ct [cap_at XCt1 [expr {($sx1 + $sx2 - $w) / 2.0}] [expr {$sy2 + 1.8}]]
+    lassign [part $ct top] tx1 ty1 tx2 ty2
+    rect metal6 $sx1 $sy1 $sx2 [expr {$ty1 + 0.5}]
     lassign [part $ct bottom] bx1 by1 bx2 by2
+    set vdd_y [expr {$by2 + 3.0}]
     set vc1_x [expr {$bx1 + 1.0}]
     rect metal5 [expr {$vc1_x - 0.6}] $by2 [expr {$vc1_x + 0.6}] [expr {$vdd_y - 1.6}]
     vias 4 5 [expr {$vc1_x - 0.6}] [expr {$vdd_y - 2.6}] [expr {$vc1_x + 0.6}] [expr {$vdd_y - 1.6}]
@@ -1205,7 +1224,7 @@ proc supply_block {y nodes c1_node right_limit} {
         drawn $path
         lassign $device($cell,body) rx1 ry1 rx2 ry2
         set rw [expr {$rx2 - $rx1}]
-        set id [place $cell [expr {$lx - 2.0 - $rw - $rx1}] [expr {$vdd_y + 3.5 - $ry1}]]
+        set id [place $cell [expr {$lx + 2.0 - $rx1}] [expr {$vdd_y + 3.5 - $ry1}]]
         set low [part $id ends 0]
         set high [part $id ends 1]
         rect metal1 [lindex $low 0] [expr {[lindex $low 1] - 0.1}] [lindex $low 2] [expr {[lindex $low 3] + 0.1}]
@@ -1213,7 +1232,7 @@ proc supply_block {y nodes c1_node right_limit} {
         rect metal5 [lindex $low 0] [expr {$vdd_y + 1.0}] [lindex $low 2] [lindex $low 3]
         rect metal1 [lindex $high 0] [expr {[lindex $high 1] - 0.1}] [lindex $high 2] [expr {[lindex $high 3] + 0.1}]
         vias 1 4 [lindex $high 0] [expr {[lindex $high 1] - 0.1}] [lindex $high 2] [expr {[lindex $high 3] + 0.1}]
-        rect metal4 [lindex $high 0] [expr {[lindex $high 1] - 0.1}] [expr {$lx + 1.0}] [expr {$by1 - 0.6}]
+        rect metal4 [expr {$lx - 1.0}] [expr {[lindex $high 1] - 0.1}] [lindex $high 2] [expr {$by1 - 0.6}]
         pin VC$stage 4 [expr {$lx - 1.0}] [expr {$by1 - 2.2}] [expr {$lx + 1.0}] [expr {$by1 - 0.6}]
         if {$stage == 1} {
             rect metal4 [expr {$vc1_x - 0.6}] [expr {$vdd_y - 2.6}] [expr {$vc1_x + 0.6}] [expr {$by1 - 1.3}]
@@ -1247,7 +1266,7 @@ set left [expr {[dict size $spines] * $spine_pitch + 2.0}]
 set bias_top [bias_block $left 0 $outward]
 lassign [rf_block $left [expr {$bias_top + 3.0}]] rf_right rf_top
 lassign $rf_pins(stages) first second third
-set c1_node [list [lindex $rf_pins(c1) 0] [expr {$rf_top - 1.2}] [lindex $rf_pins(c1) 1] $rf_top]
+set c1_node [list [lindex $rf_pins(c1) 0] [expr {$rf_top - 1.0}] [lindex $rf_pins(c1) 1] [expr {$rf_top - 1.0 + $stack_height}]]
 set core_top [supply_block $rf_top [list [lindex $first 1] [lindex $second 0] [lindex $third 0]] $c1_node $rf_right]
 draw_spines
 
