@@ -930,6 +930,7 @@ set collector_bus {4.1 5.1}
 set unit_y 16.45                ;# row origin over the RF block's bottom
 set tie_width 0.6
 set stack_height 1.8            ;# TopMetal1 is at least 1.64 um wide
+set strap 1.2                   ;# emitter straps from the rows to the substrate bar
 
 # MIM with its lower left MIM corner at x y
 proc cap_at {path x y} {
@@ -1078,7 +1079,7 @@ proc rf_row {left uy units before after} {
 }
 
 proc rf_block {x0 y0} {
-    global unit_y vss_bar feed_y feed_width feed_end hbt_pitch_x tie_width base_bus collector_bus rf_pins
+    global unit_y vss_bar feed_y feed_width feed_end hbt_pitch_x tie_width base_bus collector_bus rf_pins strap
     set uy [expr {$y0 + $unit_y}]
     set by1 [expr {$uy + [lindex $base_bus 0]}]
     set by2 [expr {$uy + [lindex $base_bus 1]}]
@@ -1158,7 +1159,7 @@ proc rf_block {x0 y0} {
     spine_tap VSS [expr {($vy1 + $vy2) / 2.0}]
     vias 3 4 [expr {[spine_x VSS] - 0.3}] $vy1 [expr {[spine_x VSS] + 0.3}] $vy2
     foreach x $straps {
-        vwire metal3 $x $vy1 [expr {$uy + 0.77}] 0.6
+        vwire metal3 $x $vy1 [expr {$uy + 0.77}] $strap
         vias 1 3 [expr {$x - 0.3}] [expr {$uy - 3.0}] [expr {$x + 0.3}] [expr {$uy + 3.4}]
     }
 
