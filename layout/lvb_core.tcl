@@ -925,8 +925,8 @@ set feed_y {VB1 1.0 xbias/br1 2.0 VB23 3.0 xbias/br23 4.0}
 set feed_width 0.5
 set rb_bottom 5.2               ;# base feed resistor body, over the feeds
 set vss_bar {9.6 11.1}
-set base_bus {-4.25 -3.65}      ;# around each unit's origin
-set collector_bus {4.1 5.1}
+set base_bus {-2.4 -1.8}        ;# Metal2 over the units, just under their base strips
+set collector_bus {1.6 2.6}     ;# Metal4 over the units, just above their collector strips
 set unit_y 16.45                ;# row origin over the RF block's bottom
 set tie_width 0.6
 set stack_height 1.8            ;# TopMetal1 is at least 1.64 um wide
