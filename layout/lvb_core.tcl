@@ -15,10 +15,9 @@ set track_pitch 0.8
 set spine 0.6                   ;# Metal4 spines joining rows
 set spine_pitch 1.2
 
-# Terminals of the kit's npn13G2 cell, around its origin
-set npn(base) {-0.975 -1.26 0.975 -1.02}
-set npn(collector) {-0.925 1.01 0.925 1.25}
-set npn(emitter) {-0.925 -0.785 0.925 0.77}
+# The kit's npn13G2 cell spans -3.35 to 3.35 and -3.33 to 3.78 around its
+# origin. Its base strip (Metal1) lies at y -1.26 to -1.02, its collector
+# strip at 1.01 to 1.25, and its emitter (Metal2) at -0.785 to 0.77.
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -218,29 +217,21 @@ proc pin {text level x1 y1 x2 y2} {
     label $text FreeSans 0.3 0 0 0 c [metal $level]
 }
 
-# Place a cell with its origin at x y; orientations 0 180 h v
-proc place {cell x y {orient 0}} {
+# Place a cell with its origin at x y
+proc place {cell x y} {
     global placed
     set x [snap $x]
     set y [snap $y]
-    set magic_orient [dict get {0 0 180 180 h h v v} $orient]
-    getcell $cell $magic_orient child 0 0 parent ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
     set id [llength [array names placed]]
-    set placed($id) [list $cell $x $y $orient]
+    set placed($id) [list $cell $x $y]
     return $id
 }
 
 # A rectangle of a placed cell in layout coordinates
 proc moved {id rectangle} {
-    lassign $::placed($id) cell x y orient
+    lassign $::placed($id) cell x y
     lassign $rectangle x1 y1 x2 y2
-    switch $orient {
-        0 { set r [list $x1 $y1 $x2 $y2] }
-        180 { set r [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]] }
-        h { set r [list [expr {-$x2}] $y1 [expr {-$x1}] $y2] }
-        v { set r [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]] }
-    }
-    lassign $r x1 y1 x2 y2
     return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
 }
 
@@ -270,14 +261,11 @@ proc drawn {args} {
 # above the row. The channel holds one Metal3 track for each net, and a net
 # that several rows share runs on to its Metal4 spine at the left edge.
 
-set rows {}
 set spines {}
 set spine_left 0.0
 
-proc row_begin {name y} {
+proc row_begin {y} {
     global row
-    set row(name) $name
-    set row(y) $y
     set row(pins) {}
     set row(top) $y
     set row(right) 0
@@ -291,11 +279,6 @@ proc row_reach {top right} {
     global row
     set row(top) [expr {max($row(top), $top)}]
     set row(right) [expr {max($row(right), $right)}]
-}
-
-proc row_end {} {
-    global row rows
-    lappend rows [list $row(name) $row(pins) $row(top) $row(right)]
 }
 
 proc spine_x {net} {
@@ -378,7 +361,7 @@ set mos_gap 1.6                 ;# between devices in a row
 set gate_bar {-0.95 -0.1}       ;# poly bar under the active, relative to its bottom
 set gate_strap {-0.8 -0.3}
 
-# Place one MOS PCell with its active's lower left at x y; returns its right edge
+# Place one MOS PCell with its active's lower left at x y; returns {id left bottom right top}
 proc mos_place {cell x y nets gate_net} {
     global device gate_bar gate_strap lane
     lassign $device($cell,active) ax1 ay1 ax2 ay2
@@ -389,8 +372,7 @@ proc mos_place {cell x y nets gate_net} {
     set length [expr {[lindex $gates 0 2] - [lindex $gates 0 0]}]
 
     # gate bar, contacts and strap
-    set bar_left [expr {$left - 0.9}]
-    rect poly $bar_left [expr {$bottom + [lindex $gate_bar 0]}] [expr {$right + 0.05}] [expr {$bottom + [lindex $gate_bar 1]}]
+    rect poly [expr {$left - 0.9}] [expr {$bottom + [lindex $gate_bar 0]}] [expr {$right + 0.05}] [expr {$bottom + [lindex $gate_bar 1]}]
     set contacts [list [expr {$left - 0.57}]]
     if {$length >= 0.5} {
         foreach gate $gates { lappend contacts [centre_x [moved $id $gate]] }
@@ -460,21 +442,15 @@ set bus_y {base -2.2 emitter 0.0 collector 2.2}
 set bus_width 0.5
 set trunk_offset {base -2.2 collector -1.0 emitter 0.2}
 
-proc npn_pads {x y {which {base emitter collector}}} {
+proc npn_pads {x y} {
     global pad_offset
     set xb [expr {$x - $pad_offset}]
     set xe [expr {$x + $pad_offset}]
-    if {"base" in $which} {
-        rect metal1 [expr {$xb - 0.25}] [expr {$y - 2.45}] [expr {$xb + 0.25}] [expr {$y - 1.02}]
-        vias 1 3 [expr {$xb - 0.2}] [expr {$y - 2.45}] [expr {$xb + 0.2}] [expr {$y - 1.95}]
-    }
-    if {"collector" in $which} {
-        rect metal1 [expr {$xb - 0.25}] [expr {$y + 1.01}] [expr {$xb + 0.25}] [expr {$y + 2.45}]
-        vias 1 3 [expr {$xb - 0.2}] [expr {$y + 1.95}] [expr {$xb + 0.2}] [expr {$y + 2.45}]
-    }
-    if {"emitter" in $which} {
-        vias 2 3 [expr {$xe - 0.2}] [expr {$y - 0.25}] [expr {$xe + 0.2}] [expr {$y + 0.25}]
-    }
+    rect metal1 [expr {$xb - 0.25}] [expr {$y - 2.45}] [expr {$xb + 0.25}] [expr {$y - 1.02}]
+    vias 1 3 [expr {$xb - 0.2}] [expr {$y - 2.45}] [expr {$xb + 0.2}] [expr {$y - 1.95}]
+    rect metal1 [expr {$xb - 0.25}] [expr {$y + 1.01}] [expr {$xb + 0.25}] [expr {$y + 2.45}]
+    vias 1 3 [expr {$xb - 0.2}] [expr {$y + 1.95}] [expr {$xb + 0.2}] [expr {$y + 2.45}]
+    vias 2 3 [expr {$xe - 0.2}] [expr {$y - 0.25}] [expr {$xe + 0.2}] [expr {$y + 0.25}]
 }
 
 # Short a dummy's terminals on Metal1
@@ -651,7 +627,7 @@ proc segments {length} {
     return $count
 }
 
-# Metal1 pad and via over a resistor end; returns its centre
+# Metal1 pad over a resistor end; returns its centre
 proc end_pad {rectangle} {
     lassign $rectangle x1 y1 x2 y2
     set cx [centre_x $rectangle]
@@ -750,7 +726,7 @@ proc mim {path x y} {
 #
 # Every PMOS that mirrors PBIAS with the mirror's finger shares one long
 # device. Its drain strips are dealt out so that each device's drains spread
-# evenly over the row, the PTAT mirror pair at its centre. A dummy of two
+# evenly over the row, which puts the PTAT mirror pair at its centre. A dummy of two
 # fingers with its gate on VDD closes each end.
 
 proc leg_devices {} {
@@ -802,10 +778,6 @@ proc leg_row {x y} {
 
 # ---------------------------------------------------------------------------
 # Generic MOS rows
-
-proc mos_kind {path} {
-    return [expr {[string match *pmos [model_of $path]] ? "pmos" : "nmos"}]
-}
 
 proc mos_row {paths kind x y} {
     global mos_gap
@@ -860,7 +832,7 @@ set row_space 3.2               ;# from a channel's top to the next row's active
 
 proc bias_block {x y outward} {
     global row_space
-    row_begin base $y
+    row_begin $y
     lassign [ptat_array $x $y] right top
     foreach path $::bias_rows(base) {
         set right [expr {$right + 2.0}]
@@ -869,21 +841,18 @@ proc bias_block {x y outward} {
             default { set right [resistor $path [expr {$right + 0.9}] [expr {$y + 1.3}]] }
         }
     }
-    row_end
     set y [expr {[channel $::row(pins) [expr {$::row(top) + 1.0}] $outward] + $row_space}]
 
     foreach kind {nmos pmos} {
-        row_begin $kind $y
+        row_begin $y
         mos_row $::bias_rows($kind) $kind $x $y
-        row_end
         set y [expr {[channel $::row(pins) [expr {$::row(top) + 1.0}] $outward] + $row_space}]
     }
 
-    row_begin legs $y
+    row_begin $y
     leg_row [expr {$x + 1.0}] $y
     rect nwell [expr {$x + 0.2}] [expr {$y - 2.4}] [expr {$::row(right) + 0.4}] [expr {$::row(top) + 0.35}]
     row_tie ntap VDD [expr {$x + 1.0}] $::row(right) [expr {$y - 2.0}]
-    row_end
     return [channel $::row(pins) [expr {$::row(top) + 1.0}] $outward]
 }
 
@@ -913,10 +882,12 @@ proc plan_bias {rf} {
 # ---------------------------------------------------------------------------
 # RF stages
 #
-# Each stage is one row of unit HBTs between substrate tie strips. The
-# collectors rise on full-width Metal1 into a collector bus over the row,
-# the bases fall into a base bus under it, and the emitters join on a
-# Metal2 and Metal3 bar through the row. Reference HBTs stand at the ends of
+# Each stage is one row of unit HBTs between substrate tie strips. Short
+# Metal1 stubs take the collectors up to a narrow Metal4 bus and the bases
+# to a Metal2 bus, both over the units, and the emitters join on a Metal2
+# and Metal3 bar through the row. The buses stay narrow and high because
+# the first collector and the gain stage bases are the nodes whose wiring
+# capacitance costs most noise figure. Reference HBTs stand at the ends of
 # the rows that they mirror, on their own pads. Under the rows run the
 # substrate bar (VSS) and the bias feeds, and above them the tank MIM, the
 # supply filters and their MIMs.
