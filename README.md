@@ -72,6 +72,7 @@ Every open item, with its reason, is in `signoff/pending`. CI prints it.
 |---|---|
 | `xschem/` | leaf cells `lvb_input_stage`, `lvb_gain_stage`, `lvb_ptat`, `lvb_bias_dist` |
 | `spice/` | `lvb_core` (the drawn core), `lvb_lna` (the core with its coils), `lvb_coil`, `lvb_xfmr` |
+| `layout/` | Magic Tcl of the drawn core, its PCell generator and its picture script |
 | `benches/` | ngspice decks `sp`, `noise`, `startup`, `tran`, `mode` |
 | `scripts/rfmeas.py` | S-parameter, noise figure and tone measurements for the benches |
 | `signoff/` | sign-off configuration, its locked limits and the pending list |
@@ -84,6 +85,7 @@ You need the `signoff` command on PATH, with ngspice, xschem and the IHP SG13G2 
 ```
 make sim      # netlists, Python environment, main figures at the typical corner
 make check    # netlists, Python environment, measurement tests
+make layout   # core layout in build/layout/lvb_core.gds
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` runs everything that CI runs.
