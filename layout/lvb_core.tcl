@@ -250,7 +250,7 @@ proc centre_y {rectangle} { return [expr {([lindex $rectangle 1] + [lindex $rect
 
 set drawn {}
 proc drawn {args} {
-    foreach path $args { lappend ::drawn $path }
+    foreach path $args { if {$path ni $::drawn} { lappend ::drawn $path } }
 }
 
 # ---------------------------------------------------------------------------
