@@ -17,7 +17,10 @@ V1 RFIN 0 dc 0 ac 1 portnum=1 z0=50
 Cpad RFIN 0 25f
 V2 RFOUT 0 dc 0 ac 0 portnum=2 z0=50
 
-xdut RFIN RFOUT HG VDD 0 lvb_lna
+* the LNA with the core at the top level
+* The extracted core is flat, and its inner nets are probed only from here.
+xcore VDD 0 HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 lvb_core
+xcoils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 0 lvb_coils
 
 .sp lin 239 1e9 120e9
 

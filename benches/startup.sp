@@ -20,10 +20,13 @@ Rsrc RFIN 0 50
 Cpad RFIN 0 25f
 Rload RFOUT 0 50
 
-xdut RFIN RFOUT HG VDD 0 lvb_lna
+* the LNA with the core at the top level
+* The extracted core is flat, and its inner nets are probed only from here.
+xcore VDD 0 HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 lvb_core
+xcoils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 0 lvb_coils
 
 * PTAT voltage over VT ln 8
-Bratio ratio 0 v = v(xdut.xcore.xptat.ep) / (8.617333e-5 * (temper + 273.15) * ln(8))
+Bratio ratio 0 v = v(xcore.xptat.ep) / (8.617333e-5 * (temper + 273.15) * ln(8))
 
 .control
 save v(ratio) v(VDD) i(Vdd)

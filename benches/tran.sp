@@ -25,7 +25,10 @@ Rsrc src RFIN 50
 Cpad RFIN 0 25f
 Rload RFOUT 0 50
 
-xdut RFIN RFOUT HG VDD 0 lvb_lna
+* the LNA with the core at the top level
+* The extracted core is flat, and its inner nets are probed only from here.
+xcore VDD 0 HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 lvb_core
+xcoils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 0 lvb_coils
 
 * step pacer for the tone
 * ngspice keeps one maximum step for a whole run, and gear damps the tone at

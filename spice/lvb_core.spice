@@ -43,12 +43,4 @@ XCd2 VC2 VSS cap_cmim w=36e-6 l=36e-6 m=1
 XRf3 VDD VC3 VSS rsil w=5e-6 l=2e-6 m=1 b=0
 XCd3 VC3 VSS cap_cmim w=36e-6 l=36e-6 m=1
 
-* wire loads
-XCw1 INAC VSS cparasitic C=3f
-XCw2 B1 VSS cparasitic C=3f
-XCw3 C1 VSS cparasitic C=4f
-XCw4 C2 VSS cparasitic C=4f
-XCw5 C3 VSS cparasitic C=4f
-XCw6 RFOUT VSS cparasitic C=3f
-
 .ends lvb_core

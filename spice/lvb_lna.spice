@@ -1,8 +1,7 @@
 * LugVband LNA with coils
 
-.subckt lvb_lna RFIN RFOUT HG VDD VSS lb=132p le=7.3p lc1=108.5p lc2=122p lc3=111p
-
-xcore VDD VSS HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 lvb_core
+* coils outside the drawn core
+.subckt lvb_coils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VSS lb=132p le=7.3p lc1=108.5p lc2=122p lc3=111p
 
 * base-emitter transformer
 * Dots at INAC and E1, so Lb, Le and 2M add in the input loop.
@@ -13,4 +12,10 @@ xlc1 VC1 C1 lvb_coil l={lc1}
 xlc2 VC2 C2 lvb_coil l={lc2}
 xlc3 VC3 C3 lvb_coil l={lc3}
 
+.ends lvb_coils
+
+* the IP as delivered
+.subckt lvb_lna RFIN RFOUT HG VDD VSS
+xcore VDD VSS HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 lvb_core
+xcoils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VSS lvb_coils
 .ends lvb_lna

@@ -106,18 +106,6 @@ C {sg13g2_pr/cap_cmim.sym} 2800 200 0 0 {name=CB23 model=cap_cmim w=40e-6 l=40e-
 C {lab_pin.sym} 2800 170 0 0 {name=l61 sig_type=std_logic lab=VB23}
 C {lab_pin.sym} 2800 230 0 0 {name=l62 sig_type=std_logic lab=VSS}
 T {VB23 bypass, about 2.4 pF} 2860 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3200 -30 0 0 {name=l63 sig_type=std_logic lab=VB1}
-C {lab_pin.sym} 3200 30 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {wire load to Q1} 3260 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3200 170 0 0 {name=l65 sig_type=std_logic lab=VB23}
-C {lab_pin.sym} 3200 230 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {wire load to Q2 and Q3} 3260 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 400 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3200 370 0 0 {name=l67 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 3200 430 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {wire load along the leg gates} 3260 380 0 0 0.2 0.2 {}
 T {MOS as/ad/ps/pd are left at zero, the kit wrapper fills them from w and ng} -400 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2860 600 0 0 {name=CPB model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2860 570 0 0 {name=lpb1 sig_type=std_logic lab=VDD}

@@ -253,16 +253,4 @@ C {lab_pin.sym} 2380 0 0 0 {name=l186 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 2420 30 0 1 {name=l187 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 0 0 1 {name=l188 sig_type=std_logic lab=VSS}
 T {pulls PBIAS down until the sense leg trips} 2460 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 400 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 370 0 0 {name=l189 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 2400 430 0 0 {name=l190 sig_type=std_logic lab=VSS}
-T {wire load on PBIAS} 2460 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 400 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2600 370 0 0 {name=l191 sig_type=std_logic lab=vbq}
-C {lab_pin.sym} 2600 430 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {wire load on the array base line} 2660 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 400 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2800 370 0 0 {name=l193 sig_type=std_logic lab=ep}
-C {lab_pin.sym} 2800 430 0 0 {name=l194 sig_type=std_logic lab=VSS}
-T {wire load on the emitter line} 2860 380 0 0 0.2 0.2 {}
 T {MOS as/ad/ps/pd are left at zero, the kit wrapper fills them from w and ng} -400 -320 0 0 0.2 0.2 {}
