@@ -1011,6 +1011,14 @@ proc rf_base_resistor {path x y0 bus_bottom} {
     feed_reach $feed $cx
 }
 
+# Vias from a resistor end up to metal HIGH; returns the end's centre
+proc end_stack {rectangle high} {
+    lassign $rectangle x1 y1 x2 y2
+    set cy [centre_y $rectangle]
+    vias 1 $high [expr {$x1 + 0.13}] [expr {$cy - 0.25}] [expr {$x2 - 0.13}] [expr {$cy + 0.25}]
+    return [list [centre_x $rectangle] $cy]
+}
+
 # Stack from a Metal3 bus up to TopMetal1, and a TopMetal1 lead to a MIM top plate
 proc c_stack {x1 y1 x2 y2} {
     vias 4 5 $x1 $y1 $x2 $y2
@@ -1050,7 +1058,7 @@ proc rf_row {left uy units before after} {
 }
 
 proc rf_block {x0 y0} {
-    global unit_y vss_bar feed_y feed_width feed_end hbt_pitch_x tie_width base_bus collector_bus rf_pins strap
+    global unit_y vss_bar feed_y feed_width feed_end hbt_pitch_x tie_width base_bus collector_bus rf_pins strap device
     set uy [expr {$y0 + $unit_y}]
     set by1 [expr {$uy + [lindex $base_bus 0]}]
     set by2 [expr {$uy + [lindex $base_bus 1]}]
@@ -1123,7 +1131,16 @@ proc rf_block {x0 y0} {
     lassign [part $cout bottom] mx1 my1 mx2 my2
     rect metal5 [expr {$mx2 - 2.0}] [expr {$my1 - 1.0}] $mx2 $my1
     pin RFOUT 5 [expr {$mx2 - 2.0}] [expr {$my1 - 1.0}] $mx2 [expr {$my1 - 0.2}]
-    set right $mx2
+
+    # output pull-down beside the DC block, its VSS end on the substrate bar
+    set cell [pcell rppd w [size_of XRpd w] l [size_of XRpd l] b 0]
+    drawn XRpd
+    lassign $device($cell,body) bx1 by1 bx2 by2
+    set rpd [place $cell [expr {$mx2 + 0.8 - $bx1}] [expr {$vy2 - 0.1 - $by1}]]
+    end_stack [part $rpd ends 0] 3
+    lassign [end_stack [part $rpd ends 1] 5] ex ey
+    rect metal5 [expr {$mx2 - 0.5}] [expr {min($ey - 0.25, $my1 - 1.0)}] [expr {$ex + 0.35}] [expr {max($ey + 0.25, $my1 - 0.5)}]
+    set right [lindex [part $rpd bbox] 2]
 
     # substrate bar, emitter straps and ties
     hwire metal3 [expr {($vy1 + $vy2) / 2.0}] [expr {[spine_x VSS] - 0.3}] $right [expr {$vy2 - $vy1}]
@@ -1141,34 +1158,60 @@ proc rf_block {x0 y0} {
         vias 3 4 [expr {[spine_x $net] - 0.3}] [expr {$y0 + $y - 0.25}] [expr {[spine_x $net] + 0.3}] [expr {$y0 + $y + 0.25}]
         spine_tap $net [expr {$y0 + $y}]
     }
-    set rf_pins(c1) [list [expr {$q1_right - 1.0}] [expr {$q1_right + 0.925}]]
     set rf_pins(stages) [list [list $q1_left $q1_right] [list $stage_right(xg2)] [list $stage_right(xg3)]]
-    return [list $right $cy2]
+    return [list $right $cy1]
 }
 
 # ---------------------------------------------------------------------------
-# Supply filters and the tank MIM
+# Tanks, supply filters
 #
-# Over the rows lie the tank MIM of the input stage, a VDD bar on Metal5,
-# each stage's silicided filter resistor, and its filter MIM, whose bottom
-# plates join a VSS bar on Metal5 along their top.
+# Over each stage's collector stack lie its tank MIM and, on the MIM's right,
+# its tank resistor. Above them run a VDD bar on Metal5, each stage's
+# silicided filter resistor, and its filter MIM, whose bottom plates join a
+# VSS bar on Metal5 along their top. A Metal4 column at each filter's VC node
+# comes down under the VDD bar to the tank's VC taps.
 
 set filter_resistors {XRf1 XRf2 XRf3}
 set filter_caps {XCd1 XCd2 XCd3}
 
-proc supply_block {y nodes c1_node right_limit} {
-    global rf_pins filter_resistors filter_caps device
-    # tank MIM over the input stage's collector stack
-    lassign [cap_span XCt1] w l
-    lassign $c1_node sx1 sy1 sx2 sy2
-    set ct [cap_at XCt1 [expr {($sx1 + $sx2 - $w) / 2.0}] [expr {$sy2 + 1.8}]]
+# Tank MIM and resistor of a stage over its collector stack; returns the
+# top of the drawing, the MIM's VC tap on Metal5 and the resistor's on Metal4
+proc tank {stage node sy1} {
+    global device stack_height
+    set sx1 [expr {$node - 1.0}]
+    set sx2 [expr {$node + 0.925}]
+    set sy2 [expr {$sy1 + $stack_height}]
+
+    # MIM centred over the stack, top plate on a TopMetal1 riser
+    lassign [cap_span XCt$stage] w l
+    set ct [cap_at XCt$stage [expr {($sx1 + $sx2 - $w) / 2.0}] [expr {$sy2 + 1.8}]]
     lassign [part $ct top] tx1 ty1 tx2 ty2
     rect metal6 $sx1 $sy1 $sx2 [expr {$ty1 + 0.5}]
     lassign [part $ct bottom] bx1 by1 bx2 by2
-    set vdd_y [expr {$by2 + 3.0}]
-    set vc1_x [expr {$bx1 + 1.0}]
-    rect metal5 [expr {$vc1_x - 0.6}] $by2 [expr {$vc1_x + 0.6}] [expr {$vdd_y - 1.6}]
-    vias 4 5 [expr {$vc1_x - 0.6}] [expr {$vdd_y - 2.6}] [expr {$vc1_x + 0.6}] [expr {$vdd_y - 1.6}]
+
+    # resistor on the MIM's right, its C end dropped onto the stack's TopMetal1 lead
+    set path XRs$stage
+    set cell [pcell rppd w [size_of $path w] l [size_of $path l] b 0]
+    drawn $path
+    lassign $device($cell,body) rx1 ry1 rx2 ry2
+    set rs [place $cell [expr {$bx2 + 0.6 - $rx1}] [expr {$sy2 + 1.4 - $ry1}]]
+    lassign [end_stack [part $rs ends 0] 5] ex ey
+    rect metal5 [expr {$ex - 0.3}] [expr {$sy2 - 0.1}] [expr {$ex + 0.3}] [expr {$ey + 0.25}]
+    rect metal5 [expr {$ex - 0.78}] $sy1 [expr {$ex + 0.78}] $sy2
+    vias 5 6 [expr {$ex - 0.78}] $sy1 [expr {$ex + 0.78}] $sy2
+    lassign [end_stack [part $rs ends 1] 4] rx ry
+    set top [expr {max($by2, [lindex [part $rs bbox] 3])}]
+    return [list $top [list $bx2 [expr {$by2 - 1.0}]] [list $rx $ry]]
+}
+
+proc supply_block {sy1 nodes right_limit} {
+    global filter_resistors filter_caps device
+    set top 0
+    foreach node $nodes stage {1 2 3} {
+        lassign [tank $stage $node $sy1] tank_top plate_tap($stage) resistor_tap($stage)
+        set top [expr {max($top, $tank_top)}]
+    }
+    set vdd_y [expr {$top + 3.0}]
 
     # VDD bar
     hwire metal5 [expr {$vdd_y + 1.0}] [expr {[spine_x VDD] - 0.3}] $right_limit 2.0
@@ -1206,10 +1249,14 @@ proc supply_block {y nodes c1_node right_limit} {
         vias 1 4 [lindex $high 0] [expr {[lindex $high 1] - 0.1}] [lindex $high 2] [expr {[lindex $high 3] + 0.1}]
         rect metal4 [expr {$lx - 1.0}] [expr {[lindex $high 1] - 0.1}] [lindex $high 2] [expr {$by1 - 0.6}]
         pin VC$stage 4 [expr {$lx - 1.0}] [expr {$by1 - 2.2}] [expr {$lx + 1.0}] [expr {$by1 - 0.6}]
-        if {$stage == 1} {
-            rect metal4 [expr {$vc1_x - 0.6}] [expr {$vdd_y - 2.6}] [expr {$vc1_x + 0.6}] [expr {$by1 - 1.3}]
-            rect metal4 [expr {$vc1_x - 0.6}] [expr {$by1 - 2.0}] [expr {$lx - 1.0}] [expr {$by1 - 1.3}]
-        }
+
+        # VC column down to the tank
+        lassign $plate_tap($stage) px py
+        lassign $resistor_tap($stage) rx ry
+        rect metal4 [expr {$lx - 1.0}] [expr {min($py, $ry) - 0.3}] $lx [expr {$by1 - 0.6}]
+        rect metal5 [expr {min($px - 0.5, $lx - 1.0)}] [expr {$py - 0.3}] [expr {max($px, $lx)}] [expr {$py + 0.3}]
+        vias 4 5 [expr {$lx - 1.0}] [expr {$py - 0.3}] $lx [expr {$py + 0.3}]
+        rect metal4 [expr {min($rx - 0.35, $lx - 1.0)}] [expr {$ry - 0.25}] [expr {max($rx + 0.35, $lx)}] [expr {$ry + 0.25}]
     }
 
     # VSS bar over the filter MIMs
@@ -1229,17 +1276,16 @@ proc supply_block {y nodes c1_node right_limit} {
 
 load lvb_core
 set rf_devices [concat [devices xin/*] [devices xg2/*] [devices xg3/*] [devices xbias/XQR*] \
-    [devices XCout] [devices XCt1] [devices XRf*] [devices XCd*]]
+    [devices XCout] [devices XRpd] [devices XCt*] [devices XRs*] [devices XRf*] [devices XCd*]]
 set outward [shared_nets [plan_bias $rf_devices] {VDD VSS VB1 VB23 HG xbias/br1 xbias/br23}]
 foreach net $outward { spine_x $net }
 set left [expr {[dict size $spines] * $spine_pitch + 2.0}]
 
 # bias rows, RF stages over them, supply filters on top
 set bias_top [bias_block $left 0 $outward]
-lassign [rf_block $left [expr {$bias_top + 3.0}]] rf_right rf_top
+lassign [rf_block $left [expr {$bias_top + 3.0}]] rf_right stack_bottom
 lassign $rf_pins(stages) first second third
-set c1_node [list [lindex $rf_pins(c1) 0] [expr {$rf_top - 1.0}] [lindex $rf_pins(c1) 1] [expr {$rf_top - 1.0 + $stack_height}]]
-set core_top [supply_block $rf_top [list [lindex $first 1] [lindex $second 0] [lindex $third 0]] $c1_node $rf_right]
+set core_top [supply_block $stack_bottom [list [lindex $first 1] [lindex $second 0] [lindex $third 0]] $rf_right]
 draw_spines
 
 # supply and mode pins on their spines, the probed PTAT node on its trunk
