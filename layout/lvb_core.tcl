@@ -888,14 +888,15 @@ proc plan_bias {rf} {
 # and Metal3 bar through the row. The buses stay narrow and high because
 # the first collector and the gain stage bases are the nodes whose wiring
 # capacitance costs most noise figure. Reference HBTs stand at the ends of
-# the rows that they mirror, on their own pads. Under the rows run the
-# substrate bar (VSS) and the bias feeds, and above them the tank MIM, the
-# supply filters and their MIMs.
+# the rows that they mirror, on their own pads. Under the rows run the bias
+# feeds, the substrate bar (VSS) and the base feed resistors, which sit just
+# under their buses to keep the base leads short. Above the rows lie the
+# tanks, the supply filters and their MIMs.
 
 set feed_y {VB1 1.0 xbias/br1 2.0 VB23 3.0 xbias/br23 4.0}
 set feed_width 0.5
-set rb_bottom 5.2               ;# base feed resistor body, over the feeds
-set vss_bar {9.6 11.1}
+set rb_gap 1.9                  ;# base feed resistor body to its base bus
+set vss_bar {5.4 6.9}
 set base_bus {-2.4 -1.8}        ;# Metal2 over the units, just under their base strips
 set collector_bus {1.6 2.6}     ;# Metal4 over the units, just above their collector strips
 set unit_y 16.45                ;# row origin over the RF block's bottom
@@ -923,8 +924,9 @@ proc tie_strip {x y1 y2} {
     rect metal1 $x $y1 [expr {$x + $tie_width}] $y2
 }
 
-# Unit HBTs of an RF device on shared buses; returns {left right}
-proc rf_units {paths x0 uy} {
+# Unit HBTs of an RF device on shared buses, with collector via stacks
+# STUB wide; returns {left right}
+proc rf_units {paths x0 uy stub} {
     global hbt_pitch_x base_bus collector_bus
     set cell [pcell_npn]
     set xs {}
@@ -936,8 +938,8 @@ proc rf_units {paths x0 uy} {
         set cy2 [expr {$uy + [lindex $collector_bus 1]}]
         set by1 [expr {$uy + [lindex $base_bus 0]}]
         set by2 [expr {$uy + [lindex $base_bus 1]}]
-        rect metal1 [expr {$x - 0.4}] [expr {$uy + 1.01}] [expr {$x + 0.4}] $cy2
-        vias 1 4 [expr {$x - 0.4}] $cy1 [expr {$x + 0.4}] $cy2
+        rect metal1 [expr {$x - $stub / 2.0}] [expr {$uy + 1.01}] [expr {$x + $stub / 2.0}] $cy2
+        vias 1 4 [expr {$x - $stub / 2.0}] $cy1 [expr {$x + $stub / 2.0}] $cy2
         rect metal1 [expr {$x - 0.4}] $by1 [expr {$x + 0.4}] [expr {$uy - 1.02}]
         vias 1 2 [expr {$x - 0.4}] $by1 [expr {$x + 0.4}] $by2
         lappend xs $x
@@ -992,14 +994,15 @@ proc feed_reach {net x} {
     if {![info exists feed_end($net)] || $feed_end($net) < $x} { set feed_end($net) $x }
 }
 
-# Base feed resistor under a base bus: VB end to its feed, other end up into the bus
+# Base feed resistor just under a base bus: VB end down to its feed across
+# the substrate bar, other end up into the bus
 proc rf_base_resistor {path x y0 bus_bottom} {
-    global device feed_y rb_bottom
+    global device feed_y rb_gap
     lassign [nodes_of $path] feed base
     set cell [pcell rppd w [size_of $path w] l [size_of $path l] b 0]
     drawn $path
     lassign $device($cell,body) bx1 by1 bx2 by2
-    set id [place $cell [expr {$x - $bx1}] [expr {$y0 + $rb_bottom - $by1}]]
+    set id [place $cell [expr {$x - $bx1}] [expr {$bus_bottom - $rb_gap - $by2}]]
     set low [part $id ends 0]
     set high [part $id ends 1]
     set cx [centre_x $low]
@@ -1042,15 +1045,15 @@ proc cap_beside {path x cy1} {
     return [cap_at $path $x [expr {$cy1 + $::stack_height + ($my2 - $ty2) + 0.2 - ($my2 - $my1)}]]
 }
 
-# A row of units between tie strips; returns {row_left units_left units_right row_right unit_x}
-proc rf_row {left uy units before after} {
+# A row of units between tie strips; returns {row_left before_x units_left after_x row_right}
+proc rf_row {left uy units before after {stub 0.8}} {
     global hbt_pitch_x tie_width
     set cell_low [expr {$uy - 3.33}]
     set cell_high [expr {$uy + 3.78}]
     tie_strip $left $cell_low $cell_high
     set x [expr {$left + $tie_width + 0.6 + 3.35}]
     set first [expr {$x + [llength $before] * $hbt_pitch_x}]
-    lassign [rf_units $units $first $uy] unit_left unit_right
+    rf_units $units $first $uy $stub
     set after_x [expr {$first + [llength $units] * $hbt_pitch_x}]
     set right_tie [expr {$after_x + ([llength $after] - 1) * $hbt_pitch_x + 3.35 + 0.6}]
     tie_strip $right_tie $cell_low $cell_high
@@ -1077,14 +1080,18 @@ proc rf_block {x0 y0} {
     rect metal5 $mx1 [expr {$my1 - 1.0}] [expr {$mx1 + 2.0}] $my1
     pin INAC 5 $mx1 [expr {$my1 - 1.0}] [expr {$mx1 + 2.0}] [expr {$my1 - 0.2}]
 
-    # input stage between its two references
+    # input stage, its references on its left
+    # The references stand left of Q1 so that its collector lead to the next
+    # coupling MIM stays short. Q1's collector stacks are half as wide as the
+    # gain stages' to cut the capacitance of C1. Their two vias a level carry
+    # 0.2 mA each at 0.4 mA a unit, close to the 0.17 mA of a gain stage
+    # stack's four.
     set q1 [devices xin/XQ1_*]
     set refs1 [devices xbias/XQR1*]
-    lassign [rf_row [expr {$mx2 + 1.5}] $uy $q1 [lrange $refs1 0 0] [lrange $refs1 1 end]] row1_left ref_left q1_left ref_right row1_right
-    rf_reference [lindex $refs1 0] $ref_left $uy $y0
-    foreach path [lrange $refs1 1 end] {
-        rf_reference $path $ref_right $uy $y0
-        set ref_right [expr {$ref_right + $hbt_pitch_x}]
+    lassign [rf_row [expr {$mx2 + 1.5}] $uy $q1 $refs1 {} 0.4] row1_left ref_x q1_left after_x row1_right
+    foreach path $refs1 {
+        rf_reference $path $ref_x $uy $y0
+        set ref_x [expr {$ref_x + $hbt_pitch_x}]
     }
     set q1_right [expr {$q1_left + ([llength $q1] - 1) * $hbt_pitch_x}]
     lappend straps [expr {$row1_left + $tie_width / 2.0}] [expr {$row1_right - $tie_width / 2.0}]
@@ -1132,12 +1139,13 @@ proc rf_block {x0 y0} {
     rect metal5 [expr {$mx2 - 2.0}] [expr {$my1 - 1.0}] $mx2 $my1
     pin RFOUT 5 [expr {$mx2 - 2.0}] [expr {$my1 - 1.0}] $mx2 [expr {$my1 - 0.2}]
 
-    # output pull-down beside the DC block, its VSS end on the substrate bar
+    # output pull-down beside the DC block, its VSS end dropped to the substrate bar
     set cell [pcell rppd w [size_of XRpd w] l [size_of XRpd l] b 0]
     drawn XRpd
     lassign $device($cell,body) bx1 by1 bx2 by2
-    set rpd [place $cell [expr {$mx2 + 0.8 - $bx1}] [expr {$vy2 - 0.1 - $by1}]]
-    end_stack [part $rpd ends 0] 3
+    set rpd [place $cell [expr {$mx2 + 0.8 - $bx1}] [expr {$my1 - 0.78 - $by2}]]
+    lassign [end_stack [part $rpd ends 0] 3] ex ey
+    vwire metal3 $ex $vy1 [expr {$ey + 0.25}] 0.7
     lassign [end_stack [part $rpd ends 1] 5] ex ey
     rect metal5 [expr {$mx2 - 0.5}] [expr {min($ey - 0.25, $my1 - 1.0)}] [expr {$ex + 0.35}] [expr {max($ey + 0.25, $my1 - 0.5)}]
     set right [lindex [part $rpd bbox] 2]
@@ -1219,11 +1227,14 @@ proc supply_block {sy1 nodes right_limit} {
     spine_tap VDD [expr {$vdd_y + 1.0}]
 
     # one filter for each stage, its MIM's right edge over the stage's output
+    # where the MIM to its left leaves room
     set cap_y [expr {$vdd_y + 8.5}]
     set top_y $cap_y
+    set cd_right -1e9
     foreach resistor $filter_resistors cap $filter_caps node $nodes stage {1 2 3} {
         lassign [cap_span $cap] w l
-        set cd [cap_at $cap [expr {$node + 4.0 - $w}] $cap_y]
+        set cd_right [expr {max($node + 4.0, $cd_right + 2.0 + $w)}]
+        set cd [cap_at $cap [expr {$cd_right - $w}] $cap_y]
         lassign [part $cd top] tx1 ty1 tx2 ty2
         lassign [part $cd bottom] bx1 by1 bx2 by2
         set lx [expr {$tx2 - 1.0}]
