@@ -888,14 +888,15 @@ proc plan_bias {rf} {
 # and Metal3 bar through the row. The buses stay narrow and high because
 # the first collector and the gain stage bases are the nodes whose wiring
 # capacitance costs most noise figure. Reference HBTs stand at the ends of
-# the rows that they mirror, on their own pads. Under the rows run the
-# substrate bar (VSS) and the bias feeds, and above them the tank MIM, the
-# supply filters and their MIMs.
+# the rows that they mirror, on their own pads. Under the rows run the bias
+# feeds, the substrate bar (VSS) and the base feed resistors, which sit just
+# under their buses to keep the base leads short. Above the rows lie the
+# tanks, the supply filters and their MIMs.
 
 set feed_y {VB1 1.0 xbias/br1 2.0 VB23 3.0 xbias/br23 4.0}
 set feed_width 0.5
-set rb_bottom 5.2               ;# base feed resistor body, over the feeds
-set vss_bar {9.6 11.1}
+set rb_gap 1.9                  ;# base feed resistor body to its base bus
+set vss_bar {5.4 6.9}
 set base_bus {-2.4 -1.8}        ;# Metal2 over the units, just under their base strips
 set collector_bus {1.6 2.6}     ;# Metal4 over the units, just above their collector strips
 set unit_y 16.45                ;# row origin over the RF block's bottom
@@ -923,8 +924,9 @@ proc tie_strip {x y1 y2} {
     rect metal1 $x $y1 [expr {$x + $tie_width}] $y2
 }
 
-# Unit HBTs of an RF device on shared buses; returns {left right}
-proc rf_units {paths x0 uy} {
+# Unit HBTs of an RF device on shared buses, with collector via stacks
+# STUB wide; returns {left right}
+proc rf_units {paths x0 uy stub} {
     global hbt_pitch_x base_bus collector_bus
     set cell [pcell_npn]
     set xs {}
@@ -936,8 +938,8 @@ proc rf_units {paths x0 uy} {
         set cy2 [expr {$uy + [lindex $collector_bus 1]}]
         set by1 [expr {$uy + [lindex $base_bus 0]}]
         set by2 [expr {$uy + [lindex $base_bus 1]}]
-        rect metal1 [expr {$x - 0.4}] [expr {$uy + 1.01}] [expr {$x + 0.4}] $cy2
-        vias 1 4 [expr {$x - 0.4}] $cy1 [expr {$x + 0.4}] $cy2
+        rect metal1 [expr {$x - $stub / 2.0}] [expr {$uy + 1.01}] [expr {$x + $stub / 2.0}] $cy2
+        vias 1 4 [expr {$x - $stub / 2.0}] $cy1 [expr {$x + $stub / 2.0}] $cy2
         rect metal1 [expr {$x - 0.4}] $by1 [expr {$x + 0.4}] [expr {$uy - 1.02}]
         vias 1 2 [expr {$x - 0.4}] $by1 [expr {$x + 0.4}] $by2
         lappend xs $x
@@ -992,14 +994,15 @@ proc feed_reach {net x} {
     if {![info exists feed_end($net)] || $feed_end($net) < $x} { set feed_end($net) $x }
 }
 
-# Base feed resistor under a base bus: VB end to its feed, other end up into the bus
+# Base feed resistor just under a base bus: VB end down to its feed across
+# the substrate bar, other end up into the bus
 proc rf_base_resistor {path x y0 bus_bottom} {
-    global device feed_y rb_bottom
+    global device feed_y rb_gap
     lassign [nodes_of $path] feed base
     set cell [pcell rppd w [size_of $path w] l [size_of $path l] b 0]
     drawn $path
     lassign $device($cell,body) bx1 by1 bx2 by2
-    set id [place $cell [expr {$x - $bx1}] [expr {$y0 + $rb_bottom - $by1}]]
+    set id [place $cell [expr {$x - $bx1}] [expr {$bus_bottom - $rb_gap - $by2}]]
     set low [part $id ends 0]
     set high [part $id ends 1]
     set cx [centre_x $low]
@@ -1009,6 +1012,14 @@ proc rf_base_resistor {path x y0 bus_bottom} {
     rect metal1 [expr {$cx - 0.25}] [expr {$fy - 0.25}] [expr {$cx + 0.25}] [expr {[lindex $low 3] + 0.05}]
     vias 1 3 [expr {$cx - 0.25}] [expr {$fy - 0.25}] [expr {$cx + 0.25}] [expr {$fy + 0.25}]
     feed_reach $feed $cx
+}
+
+# Vias from a resistor end up to metal HIGH; returns the end's centre
+proc end_stack {rectangle high} {
+    lassign $rectangle x1 y1 x2 y2
+    set cy [centre_y $rectangle]
+    vias 1 $high [expr {$x1 + 0.13}] [expr {$cy - 0.25}] [expr {$x2 - 0.13}] [expr {$cy + 0.25}]
+    return [list [centre_x $rectangle] $cy]
 }
 
 # Stack from a Metal3 bus up to TopMetal1, and a TopMetal1 lead to a MIM top plate
@@ -1034,15 +1045,15 @@ proc cap_beside {path x cy1} {
     return [cap_at $path $x [expr {$cy1 + $::stack_height + ($my2 - $ty2) + 0.2 - ($my2 - $my1)}]]
 }
 
-# A row of units between tie strips; returns {row_left units_left units_right row_right unit_x}
-proc rf_row {left uy units before after} {
+# A row of units between tie strips; returns {row_left before_x units_left after_x row_right}
+proc rf_row {left uy units before after {stub 0.8}} {
     global hbt_pitch_x tie_width
     set cell_low [expr {$uy - 3.33}]
     set cell_high [expr {$uy + 3.78}]
     tie_strip $left $cell_low $cell_high
     set x [expr {$left + $tie_width + 0.6 + 3.35}]
     set first [expr {$x + [llength $before] * $hbt_pitch_x}]
-    lassign [rf_units $units $first $uy] unit_left unit_right
+    rf_units $units $first $uy $stub
     set after_x [expr {$first + [llength $units] * $hbt_pitch_x}]
     set right_tie [expr {$after_x + ([llength $after] - 1) * $hbt_pitch_x + 3.35 + 0.6}]
     tie_strip $right_tie $cell_low $cell_high
@@ -1050,7 +1061,7 @@ proc rf_row {left uy units before after} {
 }
 
 proc rf_block {x0 y0} {
-    global unit_y vss_bar feed_y feed_width feed_end hbt_pitch_x tie_width base_bus collector_bus rf_pins strap
+    global unit_y vss_bar feed_y feed_width feed_end hbt_pitch_x tie_width base_bus collector_bus rf_pins strap device
     set uy [expr {$y0 + $unit_y}]
     set by1 [expr {$uy + [lindex $base_bus 0]}]
     set by2 [expr {$uy + [lindex $base_bus 1]}]
@@ -1069,14 +1080,18 @@ proc rf_block {x0 y0} {
     rect metal5 $mx1 [expr {$my1 - 1.0}] [expr {$mx1 + 2.0}] $my1
     pin INAC 5 $mx1 [expr {$my1 - 1.0}] [expr {$mx1 + 2.0}] [expr {$my1 - 0.2}]
 
-    # input stage between its two references
+    # input stage, its references on its left
+    # The references stand left of Q1 so that its collector lead to the next
+    # coupling MIM stays short. Q1's collector stacks are half as wide as the
+    # gain stages' to cut the capacitance of C1. Their two vias a level carry
+    # 0.2 mA each at 0.4 mA a unit, close to the 0.17 mA of a gain stage
+    # stack's four.
     set q1 [devices xin/XQ1_*]
     set refs1 [devices xbias/XQR1*]
-    lassign [rf_row [expr {$mx2 + 1.5}] $uy $q1 [lrange $refs1 0 0] [lrange $refs1 1 end]] row1_left ref_left q1_left ref_right row1_right
-    rf_reference [lindex $refs1 0] $ref_left $uy $y0
-    foreach path [lrange $refs1 1 end] {
-        rf_reference $path $ref_right $uy $y0
-        set ref_right [expr {$ref_right + $hbt_pitch_x}]
+    lassign [rf_row [expr {$mx2 + 1.5}] $uy $q1 $refs1 {} 0.4] row1_left ref_x q1_left after_x row1_right
+    foreach path $refs1 {
+        rf_reference $path $ref_x $uy $y0
+        set ref_x [expr {$ref_x + $hbt_pitch_x}]
     }
     set q1_right [expr {$q1_left + ([llength $q1] - 1) * $hbt_pitch_x}]
     lappend straps [expr {$row1_left + $tie_width / 2.0}] [expr {$row1_right - $tie_width / 2.0}]
@@ -1123,7 +1138,17 @@ proc rf_block {x0 y0} {
     lassign [part $cout bottom] mx1 my1 mx2 my2
     rect metal5 [expr {$mx2 - 2.0}] [expr {$my1 - 1.0}] $mx2 $my1
     pin RFOUT 5 [expr {$mx2 - 2.0}] [expr {$my1 - 1.0}] $mx2 [expr {$my1 - 0.2}]
-    set right $mx2
+
+    # output pull-down beside the DC block, its VSS end dropped to the substrate bar
+    set cell [pcell rppd w [size_of XRpd w] l [size_of XRpd l] b 0]
+    drawn XRpd
+    lassign $device($cell,body) bx1 by1 bx2 by2
+    set rpd [place $cell [expr {$mx2 + 0.8 - $bx1}] [expr {$my1 - 0.78 - $by2}]]
+    lassign [end_stack [part $rpd ends 0] 3] ex ey
+    vwire metal3 $ex $vy1 [expr {$ey + 0.25}] 0.7
+    lassign [end_stack [part $rpd ends 1] 5] ex ey
+    rect metal5 [expr {$mx2 - 0.5}] [expr {min($ey - 0.25, $my1 - 1.0)}] [expr {$ex + 0.35}] [expr {max($ey + 0.25, $my1 - 0.5)}]
+    set right [lindex [part $rpd bbox] 2]
 
     # substrate bar, emitter straps and ties
     hwire metal3 [expr {($vy1 + $vy2) / 2.0}] [expr {[spine_x VSS] - 0.3}] $right [expr {$vy2 - $vy1}]
@@ -1141,34 +1166,60 @@ proc rf_block {x0 y0} {
         vias 3 4 [expr {[spine_x $net] - 0.3}] [expr {$y0 + $y - 0.25}] [expr {[spine_x $net] + 0.3}] [expr {$y0 + $y + 0.25}]
         spine_tap $net [expr {$y0 + $y}]
     }
-    set rf_pins(c1) [list [expr {$q1_right - 1.0}] [expr {$q1_right + 0.925}]]
     set rf_pins(stages) [list [list $q1_left $q1_right] [list $stage_right(xg2)] [list $stage_right(xg3)]]
-    return [list $right $cy2]
+    return [list $right $cy1]
 }
 
 # ---------------------------------------------------------------------------
-# Supply filters and the tank MIM
+# Tanks, supply filters
 #
-# Over the rows lie the tank MIM of the input stage, a VDD bar on Metal5,
-# each stage's silicided filter resistor, and its filter MIM, whose bottom
-# plates join a VSS bar on Metal5 along their top.
+# Over each stage's collector stack lie its tank MIM and, on the MIM's right,
+# its tank resistor. Above them run a VDD bar on Metal5, each stage's
+# silicided filter resistor, and its filter MIM, whose bottom plates join a
+# VSS bar on Metal5 along their top. A Metal4 column at each filter's VC node
+# comes down under the VDD bar to the tank's VC taps.
 
 set filter_resistors {XRf1 XRf2 XRf3}
 set filter_caps {XCd1 XCd2 XCd3}
 
-proc supply_block {y nodes c1_node right_limit} {
-    global rf_pins filter_resistors filter_caps device
-    # tank MIM over the input stage's collector stack
-    lassign [cap_span XCt1] w l
-    lassign $c1_node sx1 sy1 sx2 sy2
-    set ct [cap_at XCt1 [expr {($sx1 + $sx2 - $w) / 2.0}] [expr {$sy2 + 1.8}]]
+# Tank MIM and resistor of a stage over its collector stack; returns the
+# top of the drawing, the MIM's VC tap on Metal5 and the resistor's on Metal4
+proc tank {stage node sy1} {
+    global device stack_height
+    set sx1 [expr {$node - 1.0}]
+    set sx2 [expr {$node + 0.925}]
+    set sy2 [expr {$sy1 + $stack_height}]
+
+    # MIM centred over the stack, top plate on a TopMetal1 riser
+    lassign [cap_span XCt$stage] w l
+    set ct [cap_at XCt$stage [expr {($sx1 + $sx2 - $w) / 2.0}] [expr {$sy2 + 1.8}]]
     lassign [part $ct top] tx1 ty1 tx2 ty2
     rect metal6 $sx1 $sy1 $sx2 [expr {$ty1 + 0.5}]
     lassign [part $ct bottom] bx1 by1 bx2 by2
-    set vdd_y [expr {$by2 + 3.0}]
-    set vc1_x [expr {$bx1 + 1.0}]
-    rect metal5 [expr {$vc1_x - 0.6}] $by2 [expr {$vc1_x + 0.6}] [expr {$vdd_y - 1.6}]
-    vias 4 5 [expr {$vc1_x - 0.6}] [expr {$vdd_y - 2.6}] [expr {$vc1_x + 0.6}] [expr {$vdd_y - 1.6}]
+
+    # resistor on the MIM's right, its C end dropped onto the stack's TopMetal1 lead
+    set path XRs$stage
+    set cell [pcell rppd w [size_of $path w] l [size_of $path l] b 0]
+    drawn $path
+    lassign $device($cell,body) rx1 ry1 rx2 ry2
+    set rs [place $cell [expr {$bx2 + 0.6 - $rx1}] [expr {$sy2 + 1.4 - $ry1}]]
+    lassign [end_stack [part $rs ends 0] 5] ex ey
+    rect metal5 [expr {$ex - 0.3}] [expr {$sy2 - 0.1}] [expr {$ex + 0.3}] [expr {$ey + 0.25}]
+    rect metal5 [expr {$ex - 0.78}] $sy1 [expr {$ex + 0.78}] $sy2
+    vias 5 6 [expr {$ex - 0.78}] $sy1 [expr {$ex + 0.78}] $sy2
+    lassign [end_stack [part $rs ends 1] 4] rx ry
+    set top [expr {max($by2, [lindex [part $rs bbox] 3])}]
+    return [list $top [list $bx2 [expr {$by2 - 1.0}]] [list $rx $ry]]
+}
+
+proc supply_block {sy1 nodes right_limit} {
+    global filter_resistors filter_caps device
+    set top 0
+    foreach node $nodes stage {1 2 3} {
+        lassign [tank $stage $node $sy1] tank_top plate_tap($stage) resistor_tap($stage)
+        set top [expr {max($top, $tank_top)}]
+    }
+    set vdd_y [expr {$top + 3.0}]
 
     # VDD bar
     hwire metal5 [expr {$vdd_y + 1.0}] [expr {[spine_x VDD] - 0.3}] $right_limit 2.0
@@ -1176,11 +1227,14 @@ proc supply_block {y nodes c1_node right_limit} {
     spine_tap VDD [expr {$vdd_y + 1.0}]
 
     # one filter for each stage, its MIM's right edge over the stage's output
+    # where the MIM to its left leaves room
     set cap_y [expr {$vdd_y + 8.5}]
     set top_y $cap_y
+    set cd_right -1e9
     foreach resistor $filter_resistors cap $filter_caps node $nodes stage {1 2 3} {
         lassign [cap_span $cap] w l
-        set cd [cap_at $cap [expr {$node + 4.0 - $w}] $cap_y]
+        set cd_right [expr {max($node + 4.0, $cd_right + 2.0 + $w)}]
+        set cd [cap_at $cap [expr {$cd_right - $w}] $cap_y]
         lassign [part $cd top] tx1 ty1 tx2 ty2
         lassign [part $cd bottom] bx1 by1 bx2 by2
         set lx [expr {$tx2 - 1.0}]
@@ -1206,10 +1260,14 @@ proc supply_block {y nodes c1_node right_limit} {
         vias 1 4 [lindex $high 0] [expr {[lindex $high 1] - 0.1}] [lindex $high 2] [expr {[lindex $high 3] + 0.1}]
         rect metal4 [expr {$lx - 1.0}] [expr {[lindex $high 1] - 0.1}] [lindex $high 2] [expr {$by1 - 0.6}]
         pin VC$stage 4 [expr {$lx - 1.0}] [expr {$by1 - 2.2}] [expr {$lx + 1.0}] [expr {$by1 - 0.6}]
-        if {$stage == 1} {
-            rect metal4 [expr {$vc1_x - 0.6}] [expr {$vdd_y - 2.6}] [expr {$vc1_x + 0.6}] [expr {$by1 - 1.3}]
-            rect metal4 [expr {$vc1_x - 0.6}] [expr {$by1 - 2.0}] [expr {$lx - 1.0}] [expr {$by1 - 1.3}]
-        }
+
+        # VC column down to the tank
+        lassign $plate_tap($stage) px py
+        lassign $resistor_tap($stage) rx ry
+        rect metal4 [expr {$lx - 1.0}] [expr {min($py, $ry) - 0.3}] $lx [expr {$by1 - 0.6}]
+        rect metal5 [expr {min($px - 0.5, $lx - 1.0)}] [expr {$py - 0.3}] [expr {max($px, $lx)}] [expr {$py + 0.3}]
+        vias 4 5 [expr {$lx - 1.0}] [expr {$py - 0.3}] $lx [expr {$py + 0.3}]
+        rect metal4 [expr {min($rx - 0.35, $lx - 1.0)}] [expr {$ry - 0.25}] [expr {max($rx + 0.35, $lx)}] [expr {$ry + 0.25}]
     }
 
     # VSS bar over the filter MIMs
@@ -1229,17 +1287,16 @@ proc supply_block {y nodes c1_node right_limit} {
 
 load lvb_core
 set rf_devices [concat [devices xin/*] [devices xg2/*] [devices xg3/*] [devices xbias/XQR*] \
-    [devices XCout] [devices XCt1] [devices XRf*] [devices XCd*]]
+    [devices XCout] [devices XRpd] [devices XCt*] [devices XRs*] [devices XRf*] [devices XCd*]]
 set outward [shared_nets [plan_bias $rf_devices] {VDD VSS VB1 VB23 HG xbias/br1 xbias/br23}]
 foreach net $outward { spine_x $net }
 set left [expr {[dict size $spines] * $spine_pitch + 2.0}]
 
 # bias rows, RF stages over them, supply filters on top
 set bias_top [bias_block $left 0 $outward]
-lassign [rf_block $left [expr {$bias_top + 3.0}]] rf_right rf_top
+lassign [rf_block $left [expr {$bias_top + 3.0}]] rf_right stack_bottom
 lassign $rf_pins(stages) first second third
-set c1_node [list [lindex $rf_pins(c1) 0] [expr {$rf_top - 1.0}] [lindex $rf_pins(c1) 1] [expr {$rf_top - 1.0 + $stack_height}]]
-set core_top [supply_block $rf_top [list [lindex $first 1] [lindex $second 0] [lindex $third 0]] $c1_node $rf_right]
+set core_top [supply_block $stack_bottom [list [lindex $first 1] [lindex $second 0] [lindex $third 0]] $rf_right]
 draw_spines
 
 # supply and mode pins on their spines, the probed PTAT node on its trunk
