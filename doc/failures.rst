@@ -39,3 +39,6 @@ Noise figure of the first layout
 
 Probes of the extracted core
   signoff rewrites a probe of an inner net only where the drawn cell is instantiated at the top of the deck, and the benches reached the core through lvb_lna, so the startup bench stopped with a singular matrix at xptat's ep on the extracted netlist. The coils became a subcircuit of their own, and every bench places lvb_core and lvb_coils at its top level.
+
+Supply current with HG open at ff_hot
+  With HG open the low-power current is 3.67 mA at ff_hot against the project's 3.5 mA row (``signoff sim`` of the mode bench). The pull-down and leakage add nothing (HG driven low draws the same). The constant-gm bias scales the current with absolute temperature (x1.19 from 27 C to 85 C) and with the rppd corner (x1.11 at bcs). Meeting 3.5 mA there needs 2.58 mA at tt, which would cost low-power gain at ss_hot, and a one-unit Q1 reference saves only 0.16 mA and undoes its mismatch fix. No change was made, and the row stays open.

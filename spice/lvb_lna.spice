@@ -1,7 +1,7 @@
 * LugVband LNA with coils
 
 * coils outside the drawn core
-.subckt lvb_coils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VSS lb=132p le=7.3p lc1=108.5p lc2=122p lc3=111p
+.subckt lvb_coils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VSS lb=143p le=8.24p lc1=91.6p lc2=108p lc3=106p
 
 * base-emitter transformer
 * Dots at INAC and E1, so Lb, Le and 2M add in the input loop.
