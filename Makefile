@@ -42,7 +42,7 @@ layout-picture: build/layout/lvb_core.gds
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=doc/lvb_core_layout.png -rd width=1400
 
 # main figures at the typical corner
-sim: netlists $(VENV)/.stamp
+sim: netlists layout $(VENV)/.stamp
 	signoff sim $(CONFIG) sp --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) startup --corner tt
@@ -53,7 +53,7 @@ check: netlists $(VENV)/.stamp
 	$(PYTHON) -m pytest -v tests
 
 # shortest benches at the crossings, outside CI
-crossings: netlists $(VENV)/.stamp
+crossings: netlists layout $(VENV)/.stamp
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  echo "crossing $$corner"; \
@@ -65,8 +65,9 @@ crossings: netlists $(VENV)/.stamp
 	@echo "table in build/crossings/table.rst"
 
 # whole sign-off run
-signoff: netlists $(VENV)/.stamp
+signoff: netlists layout $(VENV)/.stamp
 	signoff run $(CONFIG)
+	signoff run signoff/lugvband_core.toml
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ Every row is taken at every crossing, including rows that the sign-off configura
 Results
 -------
 
-Figures are from the schematic with estimated wire loads, at the commit that adds this page. A figure in bold lies outside its row's limit.
+Figures are from the extracted core, simulated by ``make crossings`` at commit 98805f4, the commit whose clean-clone CI run the README reports. A figure in bold lies outside its row's limit.
 
 Run with ``make crossings`` on 2026-12-22.
 
@@ -121,162 +121,151 @@ Run with ``make crossings`` on 2026-12-22.
      - ff_slowpass_hot
    * - High-gain S21 at 60 GHz
      - at least 12 dB
-     - 20.102
-     - 19.222
-     - 29.939
-     - 28.596
-     - 22.487
-     - 20.759
-     - 27.384
-     - 26.355
+     - 19.757
+     - 18.548
+     - 27.991
+     - 26.459
+     - 19.788
+     - 17.832
+     - 28.419
+     - 26.925
    * - High-gain noise figure at 60 GHz, from .noise
      - at most 6.5 dB
-     - 4.19
-     - 5.3611
-     - 2.45
-     - 3.3452
-     - 3.73
-     - 4.927
-     - 2.6594
-     - 3.609
+     - 4.182
+     - 5.3561
+     - 2.6743
+     - 3.6303
+     - 4.0859
+     - 5.3569
+     - 2.6687
+     - 3.6192
    * - S11 from 57 to 64 GHz, both modes
      - at most -8 dB
-     - -11.234
-     - -12.063
-     - -8.2984
-     - -9.4484
-     - -11.229
-     - -12.432
-     - -8.2322
-     - -9.3135
+     - -15.256
+     - -14.701
+     - -10.572
+     - -11.645
+     - -15.589
+     - -15.961
+     - -11.434
+     - -13.395
    * - Low-power S21 at 60 GHz
      - at least 6 dB
-     - 7.9048
-     - 7.538
-     - 17.301
-     - 16.479
-     - 11.891
-     - 10.666
-     - 12.8
-     - 12.242
+     - 9.1539
+     - 8.4596
+     - 14.804
+     - 13.97
+     - 9.2764
+     - 7.8956
+     - 15.267
+     - 14.537
    * - Stability factor mu from 1 to 120 GHz, both modes
      - at least 1
-     - 1.0002
-     - 1.0003
-     - **-1.2692**
-     - **-1.2753**
-     - 1.0001
-     - 1.0002
-     - **-1.25**
-     - **-1.2516**
+     - 1.0963
+     - 1.0952
+     - 1.1171
+     - 1.1159
+     - 1.1171
+     - 1.1159
+     - 1.0963
+     - 1.0952
    * - Bias start-up: PTAT voltage over VT ln 8 after a supply ramp
      - at least 0.9, at most 1.1
-     - 1.0061
+     - 1.0062
      - 1.0296
-     - 1.0077
-     - 1.0283
+     - 1.0078
+     - 1.0284
      - 1.0055
      - 1.0245
-     - 1.0134
-     - 1.033
+     - 1.0135
+     - 1.0331
    * - Bias start-up at 1.14 V and -20 C
      - at least 0.9, at most 1.1
-     - 1.0061
-     - 1.0061
-     - 1.0077
-     - 1.0077
+     - 1.0062
+     - 1.0062
+     - 1.0078
+     - 1.0078
      - 1.0055
      - 1.0055
-     - 1.0087
-     - 1.0087
+     - 1.0088
+     - 1.0088
    * - High-gain supply current
      - at most 10 mA
-     - 5.5667
-     - 8.1297
-     - 6.899
-     - 9.7175
-     - 6.6355
-     - 9.0409
-     - 5.9693
-     - 8.4872
+     - 5.486
+     - 8.1513
+     - 6.8609
+     - 9.7985
+     - 6.552
+     - 9.0559
+     - 5.9551
+     - 8.5787
    * - Low-power supply current
      - at most 3.5 mA
-     - 2.0199
-     - 2.9354
-     - 2.4901
-     - **3.5439**
-     - 2.4323
-     - 3.3951
-     - 2.1194
-     - 3.0263
+     - 2.0215
+     - 2.9384
+     - 2.4931
+     - **3.5498**
+     - 2.4345
+     - 3.3989
+     - 2.1218
+     - 3.0312
    * - PTAT settles into 0.9 to 1.1 of VT ln 8 after VDD reaches 95 % of its value
      - at most 2 us
-     - 0.35452
-     - 0.36018
-     - 0.28773
-     - 0.32877
-     - 0.31088
-     - 0.3512
-     - 0.2748
-     - 0.33582
+     - 0.12494
+     - 0.14929
+     - 0.095336
+     - 0.14171
+     - 0.10929
+     - 0.16261
+     - 0.077214
+     - 0.14203
    * - Q1 and Q3 currents back within 5 % after each HG edge
      - at most 1 us
-     - 0.33113
-     - 0.34411
-     - 0.3123
-     - 0.29295
-     - 0.29064
-     - 0.26463
-     - 0.36492
-     - 0.3519
+     - 0.13676
+     - 0.15446
+     - 0.13792
+     - 0.10361
+     - 0.11868
+     - 0.10144
+     - 0.15676
+     - 0.16675
    * - Lowest PTAT ratio while HG toggles 0, 1, 0
      - at least 0.9
-     - **0.8942**
-     - 0.9145
-     - **0.87619**
-     - 0.92385
-     - **0.89709**
-     - 0.92865
-     - **0.77953**
-     - **0.87538**
+     - 0.97095
+     - 0.99645
+     - 0.96544
+     - 0.99949
+     - 0.9647
+     - 0.98953
+     - 0.97374
+     - 0.99904
    * - Highest PTAT ratio while HG toggles 0, 1, 0
      - at most 1.1
-     - **1.1071**
-     - **1.139**
-     - **1.1099**
-     - **1.1203**
-     - 1.0995
-     - **1.1047**
-     - **1.1376**
-     - **1.148**
+     - 1.0375
+     - 1.0624
+     - 1.041
+     - 1.0554
+     - 1.034
+     - 1.0452
+     - 1.0537
+     - 1.0691
    * - Supply current with HG left open (low power selected)
      - at most 3.5 mA
-     - 2.0199
-     - 2.9354
-     - 2.4902
-     - **3.5439**
-     - 2.4323
-     - 3.3951
-     - 2.1194
-     - 3.0263
+     - 2.0215
+     - 2.9384
+     - 2.4931
+     - **3.5498**
+     - 2.4345
+     - 3.3989
+     - 2.1217
+     - 3.0312
 
-- ss_cold_lowv: Lowest PTAT ratio while HG toggles 0, 1, 0, 0.8942 (missed on the schematic)
-- ss_cold_lowv: Highest PTAT ratio while HG toggles 0, 1, 0, 1.1071 (missed on the schematic)
-- ss_hot_highv: Highest PTAT ratio while HG toggles 0, 1, 0, 1.139 (missed on the schematic)
-- ff_cold_lowv: Stability factor mu from 1 to 120 GHz, both modes, -1.2692 (missed on the schematic)
-- ff_cold_lowv: Lowest PTAT ratio while HG toggles 0, 1, 0, 0.87619 (missed on the schematic)
-- ff_cold_lowv: Highest PTAT ratio while HG toggles 0, 1, 0, 1.1099 (missed on the schematic)
-- ff_hot_lowv: Stability factor mu from 1 to 120 GHz, both modes, -1.2753 (missed on the schematic)
-- ff_hot_lowv: Low-power supply current, 3.5439 (missed on the schematic)
-- ff_hot_lowv: Highest PTAT ratio while HG toggles 0, 1, 0, 1.1203 (missed on the schematic)
-- ff_hot_lowv: Supply current with HG left open (low power selected), 3.5439 (missed on the schematic)
-- ss_fastpass_cold: Lowest PTAT ratio while HG toggles 0, 1, 0, 0.89709 (missed on the schematic)
-- ss_fastpass_hot: Highest PTAT ratio while HG toggles 0, 1, 0, 1.1047 (missed on the schematic)
-- ff_slowpass_cold: Stability factor mu from 1 to 120 GHz, both modes, -1.25 (missed on the schematic)
-- ff_slowpass_cold: Lowest PTAT ratio while HG toggles 0, 1, 0, 0.77953 (missed on the schematic)
-- ff_slowpass_cold: Highest PTAT ratio while HG toggles 0, 1, 0, 1.1376 (missed on the schematic)
-- ff_slowpass_hot: Stability factor mu from 1 to 120 GHz, both modes, -1.2516 (missed on the schematic)
-- ff_slowpass_hot: Lowest PTAT ratio while HG toggles 0, 1, 0, 0.87538 (missed on the schematic)
-- ff_slowpass_hot: Highest PTAT ratio while HG toggles 0, 1, 0, 1.148 (missed on the schematic)
+- ff_hot_lowv: Low-power supply current, 3.5498 (missed)
+- ff_hot_lowv: Supply current with HG left open (low power selected), 3.5498 (missed)
 
-Stability in low power falls below 1 at every fast crossing, as it does at ff_cold and ff_hot, and in high gain it reaches 0.789 at ff_slowpass_cold, against 0.885 at ff_cold. The PTAT ratio leaves 0.9 to 1.1 after an HG edge at seven of the eight crossings, and its lowest value, 0.780 at ff_slowpass_cold, is well below the 0.894 of the five corners. With HG open, the supply current reaches 3.54 mA at ff_hot_lowv, under the 3.67 mA of ff_hot. All three are open items of the sign-off run, and the crossings add these cases to them. Gain, noise figure, input match, start-up, settling and mode recovery hold their limits at every crossing.
+Every RF row holds at every crossing. Low-power S21 is lowest at ss_fastpass_hot (7.90 dB), the noise figure is highest at ss_fastpass_hot and ss_hot_highv (5.36 dB), and mu stays at 1.095 or above, set by the RFOUT pull-down below the band. The PTAT ratio stays within 0.965 to 1.069 through the HG toggles. The only misses are the two supply currents in low power at ff_hot_lowv (3.55 mA). The low-power limit of the specification binds at tt only, so that figure is for information, and the same current with HG open is the project's open item ``open_idd``, missed at ff_hot as well.
+
+First run
+---------
+
+The first run, on the schematic with estimated wire loads before the amplifier was re-centred and before the third attempt on the mode change, missed mu at every fast crossing (-1.25 to -1.28 in low power, 0.789 in high gain at ff_slowpass_cold), and the PTAT ratio left its window after an HG edge at seven of the eight crossings (lowest 0.780 at ff_slowpass_cold). The tank resistors and the halved high-gain legs described in the design failures mended both. A scratch sweep of the sp deck then found mu of -1.15 at ff_slowpass_cold with a 500 ohm resistor across Lc1, which is why that resistor is 400 ohm.

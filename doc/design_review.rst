@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and a second review of the plan followed. The table keeps each failing case, its severity, the fix as built and the run that covers it. Every result is from the clean-clone CI run of commit 3b5f732 on 2026-12-22, taken on the schematic.
+The plan was reviewed before design, a second review of the plan followed, and the first cut was reviewed once it ran. Each table keeps the failing case, its severity, the fix as built and the run that covers it. Every result is from the clean-clone CI run of commit 98805f4 on 2026-12-22, taken on the extracted core, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,47 +16,47 @@ The plan was reviewed before design, and a second review of the plan followed. T
      - A start-up released by a base voltage leaves the PTAT core near 0.2 pA at ss_cold, and it takes 0.1 to 0.2 s to climb.
      - serious
      - The start-up is released by current. A sense leg on PBIAS drives an rhigh resistor and an inverter, which pulls PBIAS down until the sense current passes its trip point.
-     - ``startup`` bench at five corners with 10 ns and 100 us ramps. The PTAT ratio is 1.006 to 1.032, and it is 1.008 at 1.14 V and -20 C. The worst settling time is 0.41 us (ss_hot) against 2 us. Met.
+     - ``startup`` bench at five corners with 10 ns and 100 us ramps. The PTAT ratio is 1.006 to 1.032, and it is 1.008 at 1.14 V and -20 C. The worst settling time is 0.19 us (ss_hot) against 2 us. Met.
    * - R2
      - Switching leg gates between VDD and PBIAS lifts PBIAS and unbiases the LNA after an LP to HG change.
      - serious
-     - Drain switches are placed in the leg fingers, and every leg gate stays on PBIAS. A 1.4 pF MIM holds PBIAS to VDD.
-     - ``mode`` bench at ss_cold, tt and ff_hot. Q1 and Q3 recover within 5 % in 0.33 us at worst, so that part is met. The PTAT ratio still leaves its window for a few hundred ns after an edge (0.894 at tt, 1.144 at ff_hot). That is missed and listed as pending.
+     - Drain switches are placed in the leg fingers, and every leg gate stays on PBIAS. A 1.4 pF MIM holds PBIAS to VDD. The high-gain leg fingers have half the mirror's W and L, and the mode inverter gives edges of 70 to 110 ns (case C6).
+     - ``mode`` bench at ss_cold, tt and ff_hot. Q1 and Q3 recover within 5 % in 0.15 us at worst, and the PTAT ratio stays within 0.971 to 1.067. Met.
    * - R3
      - Q2 and Q3 at 0.1 mA per emitter lose fT at ss_hot, so the LP S21 falls to 3 to 6 dB.
      - serious
      - Q2 and Q3 have three unit emitters each and run 0.6 mA in LP (0.2 mA per emitter).
-     - ``sp`` bench at five corners. The LP S21 is 6.96 dB and the HG S21 is 18.6 dB, both at ss_hot. Met.
+     - ``sp`` bench at five corners. The LP S21 is 7.87 dB and the HG S21 is 17.9 dB, both at ss_hot. Met.
    * - R4
      - In LP, Q1's Miller capacitance detunes the input, and S11 reaches -7.2 dB.
      - serious
-     - The match was sized with the real Q2 behind Q1 in both modes, and a fixed MIM (Ct1) across Lc1 dominates Q1's tank.
-     - ``sp`` bench, both modes at five corners. The worst S11 is -8.16 dB (ff_cold, HG). Met against -8 dB, and the -10 dB target is missed.
+     - The match was sized with the real Q2 behind Q1 in both modes, a fixed MIM (Ct1) across Lc1 dominates Q1's tank, and a 400 ohm resistor across Lc1 damps it.
+     - ``sp`` bench, both modes at five corners. The worst S11 is -10.51 dB (ff_cold, LP). Met, and the -10 dB stretch row is met too.
    * - R5
      - One small and eight large PTAT instances give a 5 % sigma on the PTAT voltage, so 30 samples rarely all pass.
      - serious
      - The PTAT has 4 and 32 unit instances with 4 dummies.
-     - ``startup_mismatch``, 30 seeds in both modes. The ratio is 0.968 to 1.070. Met.
+     - ``startup_mismatch``, 30 seeds in both modes. The ratio is 0.972 to 1.076. Met.
    * - R6
      - The NF budget grows past 6.5 dB at ss_hot.
      - serious
      - Q1 has eight unit emitters at 3.0 mA, and its base is fed through 2 kohm, so the NF at tt is 3.6 dB and leaves margin for ss_hot.
-     - ``noise`` bench at five corners. The worst NF is 5.46 dB (ss_hot), and the worst over 30 mismatch seeds at tt is 3.74 dB. Met.
+     - ``noise`` bench at five corners. The worst NF is 5.46 dB (ss_hot), and the worst over 30 mismatch seeds at tt is 3.93 dB. Met.
    * - R7
      - The RF devices run hotter than their references, so the HG current sits above the emitter ratio.
      - minor
      - This is carried in the current budget.
-     - ``idd_hg`` from the ``startup`` transient with self-heating on gives 7.53 mA at tt. Met.
+     - ``idd_hg`` from the ``startup`` transient with self-heating on gives 7.51 mA at tt. Met.
    * - R8
      - An open HG pin floats at the inverter's trip point.
      - minor
      - A 200 kohm rhigh pull-down on HG selects LP.
-     - ``mode`` bench with HG through 1 Tohm. The supply current is 2.02 to 3.67 mA. The 3.67 mA at ff_hot is above the 3.5 mA LP limit, which the specification sets at tt only. This project row is listed as pending.
+     - ``mode`` bench with HG through 1 Tohm. The supply current is 2.02 to 3.68 mA. The 3.68 mA at ff_hot is above the 3.5 mA LP limit, which the specification sets at tt only. This project row is listed as pending.
    * - R9
      - The stretch rows S11 (-10 dB) and input P1dB (-20 dBm) are at risk.
      - minor
-     - None yet. The model that gives P1dB is not built.
-     - The S11 stretch row is missed at -8.16 dB (ff_cold). The input P1dB is not measured.
+     - The match was centred (R4). The model that gives P1dB is not built.
+     - The S11 stretch row is met at -10.51 dB (ff_cold, LP). The input P1dB is not measured.
 
 Second review
 -------------
@@ -74,14 +74,57 @@ Second review
      - Single-unit reference HBTs spread the supply current by about 0.22 mA in LP, which puts the 3.5 mA limit 1.2 sigma away. No row sees it.
      - serious
      - The RF currents were retargeted (Q1 3.0 and 1.0 mA, Q2 and Q3 1.6 and 0.6 mA each). Q1's reference has two units.
-     - New rows ``idd_hg_mismatch`` and ``idd_lp_mismatch`` over 30 seeds at tt. The worst values are 8.13 mA and 2.95 mA. Met.
+     - New rows ``idd_hg_mismatch`` and ``idd_lp_mismatch`` over 30 seeds at tt. The worst values are 8.42 mA and 3.09 mA. Met.
    * - 2
      - A configuration of kind models only judges the schematic, so a drawn core with a wiring error would pass.
      - serious
-     - Not built yet. The configuration of kind analog for the extracted core waits for the layout and a locked limits file.
-     - Listed in ``signoff/pending`` (``layout_lvb_core``, ``analog_configuration``).
+     - The core is drawn (``layout/lvb_core.tcl``). Every row of ``lugvband`` runs on the extracted core, and ``lugvband_core`` of kind analog holds DRC, LVS and ``core_nf``.
+     - ``lugvband_core``: DRC clean, LVS match, ``core_nf`` 5.46 dB at ss_hot. SIGNOFF PASS. A planted layout fault (two PTAT units without emitters) is caught by LVS.
    * - 3
      - A signed model error passes the 1 dB agreement row however far the model reads low.
      - serious
      - Not built yet. The figure ``s21_error_db`` will be the absolute difference between the model's and the transistors' S21 at 60 GHz, and it will be tested with errors of both signs.
      - The rule is in the pending row ``lugvband:spec:model_s21``.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covering run and result
+   * - C1
+     - mu missed at three of ten corner and mode points (0.885 at ff_cold in HG, -1.27 at ff_cold and ff_hot in LP), with S11 above 0 dB at 46 GHz in LP. Seed 25 over mismatch had mu of 0.987 in band.
+     - serious
+     - Resistors across the collector coils (400, 900 and 975 ohm). The one across Lc1 removes the negative input resistance that Cmu makes of Q1's inductive tank below the band.
+     - ``sp`` bench: mu is 1.095 at worst (ss_hot), and 1.28 at worst in band (ff_cold, LP). New row ``mu_mismatch``: 1.103 at worst over 30 seeds in both modes. Met.
+   * - C2
+     - mu at 1 GHz was 1.0002 at every corner, because both ports were lossless reactances there, so the table's worst value said nothing about the band.
+     - minor
+     - A 1 kohm pull-down on RFOUT gives the blocked output a DC path and real loss below the band. The ``sp`` bench also prints ``mu_band_min`` (57 to 64 GHz) and ``mu_min_ghz``.
+     - ``sp`` bench: the floor is 1.095 to 1.117 at 1 GHz, and mu in band is 1.28 to 2.53 over the corners and modes.
+   * - C3
+     - HG S21 ran from 18.6 to 30.5 dB and LP S21 from 7.0 to 17.9 dB over the corners, so the LP row had 0.96 dB of margin.
+     - serious
+     - The spread comes from the HBT corner, not the bias. At tt with only the HBT corner moved, S21 in HG moves from -4.0 to +4.3 dB (a scratch sweep of the sp deck, schematic), because the kit's wcs and bcs cards shift the transit time by 11 % and the junction capacitances by 13 to 17 %. Temperature moves it 1.9 dB and the resistor corner 0.6 dB. The PTAT bias holds gm, but nothing in a tuned amplifier holds fT. The spread was not reduced. The tank resistors lower the fast corners by about 3 dB, and the re-centred tanks raise the slow corners.
+     - ``sp`` bench: HG S21 from 17.9 (ss_hot) to 28.6 dB (ff_cold), LP S21 from 7.87 (ss_hot) to 15.4 dB (ff_cold). LP margin 1.87 dB. The spread target is not met, and the 8 dB LP target is missed by 0.13 dB.
+   * - C4
+     - At tt in HG the gain peaked near 50 GHz, and S11 had 0.16 dB of margin.
+     - serious
+     - The tanks were re-centred with fixed MIMs across all three collector coils, smaller coupling and output MIMs, and coils re-sized on the extracted core.
+     - ``sp`` bench: the gain peaks at 57.5 to 60.5 GHz in HG and 60 to 64 GHz in LP over the corners. Worst S11 -10.51 dB, NF 5.46 dB at ss_hot.
+   * - C5
+     - The tone bench read 14.9 dB at ss_hot where S21 was 18.6 dB, from the integrator's damping at a 30 ps step.
+     - serious
+     - Coarse steps through the settling, a pacer that holds the step near 0.1 ps in the tone window, a 0.3 ps step guard in the measurement, and a -50 dBm tone.
+     - ``tran`` against ``sp``: 23.64 against 23.66 dB at tt, and within 0.04 dB at every corner. Met.
+   * - C6
+     - The PTAT ratio left its window after an HG edge (0.894 at tt, 1.144 at ff_hot).
+     - minor
+     - Second attempt, dump switches, broke the LP current budget (3.56 mA at tt). Third attempt, half-size high-gain legs and a slow mode inverter, kept the current.
+     - ``mode`` bench at ss_cold, tt and ff_hot: 0.971 to 1.067. Met. ``make crossings``: 0.965 to 1.069.

@@ -23,7 +23,7 @@ PTAT kick, third attempt
   A leg whose drain switch opens drops into triode, and its channel charge and a 0.33 V drain swing pull PBIAS by about 60 mV. The high-gain leg fingers were halved in W and L, which keeps their current and quarters the charge, and the mode inverter was slowed to edges of 70 to 110 ns, so the PTAT loop follows the switches. The ratio stays within 0.970 to 1.071 at ss_cold, tt and ff_hot (``signoff sim`` of the mode bench, schematic), with no extra current. This attempt closed the rows.
 
 Tone bench reading low
-  The tone bench read 14.9 dB at ss_hot where S21 was 18.6 dB. ngspice keeps one maximum step for a whole transient, (tstop - tstart)/50 by default, which gave about 30 ps, two points a period, and gear damped the tone. The bench now settles with 2 ns steps, an unconnected pacer source holds the step near 0.1 ps from the tone on, and the measurement refuses any step over 0.3 ps in its window. At -40 dBm the fast cold corner still compressed by 0.4 dB, so the tone was lowered to -50 dBm. The gain then agrees with S21 within 0.1 dB at tt, ss_hot and ff_cold (``signoff sim`` of the tran and sp benches, schematic with estimated wire loads).
+  The tone bench read 14.9 dB at ss_hot where S21 was 18.6 dB. ngspice keeps one maximum step for a whole transient, (tstop - tstart)/50 by default, which gave about 30 ps, two points a period, and gear damped the tone. The bench now settles with 2 ns steps, an unconnected pacer source holds the step near 0.1 ps from the tone on, and the measurement refuses any step over 0.3 ps in its window. At -40 dBm the fast cold corner still compressed by 0.4 dB, so the tone was lowered to -50 dBm. The gain then agrees with S21 within 0.1 dB at tt, ss_hot and ff_cold (``signoff sim`` of the tran and sp benches, schematic with estimated wire loads), and within 0.04 dB at all five corners on the extracted core (the clean-clone CI run of commit 98805f4, for example 23.64 against 23.66 dB at tt and 17.88 against 17.92 dB at ss_hot).
 
 Low-power negative input resistance
   mu fell to -1.27 at 46 to 48 GHz in low power at both fast corners, with S11 above 0 dB. Below the band the collector tank of Q1 is inductive, and Cmu turns it into a negative resistance at the base. A 500 ohm resistor across Lc1 cured the five corners, but the fast MOS, slow passive, fast HBT crossing at -20 C still showed mu of -1.15 at 45.5 GHz (a scratch sweep of the sp deck, schematic), so the resistor is 400 ohm.
