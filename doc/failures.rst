@@ -42,3 +42,9 @@ Probes of the extracted core
 
 Supply current with HG open at ff_hot
   With HG open the low-power current is 3.67 mA at ff_hot against the project's 3.5 mA row (``signoff sim`` of the mode bench). The pull-down and leakage add nothing (HG driven low draws the same). The constant-gm bias scales the current with absolute temperature (x1.19 from 27 C to 85 C) and with the rppd corner (x1.11 at bcs). Meeting 3.5 mA there needs 2.58 mA at tt, which would cost low-power gain at ss_hot, and a one-unit Q1 reference saves only 0.16 mA and undoes its mismatch fix. No change was made, and the row stays open.
+
+New RF devices drawn unconnected
+  The six devices added by the re-centring (Ct2, Ct3, Rs1 to Rs3 and Rpd) were placed by the layout script in the bias row with no wiring, because it takes any device it does not list as RF for a bias device, and LVS failed (port C1 lacked an rppd end). They are now listed and placed beside their coil pins.
+
+Filter MIMs shorted
+  Moving Q1's references to its left brought stages 1 and 2 closer, and the 36 um filter MIMs, placed by stage position, overlapped, which shorted VC1 to VC2 in LVS (a scratch analog configuration without the wire loads). Each filter MIM now keeps 2 um from its neighbour.
