@@ -26,13 +26,13 @@ Tone bench reading low
   The tone bench read 14.9 dB at ss_hot where S21 was 18.6 dB. ngspice keeps one maximum step for a whole transient, (tstop - tstart)/50 by default, which gave about 30 ps, two points a period, and gear damped the tone. The bench now settles with 2 ns steps, an unconnected pacer source holds the step near 0.1 ps from the tone on, and the measurement refuses any step over 0.3 ps in its window. At -40 dBm the fast cold corner still compressed by 0.4 dB, so the tone was lowered to -50 dBm. The gain then agrees with S21 within 0.1 dB at tt, ss_hot and ff_cold (``signoff sim`` of the tran and sp benches, schematic with estimated wire loads), and within 0.04 dB at all five corners on the extracted core (the clean-clone CI run of commit 98805f4, for example 23.64 against 23.66 dB at tt and 17.88 against 17.92 dB at ss_hot).
 
 Low-power negative input resistance
-  mu fell to -1.27 at 46 to 48 GHz in low power at both fast corners, with S11 above 0 dB. Below the band the collector tank of Q1 is inductive, and Cmu turns it into a negative resistance at the base. A 500 ohm resistor across Lc1 cured the five corners, but the fast MOS, slow passive, fast HBT crossing at -20 C still showed mu of -1.15 at 45.5 GHz (a scratch sweep of the sp deck, schematic), so the resistor is 400 ohm.
+  mu fell to -1.27 at 46 to 48 GHz in low power at both fast corners, with S11 above 0 dB (the clean-clone CI run of commit 3b5f732, schematic). Below the band the collector tank of Q1 is inductive, and Cmu turns it into a negative resistance at the base. A 500 ohm resistor across Lc1 cured the five corners, but the fast MOS, slow passive, fast HBT crossing at -20 C still showed mu of -1.15 at 45.5 GHz (a scratch sweep of the sp deck, schematic), so the resistor is 400 ohm.
 
 Gain peak below the band
   The gain peaked at 49 to 53 GHz over the corners. Shrinking the collector coils by a quarter moved the peak to 60 GHz but cut S11 to -0.7 dB at ff_cold in low power, because Q1's Miller capacitance carries its collector tank into the input. The tanks were re-centred instead with smaller MIMs, fixed MIMs across Lc2 and Lc3 that outweigh the next base, and the shunt resistors above (a scratch sweep of the sp and noise decks at five corners, schematic).
 
 Core layout shorts and opens
-  On MOS narrower than 1 um the via of each source and drain strip fell below the active and touched the gate strap, which shorted VDD to VSS. Magic's ntap layer is the deep n-well tie and wrote nBuLay over the PMOS row. A TopVia1 under about 0.62 um got no cut, so MIM top plates were open in LVS. Each was found by LVS or DRC of the partial core and mended in the layout script (via above the active, nsd and nsc well ties, TopVia1 inset in a pad of at least 1.52 um).
+  On MOS narrower than 1 um the via of each source and drain strip fell below the active and touched the gate strap, which shorted VDD to VSS. Magic's ntap layer is the deep n-well tie and wrote nBuLay over the PMOS row. A TopVia1 under about 0.62 um got no cut, so MIM top plates were open in LVS. Each was found by ``signoff run --only drc,lvs`` on a scratch analog configuration of the partial core, and mended in the layout script (via above the active, nsd and nsc well ties, TopVia1 inset in a pad of at least 1.52 um).
 
 Noise figure of the first layout
   The first drawn core gave an NF of 6.89 dB at ss_hot, extracted, against 5.46 dB on the schematic. Wide Metal1 buses put 23.9 fF on C1 and 9.2 fF on B2, which detuned the stages. The collector and base buses became narrow Metal4 and Metal2 lines over the units, which brought the NF to 6.21 dB (``signoff run`` of a scratch analog configuration with the wire loads removed).

@@ -187,8 +187,8 @@ def sp_figures(freq, sparams):
     # Stability over the whole sweep
     if not covers(freq, *STABILITY_SPAN):
         raise InputError("the data do not cover 1 to 120 GHz")
-    points = band_points(freq, *STABILITY_SPAN)
-    mu = stability_mu(*(interpolate_complex(freq, values, points) for values in (s11, s12, s21, s22)))
+    span_points = band_points(freq, *STABILITY_SPAN)
+    mu = stability_mu(*(interpolate_complex(freq, values, span_points) for values in (s11, s12, s21, s22)))
     worst = int(np.argmin(mu))
     mu_min = float(mu[worst])
     if not math.isfinite(mu_min):
@@ -199,7 +199,7 @@ def sp_figures(freq, sparams):
     mu_band = stability_mu(*(interpolate_complex(freq, values, points) for values in (s11, s12, s21, s22)))
 
     return {"s21_db": s21_db, "s11_max_db": s11_max_db, "mu_min": mu_min,
-            "mu_min_ghz": float(band_points(freq, *STABILITY_SPAN)[worst] / 1e9),
+            "mu_min_ghz": float(span_points[worst] / 1e9),
             "mu_band_min": float(np.min(mu_band))}
 
 
