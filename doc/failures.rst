@@ -48,3 +48,6 @@ New RF devices drawn unconnected
 
 Filter MIMs shorted
   Moving Q1's references to its left brought stages 1 and 2 closer, and the 36 um filter MIMs, placed by stage position, overlapped, which shorted VC1 to VC2 in LVS (a scratch analog configuration without the wire loads). Each filter MIM now keeps 2 um from its neighbour.
+
+Model reading high
+  The first model took each collector tank's cold end (VC1 to VC3) as an AC ground. It read 0.40 to 1.02 dB above the transistors over the five corners, and missed 1 dB at ff_cold (``signoff sim`` of the model bench, extracted). With the bias generator and the supply filters replaced by ideal sources in a scratch deck (tt, schematic), the transistors gained 1.1 dB when the filters went and nothing when the bias went, so the 36 um filter MIM (about 1.95 pF, 1.4 ohm at 60 GHz) in series with each tank was the cause. The model now places the kit's filter MIM in series with each tank, and reads 0.24 to 0.30 dB high.

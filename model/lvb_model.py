@@ -1,0 +1,569 @@
+#!/usr/bin/env python3
+# LugVband gain, noise and compression model
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, fields
+
+import numpy as np
+import skrf
+from scipy.special import i0e, i1e
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+Z0 = 50.0
+REFERENCE_TEMPERATURE = 290.0
+F_CENTER = 60e9
+
+# Drawn sizes and coil values of the design
+# The corner bench simulates the kit's capacitor and resistor at each of these
+# sizes, so a netlist that departs from them shows up as a model error.
+DESIGN = {
+    "coils": {"lb": 143e-12, "le": 8.24e-12, "k": 0.7,
+              "lc1": 91.6e-12, "lc2": 108e-12, "lc3": 106e-12,
+              "q": 15.0, "f_q": 60e9},
+    "units": [8, 3, 3],
+    "capacitors": {"cin": 7.85e-6, "cc2": 8.2e-6, "cc3": 8.2e-6,
+                   "ct1": 5.05e-6, "ct2": 3.1e-6, "ct3": 3.1e-6, "cout": 3.95e-6,
+                   "cd": 36e-6},
+    "resistors": {"rb1": (0.5e-6, 3.62e-6), "rb2": (0.5e-6, 3.62e-6), "rb3": (0.5e-6, 3.62e-6),
+                  "rs1": (1e-6, 1.28e-6), "rs2": (1e-6, 3.23e-6), "rs3": (1e-6, 3.52e-6),
+                  "rpd": (1e-6, 3.62e-6)},
+    "pad_capacitance": 25e-15,
+}
+
+# Nets whose extracted capacitance the model places
+NETS = ["RFIN", "INAC", "B1", "E1", "C1", "B2", "C2", "B3", "C3", "RFOUT"]
+
+# Position of each stage's device in the list of sections
+STAGE_SECTIONS = (1, 4, 7)
+
+# Lowest collector-emitter voltage before the base-collector junction conducts
+VCE_SAT = 0.3
+
+
+class ParameterError(Exception):
+    pass
+
+
+@dataclass
+class Hbt:
+    units: int
+    ic: float
+    vce: float
+    gm: float
+    beta: float
+    cpi: float
+    cmu: float
+    rb: float
+    re: float
+    tau: float
+    go: float
+    ccs: float
+
+
+@dataclass
+class Parameters:
+    corner: str
+    temp_c: float
+    stages: list
+    capacitors: dict
+    resistors: dict
+    net_capacitance: dict
+    coupling_capacitance: dict
+
+
+# Parameter file
+
+def load_parameters(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            data = json.load(handle)
+    except FileNotFoundError:
+        raise ParameterError(f"{path}: no such parameter file")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{path}: not a JSON parameter file ({error})")
+    if not isinstance(data, dict):
+        raise ParameterError(f"{path}: the parameter file must hold one object")
+    return parameters_from_dict(data, path)
+
+
+def parameters_from_dict(data, path="parameters"):
+    def need(mapping, key, where):
+        if key not in mapping:
+            raise ParameterError(f"{path}: {where} has no '{key}'")
+        return mapping[key]
+
+    def number(value, where, positive=True):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ParameterError(f"{path}: {where} is not a finite number")
+        if positive and value <= 0:
+            raise ParameterError(f"{path}: {where} must be positive, found {value:g}")
+        return float(value)
+
+    stages = need(data, "stages", "the file")
+    if not isinstance(stages, list) or len(stages) != 3:
+        raise ParameterError(f"{path}: 'stages' must list the three stages")
+    hbts = []
+    for index, stage in enumerate(stages, start=1):
+        if not isinstance(stage, dict):
+            raise ParameterError(f"{path}: stage {index} is not an object")
+        values = {}
+        for field in fields(Hbt):
+            value = need(stage, field.name, f"stage {index}")
+            if field.name == "units":
+                if not isinstance(value, int) or value < 1:
+                    raise ParameterError(f"{path}: stage {index} units must be a whole number")
+                values["units"] = value
+            else:
+                values[field.name] = number(value, f"stage {index} {field.name}",
+                                            positive=field.name not in ("go", "tau"))
+        hbts.append(Hbt(**values))
+
+    def table(key, names, allow_zero=False):
+        entries = need(data, key, "the file")
+        if not isinstance(entries, dict):
+            raise ParameterError(f"{path}: '{key}' is not an object")
+        result = {}
+        for name in names:
+            entry = need(entries, name, f"'{key}'")
+            if not isinstance(entry, dict):
+                raise ParameterError(f"{path}: {key} {name} is not an object")
+            result[name] = {part: number(need(entry, part, f"{key} {name}"), f"{key} {name} {part}",
+                                         positive=not allow_zero)
+                            for part in entry}
+        return result
+
+    capacitors = table("capacitors", DESIGN["capacitors"])
+    resistors = table("resistors", DESIGN["resistors"])
+    for name, entry in capacitors.items():
+        for part in ("c", "r"):
+            if part not in entry:
+                raise ParameterError(f"{path}: capacitors {name} has no '{part}'")
+    for name, entry in resistors.items():
+        for part in ("r", "c"):
+            if part not in entry:
+                raise ParameterError(f"{path}: resistors {name} has no '{part}'")
+
+    nets = need(data, "net_capacitance", "the file")
+    couplings = need(data, "coupling_capacitance", "the file")
+    if not isinstance(nets, dict) or not isinstance(couplings, dict):
+        raise ParameterError(f"{path}: net and coupling capacitances must be objects")
+    net_capacitance = {name: number(nets.get(name, 0.0), f"net_capacitance {name}", positive=False)
+                       for name in NETS}
+    coupling_capacitance = {key: number(value, f"coupling_capacitance {key}", positive=False)
+                            for key, value in couplings.items()}
+    if any(value < 0 for value in net_capacitance.values()):
+        raise ParameterError(f"{path}: a net capacitance is negative")
+
+    corner = need(data, "corner", "the file")
+    temp_c = number(need(data, "temp_c", "the file"), "temp_c", positive=False)
+    return Parameters(str(corner), temp_c, hbts, capacitors, resistors,
+                      net_capacitance, coupling_capacitance)
+
+
+# Small-signal elements
+
+def coil_impedance(inductance, omega):
+    coils = DESIGN["coils"]
+    resistance = 2 * math.pi * coils["f_q"] * inductance / coils["q"]
+    return resistance + 1j * omega * inductance
+
+
+def capacitor_impedance(entry, omega):
+    return entry["r"] + 1 / (1j * omega * entry["c"])
+
+
+def resistor_admittance(entry, omega):
+    return 1 / entry["r"] + 1j * omega * entry["c"]
+
+
+def coupling(parameters, first, second):
+    pair = parameters.coupling_capacitance
+    return pair.get(f"{first}-{second}", 0.0) + pair.get(f"{second}-{first}", 0.0)
+
+
+def hbt_y(hbt, omega):
+    # Hybrid-pi between the internal nodes
+    gpi = hbt.gm / hbt.beta
+    internal = np.zeros((len(omega), 2, 2), dtype=complex)
+    internal[:, 0, 0] = gpi + 1j * omega * (hbt.cpi + hbt.cmu)
+    internal[:, 0, 1] = -1j * omega * hbt.cmu
+    internal[:, 1, 0] = hbt.gm * np.exp(-1j * omega * hbt.tau) - 1j * omega * hbt.cmu
+    internal[:, 1, 1] = hbt.go + 1j * omega * hbt.cmu
+
+    # Base and emitter resistance in series
+    impedance = np.linalg.inv(internal)
+    impedance[:, 0, 0] += hbt.rb + hbt.re
+    impedance[:, 0, 1] += hbt.re
+    impedance[:, 1, 0] += hbt.re
+    impedance[:, 1, 1] += hbt.re
+    admittance = np.linalg.inv(impedance)
+
+    # Collector to substrate
+    admittance[:, 1, 1] += 1j * omega * hbt.ccs
+    return admittance, internal, impedance
+
+
+def hbt_noise_z(hbt, temp_k, omega):
+    # Shot noise at the internal nodes, thermal noise of rb and re
+    _, internal, _ = hbt_y(hbt, omega)
+    internal_z = np.linalg.inv(internal)
+    shot = np.zeros((len(omega), 2, 2), dtype=complex)
+    shot[:, 0, 0] = 2 * CHARGE * hbt.ic / hbt.beta
+    shot[:, 1, 1] = 2 * CHARGE * hbt.ic
+    noise = internal_z @ shot @ np.conj(internal_z.transpose(0, 2, 1))
+    thermal = 4 * BOLTZMANN * temp_k
+    noise[:, 0, 0] += thermal * (hbt.rb + hbt.re)
+    noise[:, 0, 1] += thermal * hbt.re
+    noise[:, 1, 0] += thermal * hbt.re
+    noise[:, 1, 1] += thermal * hbt.re
+    return noise
+
+
+def add_pi_capacitance(admittance, omega, base_emitter, base_collector, collector_emitter):
+    admittance = admittance.copy()
+    admittance[:, 0, 0] += 1j * omega * (base_emitter + base_collector)
+    admittance[:, 0, 1] -= 1j * omega * base_collector
+    admittance[:, 1, 0] -= 1j * omega * base_collector
+    admittance[:, 1, 1] += 1j * omega * (base_collector + collector_emitter)
+    return admittance
+
+
+# Two-ports in ABCD form with their noise correlation
+
+def series_abcd(impedance):
+    abcd = np.zeros((len(impedance), 2, 2), dtype=complex)
+    abcd[:, 0, 0] = 1
+    abcd[:, 0, 1] = impedance
+    abcd[:, 1, 1] = 1
+    return abcd
+
+
+def shunt_abcd(admittance):
+    abcd = np.zeros((len(admittance), 2, 2), dtype=complex)
+    abcd[:, 0, 0] = 1
+    abcd[:, 1, 0] = admittance
+    abcd[:, 1, 1] = 1
+    return abcd
+
+
+def y_to_abcd(y):
+    abcd = np.empty_like(y)
+    abcd[:, 0, 0] = -y[:, 1, 1] / y[:, 1, 0]
+    abcd[:, 0, 1] = -1 / y[:, 1, 0]
+    abcd[:, 1, 0] = -(y[:, 0, 0] * y[:, 1, 1] - y[:, 0, 1] * y[:, 1, 0]) / y[:, 1, 0]
+    abcd[:, 1, 1] = -y[:, 0, 0] / y[:, 1, 0]
+    return abcd
+
+
+def noise_y_to_abcd(abcd, noise_y):
+    transform = np.zeros_like(abcd)
+    transform[:, 0, 1] = abcd[:, 0, 1]
+    transform[:, 1, 0] = 1
+    transform[:, 1, 1] = abcd[:, 1, 1]
+    return transform @ noise_y @ np.conj(transform.transpose(0, 2, 1))
+
+
+def noise_z_to_abcd(abcd, noise_z):
+    transform = np.zeros_like(abcd)
+    transform[:, 0, 0] = 1
+    transform[:, 0, 1] = -abcd[:, 0, 0]
+    transform[:, 1, 1] = -abcd[:, 1, 0]
+    return transform @ noise_z @ np.conj(transform.transpose(0, 2, 1))
+
+
+def network(frequency, abcd, noise_abcd, name):
+    result = skrf.Network(frequency=frequency, s=skrf.network.a2s(abcd, Z0), z0=Z0, name=name)
+    result.noise = noise_abcd
+    result.noise_freq = frequency
+    return result
+
+
+def passive_network(frequency, abcd, temp_k, name):
+    # Noise of a passive two-port from the real part of its impedance matrix
+    impedance = skrf.network.a2z(abcd)
+    noise_z = 2 * BOLTZMANN * temp_k * (impedance + np.conj(impedance.transpose(0, 2, 1)))
+    return network(frequency, abcd, noise_z_to_abcd(abcd, noise_z), name)
+
+
+def shunt_network(frequency, admittance, temp_k, name):
+    abcd = shunt_abcd(admittance)
+    noise = np.zeros_like(abcd)
+    noise[:, 1, 1] = 4 * BOLTZMANN * temp_k * admittance.real
+    return network(frequency, abcd, noise, name)
+
+
+def series_network(frequency, impedance, temp_k, name):
+    abcd = series_abcd(impedance)
+    noise = np.zeros_like(abcd)
+    noise[:, 0, 0] = 4 * BOLTZMANN * temp_k * impedance.real
+    return network(frequency, abcd, noise, name)
+
+
+# Stages
+
+class Lna:
+    def __init__(self, parameters):
+        self.parameters = parameters
+        self.temp_k = parameters.temp_c + 273.15
+
+    def stage_y(self, index, omega):
+        # Device with the extracted capacitance between its own terminals
+        hbt = self.parameters.stages[index]
+        base = ["B1", "B2", "B3"][index]
+        collector = ["C1", "C2", "C3"][index]
+        emitter = "E1" if index == 0 else "VSS"
+        admittance, _, _ = hbt_y(hbt, omega)
+        return add_pi_capacitance(admittance, omega,
+                                  coupling(self.parameters, base, emitter),
+                                  coupling(self.parameters, base, collector),
+                                  coupling(self.parameters, collector, emitter))
+
+    def input_stage(self, frequency):
+        # Transformer feedback added in series to the device
+        # Dots at INAC and E1: the base current and the emitter current both
+        # enter a dotted end, so the mutual term adds in the input loop.
+        omega = 2 * np.pi * frequency.f
+        coils = DESIGN["coils"]
+        hbt = self.parameters.stages[0]
+        mutual = coils["k"] * math.sqrt(coils["lb"] * coils["le"])
+        z_base = coil_impedance(coils["lb"], omega)
+        z_emitter = coil_impedance(coils["le"], omega)
+        z_mutual = 1j * omega * mutual
+
+        # Base bias resistor and base capacitance to ground taken at the device input
+        admittance = self.stage_y(0, omega)
+        admittance[:, 0, 0] += resistor_admittance(self.parameters.resistors["rb1"], omega)
+        admittance[:, 0, 0] += 1j * omega * self.parameters.net_capacitance["B1"]
+        device_z = np.linalg.inv(admittance)
+
+        feedback = np.zeros_like(device_z)
+        feedback[:, 0, 0] = z_base + z_emitter + 2 * z_mutual
+        feedback[:, 0, 1] = z_emitter + z_mutual
+        feedback[:, 1, 0] = z_emitter + z_mutual
+        feedback[:, 1, 1] = z_emitter
+        impedance = device_z + feedback
+
+        # Noise of the device, the bias resistor and the coil losses
+        noise_device = hbt_noise_z(hbt, self.temp_k, omega)
+        noise_bias = np.zeros_like(noise_device)
+        noise_bias[:, 0, 0] = 4 * BOLTZMANN * self.temp_k * resistor_admittance(
+            self.parameters.resistors["rb1"], omega).real
+        noise_device = noise_device + device_z @ noise_bias @ np.conj(device_z.transpose(0, 2, 1))
+        noise_z = noise_device + 4 * BOLTZMANN * self.temp_k * feedback.real
+
+        abcd = skrf.network.z2a(impedance)
+        return network(frequency, abcd, noise_z_to_abcd(abcd, noise_z), "stage 1")
+
+    def gain_stage(self, index, frequency):
+        omega = 2 * np.pi * frequency.f
+        hbt = self.parameters.stages[index]
+        admittance = self.stage_y(index, omega)
+        abcd = y_to_abcd(admittance)
+        noise_z = hbt_noise_z(hbt, self.temp_k, omega)
+        return network(frequency, abcd, noise_z_to_abcd(abcd, noise_z), f"stage {index + 1}")
+
+    def tank(self, index, frequency):
+        # Collector coil, tank capacitor, loss resistor and wiring to ground
+        omega = 2 * np.pi * frequency.f
+        name = str(index + 1)
+        collector = "C" + name
+        inductance = DESIGN["coils"]["lc" + name]
+        tank = (1 / coil_impedance(inductance, omega)
+                + 1 / capacitor_impedance(self.parameters.capacitors["ct" + name], omega)
+                + resistor_admittance(self.parameters.resistors["rs" + name], omega))
+        supply = capacitor_impedance(self.parameters.capacitors["cd"], omega)
+        admittance = (1 / (1 / tank + supply)
+                      + 1j * omega * self.parameters.net_capacitance[collector])
+        return shunt_network(frequency, admittance, self.temp_k, "tank " + name)
+
+    def coupling_network(self, index, frequency):
+        # Series capacitor into the next base, bias resistor and base wiring
+        omega = 2 * np.pi * frequency.f
+        name = str(index + 1)
+        series = capacitor_impedance(self.parameters.capacitors["cc" + name], omega)
+        shunt = (resistor_admittance(self.parameters.resistors["rb" + name], omega)
+                 + 1j * omega * self.parameters.net_capacitance["B" + name])
+        result = (series_network(frequency, series, self.temp_k, "cc" + name)
+                  ** shunt_network(frequency, shunt, self.temp_k, "rb" + name))
+        result.name = "coupling " + name
+        return result
+
+    def input_network(self, frequency):
+        omega = 2 * np.pi * frequency.f
+        pad = DESIGN["pad_capacitance"] + self.parameters.net_capacitance["RFIN"]
+        series = capacitor_impedance(self.parameters.capacitors["cin"], omega)
+        shunt = 1j * omega * self.parameters.net_capacitance["INAC"]
+        result = (shunt_network(frequency, 1j * omega * pad, self.temp_k, "pad")
+                  ** series_network(frequency, series, self.temp_k, "cin")
+                  ** shunt_network(frequency, shunt, self.temp_k, "inac"))
+        result.name = "input"
+        return result
+
+    def output_network(self, frequency):
+        omega = 2 * np.pi * frequency.f
+        series = capacitor_impedance(self.parameters.capacitors["cout"], omega)
+        shunt = (resistor_admittance(self.parameters.resistors["rpd"], omega)
+                 + 1j * omega * self.parameters.net_capacitance["RFOUT"])
+        result = (series_network(frequency, series, self.temp_k, "cout")
+                  ** shunt_network(frequency, shunt, self.temp_k, "rpd"))
+        result.name = "output"
+        return result
+
+    def sections(self, frequency):
+        # Input network, then stage and collector tank three times
+        return [
+            self.input_network(frequency),
+            self.input_stage(frequency), self.tank(0, frequency),
+            self.coupling_network(1, frequency),
+            self.gain_stage(1, frequency), self.tank(1, frequency),
+            self.coupling_network(2, frequency),
+            self.gain_stage(2, frequency), self.tank(2, frequency),
+            self.output_network(frequency),
+        ]
+
+    def network(self, frequency):
+        return cascade(self.sections(frequency))
+
+    def s21_db(self, f=F_CENTER):
+        frequency = skrf.Frequency.from_f([f], unit="hz")
+        return float(20 * np.log10(abs(self.network(frequency).s[0, 1, 0])))
+
+    def nf_db(self, f=F_CENTER):
+        frequency = skrf.Frequency.from_f([f], unit="hz")
+        return float(10 * np.log10(noise_factor(self.network(frequency), Z0)))
+
+    def noise_budget(self, f=F_CENTER):
+        # Each section's noise factor and available gain at the impedance that drives it
+        frequency = skrf.Frequency.from_f([f], unit="hz")
+        sections = self.sections(frequency)
+        budget = []
+        source = Z0
+        for section in sections:
+            budget.append((section.name, noise_factor(section, source), available_gain(section, source)))
+            source = output_impedance(section.a[0], source)
+        return budget
+
+    # Compression
+
+    def collector_swings(self, f=F_CENTER):
+        # Collector amplitude per volt of source EMF, and the collector's load
+        frequency = skrf.Frequency.from_f([f], unit="hz")
+        sections = self.sections(frequency)
+        swings = []
+        for stage, cut in enumerate(STAGE_SECTIONS):
+            front = cascade(sections[:cut + 1])
+            load = input_impedance(cascade(sections[cut + 1:]).a[0], Z0)
+            (a, b), (c, d) = front.a[0]
+            transfer = load / (a * load + b + Z0 * (c * load + d))
+            swings.append((abs(transfer), abs(load)))
+        return swings
+
+    def clip_levels(self, f=F_CENTER):
+        # Collector amplitude at which each stage runs out of current or of headroom
+        levels = []
+        for hbt, (transfer, load) in zip(self.parameters.stages, self.collector_swings(f)):
+            levels.append((transfer, min(hbt.ic * load, hbt.vce - VCE_SAT)))
+        return levels
+
+    def gain_compression_db(self, pin_dbm, f=F_CENTER):
+        # Drive each stage with the already compressed swing of the one before
+        emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.asarray(pin_dbm, dtype=float) / 10))
+        factor = np.ones_like(emf)
+        for transfer, level in self.clip_levels(f):
+            factor = factor * one_sided_clip(emf * transfer * factor / level)
+        return 20 * np.log10(factor)
+
+    def ip1db_dbm(self, f=F_CENTER):
+        # Bisect for 1 dB of compression
+        low, high = -80.0, 20.0
+        if self.gain_compression_db(low, f) <= -1 or self.gain_compression_db(high, f) > -1:
+            raise ParameterError("the 1 dB compression point lies outside -80 to +20 dBm")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.gain_compression_db(middle, f) > -1:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+def cascade(sections):
+    result = sections[0]
+    for section in sections[1:]:
+        result = result ** section
+    return result
+
+
+def noise_factor(section, source):
+    # Source EMF noise against the section's input noise voltage and current
+    correlation = section.noise[0]
+    added = (correlation[0, 0] + correlation[1, 1] * abs(source) ** 2
+             + 2 * (correlation[0, 1] * np.conj(source)).real)
+    return float(1 + added.real / (4 * BOLTZMANN * REFERENCE_TEMPERATURE * source.real))
+
+
+def model_error_db(model_db, transistor_db):
+    return abs(model_db - transistor_db)
+
+
+def output_impedance(abcd, source):
+    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
+    return (d * source + b) / (c * source + a)
+
+
+def available_gain(section, source):
+    # Available power at the output over available power of the source
+    a, b, c, d = section.a[0, 0, 0], section.a[0, 0, 1], section.a[0, 1, 0], section.a[0, 1, 1]
+    z_out = output_impedance(section.a[0], source)
+    open_voltage = 1 / (a + c * source)
+    return float(abs(open_voltage) ** 2 * source.real / z_out.real) if z_out.real > 0 else math.inf
+
+
+def input_impedance(abcd, load):
+    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
+    return (a * load + b) / (c * load + d)
+
+
+def symmetric_clip(ratio):
+    # Describing function of a limiter, amplitude over limit
+    ratio = np.asarray(ratio, dtype=float)
+    inverse = np.minimum(1.0, 1.0 / np.maximum(ratio, 1e-30))
+    return np.where(ratio <= 1.0, 1.0,
+                    2 / np.pi * (np.arcsin(inverse) + inverse * np.sqrt(1 - inverse**2)))
+
+
+def one_sided_clip(ratio):
+    return 0.5 * (1 + symmetric_clip(ratio))
+
+
+def friis(stages):
+    # Noise factor of a cascade from (noise factor, available gain) pairs
+    total = 0.0
+    gain = 1.0
+    for index, (factor, available_gain) in enumerate(stages):
+        total += factor if index == 0 else (factor - 1) / gain
+        gain *= available_gain
+    return total
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="LugVband model figures from a parameter file")
+    parser.add_argument("parameters")
+    args = parser.parse_args(argv)
+    try:
+        lna = Lna(load_parameters(args.parameters))
+        figures = {"s21_db": lna.s21_db(), "nf_db": lna.nf_db(), "ip1db_dbm": lna.ip1db_dbm()}
+    except ParameterError as error:
+        print(f"lvb_model: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

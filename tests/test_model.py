@@ -1,0 +1,282 @@
+# Model tests
+
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
+import lvb_model as model  # noqa: E402
+
+T0 = model.REFERENCE_TEMPERATURE
+F60 = skrf.Frequency.from_f([60e9], unit="hz")
+OMEGA = 2 * np.pi * F60.f
+
+
+def simple_hbt(**changes):
+    values = dict(units=1, ic=1e-3, vce=1.2, gm=0.04, beta=100.0, cpi=30e-15, cmu=0.0,
+                  rb=0.0, re=0.0, tau=0.0, go=1e-3, ccs=0.0)
+    values.update(changes)
+    return model.Hbt(**values)
+
+
+def stage_network(hbt, temp_k=T0):
+    admittance, _, _ = model.hbt_y(hbt, OMEGA)
+    abcd = model.y_to_abcd(admittance)
+    noise = model.noise_z_to_abcd(abcd, model.hbt_noise_z(hbt, temp_k, OMEGA))
+    return model.network(F60, abcd, noise, "stage")
+
+
+def tt_parameters():
+    # Typed in from a run of the model bench at tt on the extracted core, rounded
+    stage1 = dict(units=8, ic=2.993e-3, vce=1.177, gm=0.09886, beta=693.7, cpi=53.2e-15,
+                  cmu=14.29e-15, rb=6.446, re=3.772, tau=0.2374e-12, go=2.344e-4, ccs=5.902e-15)
+    stage2 = dict(units=3, ic=1.604e-3, vce=1.187, gm=0.05061, beta=633.8, cpi=24.06e-15,
+                  cmu=5.368e-15, rb=17.16, re=9.975, tau=0.2243e-12, go=6.853e-5, ccs=1.94e-15)
+    capacitance = {"cin": 93.69, "cc2": 102.17, "cc3": 102.17, "ct1": 39.06, "ct2": 14.91,
+                   "ct3": 14.91, "cout": 24.04, "cd": 1949.76}
+    resistance = {"rb1": 1976.5, "rb2": 1976.5, "rb3": 1976.5, "rs1": 398.8, "rs2": 899.5,
+                  "rs3": 973.9, "rpd": 999.5}
+    nets = {"RFIN": 1.69, "INAC": 2.47, "B1": 4.33, "E1": 6.49, "C1": 10.49, "B2": 6.26,
+            "C2": 8.15, "B3": 6.24, "C3": 6.57, "RFOUT": 1.93}
+    couplings = {"B1-C1": 0.262, "B1-E1": 3.662, "C1-E1": 2.877, "C2-B2": 0.116, "C3-B3": 0.116}
+    return {
+        "corner": "tt", "temp_c": 27.0,
+        "stages": [stage1, stage2, dict(stage2)],
+        "capacitors": {name: {"c": value * 1e-15, "r": 0.055} for name, value in capacitance.items()},
+        "resistors": {name: {"r": value, "c": 0.25e-15} for name, value in resistance.items()},
+        "net_capacitance": {name: value * 1e-15 for name, value in nets.items()},
+        "coupling_capacitance": {name: value * 1e-15 for name, value in couplings.items()},
+    }
+
+
+def write_parameters(path, data):
+    path.write_text(json.dumps(data))
+    return path
+
+
+# Hand-computed stage
+
+def test_stage_gain_by_hand():
+    hbt = simple_hbt()
+    y_in = hbt.gm / hbt.beta + 1j * OMEGA[0] * hbt.cpi
+    z_in = 1 / y_in
+    load = 1 / (hbt.go + 1 / model.Z0)
+    expected = -2 * hbt.gm * load * z_in / (z_in + model.Z0)
+    assert stage_network(hbt).s[0, 1, 0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_stage_noise_by_hand():
+    hbt = simple_hbt()
+    y_in = hbt.gm / hbt.beta + 1j * OMEGA[0] * hbt.cpi
+    source = model.Z0
+    base = 2 * model.CHARGE * hbt.ic / hbt.beta * source**2
+    collector = 2 * model.CHARGE * hbt.ic * abs(1 + source * y_in) ** 2 / hbt.gm**2
+    expected = 1 + (base + collector) / (4 * model.BOLTZMANN * T0 * source)
+    assert model.noise_factor(stage_network(hbt), source) == pytest.approx(expected, rel=1e-9)
+
+
+def test_base_resistance_adds_its_thermal_noise():
+    plain = model.noise_factor(stage_network(simple_hbt()), model.Z0)
+    with_rb = model.noise_factor(stage_network(simple_hbt(rb=50.0)), model.Z0)
+    assert with_rb - plain > 0.5
+
+
+def fundamental_of_clip(ratio):
+    # Fourier coefficient of a sine clipped from below at -1
+    phase = np.linspace(0, 2 * np.pi, 200001)[:-1]
+    wave = np.maximum(ratio * np.sin(phase), -1.0)
+    return 2 * np.mean(wave * np.sin(phase)) / ratio
+
+
+@pytest.mark.parametrize("ratio", [0.5, 1.0, 1.5, 2.0, 4.0])
+def test_clip_against_fourier(ratio):
+    assert model.one_sided_clip(ratio) == pytest.approx(fundamental_of_clip(ratio), abs=1e-5)
+
+
+def test_single_stage_compression_by_hand(monkeypatch):
+    # One stage, 10 V of collector swing per volt of EMF, clipping at 0.1 V
+    lna = model.Lna(model.parameters_from_dict(tt_parameters()))
+    monkeypatch.setattr(lna, "clip_levels", lambda f=model.F_CENTER: [(10.0, 0.1)])
+    ratio = 1.0
+    for _ in range(60):
+        ratio *= 1.0 + (fundamental_of_clip(ratio) - 10 ** (-1 / 20))
+    emf = ratio * 0.1 / 10.0
+    expected = 10 * math.log10(emf**2 / (8 * model.Z0) / 1e-3)
+    assert lna.ip1db_dbm() == pytest.approx(expected, abs=0.02)
+
+
+# Friis both ways round
+
+def resistor_sections():
+    series = model.series_network(F60, np.array([50.0 + 0j]), T0, "series 50")
+    shunt = model.shunt_network(F60, np.array([1 / 100.0 + 0j]), T0, "shunt 100")
+    return series, shunt
+
+
+def section_pairs(first, second):
+    source = model.Z0
+    pairs = [(model.noise_factor(first, source), model.available_gain(first, source))]
+    source = model.output_impedance(first.a[0], source)
+    pairs.append((model.noise_factor(second, source), model.available_gain(second, source)))
+    return pairs
+
+
+def test_friis_series_then_shunt():
+    series, shunt = resistor_sections()
+    pairs = section_pairs(series, shunt)
+    assert pairs[0] == pytest.approx((2.0, 0.5))
+    assert pairs[1] == pytest.approx((2.0, 0.5))
+    assert model.friis(pairs) == pytest.approx(4.0)
+    assert model.noise_factor(series ** shunt, model.Z0) == pytest.approx(4.0)
+
+
+def test_friis_shunt_then_series():
+    series, shunt = resistor_sections()
+    pairs = section_pairs(shunt, series)
+    assert pairs[0] == pytest.approx((1.5, 2 / 3))
+    assert pairs[1] == pytest.approx((2.5, 0.4))
+    assert model.friis(pairs) == pytest.approx(3.75)
+    assert model.noise_factor(shunt ** series, model.Z0) == pytest.approx(3.75)
+
+
+def test_friis_of_sections_equals_cascade():
+    lna = model.Lna(model.parameters_from_dict(tt_parameters()))
+    budget = lna.noise_budget()
+    total = model.friis([(factor, gain) for _, factor, gain in budget])
+    assert 10 * math.log10(total) == pytest.approx(lna.nf_db(), abs=1e-6)
+
+
+# Model error
+
+@pytest.mark.parametrize("offset", [2.0, -2.0])
+def test_model_error_of_either_sign_exceeds_one_db(offset):
+    error = model.model_error_db(23.0 + offset, 23.0)
+    assert error == pytest.approx(2.0)
+    assert error > 1.0
+
+
+def test_model_error_zero():
+    assert model.model_error_db(23.0, 23.0) == 0.0
+
+
+# Whole model
+
+def test_lna_gain_peak_in_band():
+    lna = model.Lna(model.parameters_from_dict(tt_parameters()))
+    frequency = skrf.Frequency(40, 80, 81, unit="ghz")
+    gain = lna.network(frequency).s_db[:, 1, 0]
+    assert 57e9 <= frequency.f[np.argmax(gain)] <= 64e9
+    assert lna.s21_db() == pytest.approx(23.9, abs=0.3)
+
+
+def test_compression_is_one_db_at_ip1db():
+    lna = model.Lna(model.parameters_from_dict(tt_parameters()))
+    level = lna.ip1db_dbm()
+    assert lna.gain_compression_db(level) == pytest.approx(-1.0, abs=1e-6)
+    assert lna.gain_compression_db(level - 20) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_more_current_in_the_last_stage_raises_ip1db():
+    low = model.Lna(model.parameters_from_dict(tt_parameters())).ip1db_dbm()
+    data = tt_parameters()
+    data["stages"][2]["ic"] *= 2
+    high = model.Lna(model.parameters_from_dict(data)).ip1db_dbm()
+    assert high > low + 1
+
+
+# Parameter file
+
+def test_parameter_file_round_trip(tmp_path):
+    path = write_parameters(tmp_path / "parameters.json", tt_parameters())
+    parameters = model.load_parameters(path)
+    assert parameters.stages[0].units == 8
+    assert parameters.stages[1].gm == pytest.approx(0.05061)
+
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(model.ParameterError, match="no such parameter file"):
+        model.load_parameters(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"stages": [1, 2,')
+    with pytest.raises(model.ParameterError, match="not a JSON parameter file"):
+        model.load_parameters(path)
+
+
+def test_missing_parameter(tmp_path):
+    data = tt_parameters()
+    del data["stages"][1]["gm"]
+    with pytest.raises(model.ParameterError, match="stage 2 has no 'gm'"):
+        model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
+
+
+def test_parameter_not_a_number(tmp_path):
+    data = tt_parameters()
+    data["capacitors"]["cin"]["c"] = "84f"
+    with pytest.raises(model.ParameterError, match="capacitors cin c is not a finite number"):
+        model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
+
+
+def test_negative_capacitance(tmp_path):
+    data = tt_parameters()
+    data["stages"][0]["cpi"] = -1e-15
+    with pytest.raises(model.ParameterError, match="stage 1 cpi must be positive"):
+        model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
+
+
+def test_command_line_fails_on_garbled_file(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text("stages = 3\n")
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "lvb_model.py"), str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "not a JSON parameter file" in result.stderr
+
+
+def test_command_line_prints_figures(tmp_path):
+    path = write_parameters(tmp_path / "parameters.json", tt_parameters())
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "lvb_model.py"), str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["s21_db", "nf_db", "ip1db_dbm"]
+
+
+# Extracted capacitance
+
+def test_read_capacitance(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(".subckt lvb_core B1 E1 C1 C2 VSS\n"
+                    "Cw0 B1 E1 3.5e-15\n"
+                    "Cw1 B1 VSS 2f\n"
+                    "Cw2 b2 VSS 1.5e-15\n"
+                    "Cw3 E1 B1 0.5e-15\n"
+                    "X1 C1 b2 cap_cmim l=8u w=8u\n"
+                    ".ends\n")
+    nets, couplings = bench.read_capacitance(path)
+    assert nets["B1"] == pytest.approx(2e-15)
+    assert nets["B2"] == pytest.approx(1.5e-15)
+    assert couplings["B1-E1"] + couplings["E1-B1"] == pytest.approx(4e-15)
+
+
+def test_read_capacitance_garbled(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text("Cw0 B1 E1 three\n")
+    with pytest.raises(bench.BenchError, match="not a SPICE number"):
+        bench.read_capacitance(path)
+
+
+@pytest.mark.parametrize("text,value", [("2.5f", 2.5e-15), ("1e-15", 1e-15), ("3meg", 3e6), ("4u", 4e-6)])
+def test_spice_number(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
