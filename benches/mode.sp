@@ -28,12 +28,15 @@ xcoils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 0 lvb_coils
 Bratio ratio 0 v = v(xcore.xptat.ep) / (8.617333e-5 * (temper + 273.15) * ln(8))
 
 .control
-save v(ratio) i(Vdd) @r.xcoils.xlc1.r1[i] @r.xcoils.xlc3.r1[i]
+save v(HG) v(ratio) i(Vdd) @r.xcoils.xlc1.r1[i] @r.xcoils.xlc3.r1[i]
+set wr_singlescale
+set wr_vecnames
 
 * toggle HG while running
 tran 5n 9u uic
 let q1 = abs(@r.xcoils.xlc1.r1[i])
 let q3 = abs(@r.xcoils.xlc3.r1[i])
+wrdata mode.txt v(HG) v(ratio) q1 q3
 let after = time gt 2u
 let ptat_low = vecmin(v(ratio) + 10 * (1 - after))
 let ptat_high = vecmax(v(ratio) * after)

@@ -25,7 +25,7 @@ Rload RFOUT 0 50 noisy=0
 xcore VDD 0 HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 lvb_core
 xcoils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 0 lvb_coils
 
-.noise v(RFOUT) Vsrc lin 3 59e9 61e9
+.noise v(RFOUT) Vsrc lin 41 40e9 80e9
 
 .control
 run

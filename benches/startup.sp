@@ -30,9 +30,12 @@ Bratio ratio 0 v = v(xcore.xptat.ep) / (8.617333e-5 * (temper + 273.15) * ln(8))
 
 .control
 save v(ratio) v(VDD) i(Vdd)
+set wr_singlescale
+set wr_vecnames
 
 * fast ramp, then supply current after settling
 tran 2n 6u uic
+wrdata startup_fast.txt v(VDD) v(ratio) i(Vdd)
 let tref = vecmin(time + 1 * (v(VDD) lt 0.95 * v(VDD)[length(time) - 1]))
 let outside = abs(v(ratio) - 1) gt 0.1
 let settle_fast = vecmax(outside * time) - tref
@@ -47,6 +50,7 @@ set idd_value = "$&idd_fast"
 alterparam tramp=100u
 reset
 tran 20n 106u uic
+wrdata startup_slow.txt v(VDD) v(ratio) i(Vdd)
 let tref = vecmin(time + 1 * (v(VDD) lt 0.95 * v(VDD)[length(time) - 1]))
 let outside = abs(v(ratio) - 1) gt 0.1
 let slow_settle = vecmax(outside * time) - tref
