@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layout layout-picture sim check signoff crossings clean
+.PHONY: all netlists layout layout-picture sim check signoff crossings datasheet clean
 
 all: netlists
 
@@ -63,6 +63,23 @@ crossings: netlists layout $(VENV)/.stamp
 	done
 	$(PYTHON) scripts/crossings_table.py $(CROSSING_CONFIG) build/crossings > build/crossings/table.rst
 	@echo "table in build/crossings/table.rst"
+
+# datasheet runs and plots, outside CI
+# A run with misses or errors still leaves its files, so every plot is drawn
+# and the target fails at the end.
+DATASHEET := build/datasheet
+datasheet: netlists layout layout-picture $(VENV)/.stamp
+	@status=0; \
+	echo "datasheet: sp at every corner"; \
+	signoff sim $(CONFIG) sp --samples 0 -j 3 --out $(DATASHEET)/sp || status=1; \
+	echo "datasheet: noise at every corner"; \
+	signoff sim $(CONFIG) noise --samples 0 -j 3 --out $(DATASHEET)/noise || status=1; \
+	echo "datasheet: startup at tt"; \
+	signoff sim $(CONFIG) startup --corner tt --samples 0 -j 3 --out $(DATASHEET)/startup || status=1; \
+	echo "datasheet: mode at tt"; \
+	signoff sim $(CONFIG) mode --corner tt --samples 0 -j 1 --out $(DATASHEET)/mode || status=1; \
+	$(PYTHON) scripts/plots.py --config $(CONFIG) --runs $(DATASHEET) --out doc/plots || status=1; \
+	exit $$status
 
 # whole sign-off run
 signoff: netlists layout $(VENV)/.stamp
