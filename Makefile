@@ -78,7 +78,10 @@ datasheet: netlists layout layout-picture $(VENV)/.stamp
 	signoff sim $(CONFIG) startup --corner tt --samples 0 -j 3 --out $(DATASHEET)/startup || status=1; \
 	echo "datasheet: mode at tt"; \
 	signoff sim $(CONFIG) mode --corner tt --samples 0 -j 1 --out $(DATASHEET)/mode || status=1; \
-	$(PYTHON) scripts/plots.py --config $(CONFIG) --runs $(DATASHEET) --out doc/plots || status=1; \
+	echo "datasheet: model at every corner"; \
+	signoff sim $(CONFIG) model --samples 0 -j 3 --out $(DATASHEET)/model || status=1; \
+	$(PYTHON) scripts/plots.py --config $(CONFIG) --runs $(DATASHEET) --out doc/plots \
+	  --model $(DATASHEET)/model/spec/model/tt_hg_1/compression.csv || status=1; \
 	exit $$status
 
 # whole sign-off run

@@ -104,6 +104,14 @@ print device_ic device_gm device_gpi
 sp lin {points} {start} {stop}
 let Rbase = 50
 wrs2p device.s2p
+
+* knee of the output curve: the collector voltage that keeps 90 % of the bias current
+dc Vcc 0 {vce} 2m
+let ic = -i(Vcc)
+let target = 0.9 * ic[length(ic) - 1]
+meas dc knee find v(c) when ic=target
+let device_knee = knee
+print device_knee
 .endc
 .end
 """
@@ -225,7 +233,7 @@ def passives(folder, header, frequency):
     return capacitors, resistors
 
 
-def fit_hbt(path, units, ic, vce, gm, gpi):
+def fit_hbt(path, units, ic, vce, gm, gpi, knee):
     # Hybrid-pi at the bias: gm and beta from the operating point, the rest fitted
     device = skrf.Network(str(path))
     omega = 2 * np.pi * device.f
@@ -237,7 +245,7 @@ def fit_hbt(path, units, ic, vce, gm, gpi):
 
     def hbt(values):
         fitted = dict(zip(names, np.exp(values)))
-        return lvb_model.Hbt(units=units, ic=ic, vce=vce, gm=gm, beta=gm / gpi, **fitted)
+        return lvb_model.Hbt(units=units, ic=ic, vce=vce, gm=gm, beta=gm / gpi, knee=knee, **fitted)
 
     def residual(values):
         model, _, _ = lvb_model.hbt_y(hbt(values), omega)
@@ -292,13 +300,15 @@ def main():
             text = ngspice(folder, f"device{name}", DEVICE_DECK.format(
                 stage=name, header=header, vce=f"{vce:.6f}", ic=f"{ic:.6e}", devices=devices,
                 points=DEVICE_SWEEP[2], start=DEVICE_SWEEP[0], stop=DEVICE_SWEEP[1]))
-            device = echoed(text, "device", ["ic", "gm", "gpi"])
+            device = echoed(text, "device", ["ic", "gm", "gpi", "knee"])
             path = folder / "device.s2p"
-            hbt, error = fit_hbt(path, units, ic, vce, device["gm"] * units, device["gpi"] * units)
+            hbt, error = fit_hbt(path, units, ic, vce, device["gm"] * units, device["gpi"] * units,
+                                 device["knee"])
             path.rename(folder / f"device{name}.s2p")
             log(f"stage {name}: ic {ic * 1e3:.3f} mA, vce {vce:.3f} V, gm {hbt.gm * 1e3:.1f} mS, "
                 f"beta {hbt.beta:.0f}, cpi {hbt.cpi * 1e15:.1f} fF, cmu {hbt.cmu * 1e15:.2f} fF, "
-                f"rb {hbt.rb:.1f} ohm, re {hbt.re:.2f} ohm, fit error {error * 100:.1f} %")
+                f"rb {hbt.rb:.1f} ohm, re {hbt.re:.2f} ohm, knee {hbt.knee:.3f} V, "
+                f"fit error {error * 100:.1f} %")
             stages.append(hbt)
 
         nets, couplings = read_capacitance(netlist)

@@ -40,9 +40,6 @@ NETS = ["RFIN", "INAC", "B1", "E1", "C1", "B2", "C2", "B3", "C3", "RFOUT"]
 # Position of each stage's device in the list of sections
 STAGE_SECTIONS = (1, 4, 7)
 
-# Lowest collector-emitter voltage before the base-collector junction conducts
-VCE_SAT = 0.3
-
 
 class ParameterError(Exception):
     pass
@@ -62,6 +59,7 @@ class Hbt:
     tau: float
     go: float
     ccs: float
+    knee: float
 
 
 @dataclass
@@ -463,11 +461,12 @@ class Lna:
         return swings
 
     def clip_levels(self, f=F_CENTER):
-        # Collector amplitude at which each stage runs out of current or of headroom
-        levels = []
-        for hbt, (transfer, load) in zip(self.parameters.stages, self.collector_swings(f)):
-            levels.append((transfer, min(hbt.ic * load, hbt.vce - VCE_SAT)))
-        return levels
+        # Collector amplitude at which each stage reaches the knee of its output curve
+        # The bias current does not clip the swing. With its base held by a
+        # voltage and its emitter degenerated, a stage draws more average
+        # current as the drive grows, so only the collector headroom limits it.
+        return [(transfer, hbt.vce - hbt.knee)
+                for hbt, (transfer, _) in zip(self.parameters.stages, self.collector_swings(f))]
 
     def gain_compression_db(self, pin_dbm, f=F_CENTER):
         # Drive each stage with the already compressed swing of the one before

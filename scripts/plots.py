@@ -488,6 +488,40 @@ def plot_compression(context, path):
     finish(figure, title, note + ".", path)
 
 
+def plot_model_s21(context, path):
+    figure, axes = new_figure()
+    figure.subplots_adjust(left=0.09, right=0.8, top=0.9, bottom=0.16)
+    shade_band(axes)
+    folders = []
+
+    # Draw the transistors' and the model's S21 at each corner
+    for index, corner in enumerate(context["corners"]):
+        folder = find_run(context["runs"], "model", context["corners"], corner, hg=1)
+        folders.append(folder)
+        color = COLORS[index % len(COLORS)]
+        for name, style in (("lna.s2p", "-"), ("model.s2p", "--")):
+            network = read_network(folder / name)
+            freq = network.f / 1e9
+            axes.plot(freq, network.s_db[:, 1, 0], style, color=color, linewidth=1.2)
+
+    corner_lines = [plt.Line2D([], [], color=COLORS[index % len(COLORS)], label=corner)
+                    for index, corner in enumerate(context["corners"])]
+    style_lines = [plt.Line2D([], [], color="0.3", linestyle="-", label="transistors"),
+                   plt.Line2D([], [], color="0.3", linestyle="--", label="model")]
+    first = axes.legend(handles=corner_lines, title="Corner", loc="upper left",
+                        bbox_to_anchor=(1.01, 1.0), fontsize=8, title_fontsize=8)
+    axes.add_artist(first)
+    axes.legend(handles=style_lines, loc="lower left", bbox_to_anchor=(1.01, 0.0), fontsize=8)
+    axes.set_xlim(*SP_SPAN_GHZ)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("S21 (dB)")
+    axes.grid(alpha=0.3)
+
+    view = core_view(folders)
+    finish(figure, f"S21 of the model and the transistors, high gain (hg=1), {view}",
+           f"Run: commit {context['label']}, bench model, transistors on the {view}.", path)
+
+
 PLOTS = [
     ("sparams_hg.png", "S-parameters in high gain", lambda context, path: plot_sparams(context, 1, path)),
     ("sparams_lp.png", "S-parameters in low power", lambda context, path: plot_sparams(context, 0, path)),
@@ -496,6 +530,7 @@ PLOTS = [
     ("startup.png", "start-up transient", plot_startup),
     ("mode.png", "mode change", plot_mode),
     ("compression.png", "compression", plot_compression),
+    ("model_s21.png", "model against transistors", plot_model_s21),
 ]
 
 

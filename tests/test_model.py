@@ -22,7 +22,7 @@ OMEGA = 2 * np.pi * F60.f
 
 def simple_hbt(**changes):
     values = dict(units=1, ic=1e-3, vce=1.2, gm=0.04, beta=100.0, cpi=30e-15, cmu=0.0,
-                  rb=0.0, re=0.0, tau=0.0, go=1e-3, ccs=0.0)
+                  rb=0.0, re=0.0, tau=0.0, go=1e-3, ccs=0.0, knee=0.3)
     values.update(changes)
     return model.Hbt(**values)
 
@@ -37,9 +37,9 @@ def stage_network(hbt, temp_k=T0):
 def tt_parameters():
     # Typed in from a run of the model bench at tt on the extracted core, rounded
     stage1 = dict(units=8, ic=2.993e-3, vce=1.177, gm=0.09886, beta=693.7, cpi=53.2e-15,
-                  cmu=14.29e-15, rb=6.446, re=3.772, tau=0.2374e-12, go=2.344e-4, ccs=5.902e-15)
+                  cmu=14.29e-15, rb=6.446, re=3.772, tau=0.2374e-12, go=2.344e-4, ccs=5.902e-15, knee=0.171)
     stage2 = dict(units=3, ic=1.604e-3, vce=1.187, gm=0.05061, beta=633.8, cpi=24.06e-15,
-                  cmu=5.368e-15, rb=17.16, re=9.975, tau=0.2243e-12, go=6.853e-5, ccs=1.94e-15)
+                  cmu=5.368e-15, rb=17.16, re=9.975, tau=0.2243e-12, go=6.853e-5, ccs=1.94e-15, knee=0.289)
     capacitance = {"cin": 93.69, "cc2": 102.17, "cc3": 102.17, "ct1": 39.06, "ct2": 14.91,
                    "ct3": 14.91, "cout": 24.04, "cd": 1949.76}
     resistance = {"rb1": 1976.5, "rb2": 1976.5, "rb3": 1976.5, "rs1": 398.8, "rs2": 899.5,
@@ -184,12 +184,14 @@ def test_compression_is_one_db_at_ip1db():
     assert lna.gain_compression_db(level - 20) == pytest.approx(0.0, abs=1e-9)
 
 
-def test_more_current_in_the_last_stage_raises_ip1db():
-    low = model.Lna(model.parameters_from_dict(tt_parameters())).ip1db_dbm()
+def test_more_headroom_in_the_last_stage_raises_ip1db():
+    # Halving the last stage's headroom lowers the input P1dB by 6 dB
     data = tt_parameters()
-    data["stages"][2]["ic"] *= 2
-    high = model.Lna(model.parameters_from_dict(data)).ip1db_dbm()
-    assert high > low + 1
+    stage = data["stages"][2]
+    full = model.Lna(model.parameters_from_dict(data)).ip1db_dbm()
+    stage["knee"] = stage["vce"] - (stage["vce"] - stage["knee"]) / 2
+    half = model.Lna(model.parameters_from_dict(data)).ip1db_dbm()
+    assert full - half == pytest.approx(20 * math.log10(2), abs=0.3)
 
 
 # Parameter file
