@@ -51,3 +51,6 @@ Filter MIMs shorted
 
 Model reading high
   The first model took each collector tank's cold end (VC1 to VC3) as an AC ground. It read 0.40 to 1.02 dB above the transistors over the five corners, and missed 1 dB at ff_cold (``signoff sim`` of the model bench, extracted). With the bias generator and the supply filters replaced by ideal sources in a scratch deck (tt, schematic), the transistors gained 1.1 dB when the filters went and nothing when the bias went, so the 36 um filter MIM (about 1.95 pF, 1.4 ohm at 60 GHz) in series with each tank was the cause. The model now places the kit's filter MIM in series with each tank, and reads 0.24 to 0.30 dB high.
+
+Compression model against the transistors
+  The first compression model clipped each stage's collector current at its bias current (class A). It gave an input P1dB of -35.6 dBm at tt, while the transistor-level power sweep (``make p1db``, tt, extracted) compressed by only 0.47 dB at -30 dBm and by 1 dB near -25 dBm. A degenerated stage whose base is held by a voltage draws more average current as the drive grows, so its bias current does not clip the swing (a time-domain solution of the exponential with the emitter resistance of stage 3 stays within 0.3 dB up to six times the bias current). The model now clips each stage where its collector reaches the knee of the device's output curve, measured by the model bench at the stage's bias. It gives -19.5 dBm at tt, about 5 dB above the transistors, because the transistors compress gradually from -40 dBm and the knee is a hard limit. The model's ip1db is the figure of the stretch row, so the row is read with this offset in mind.
