@@ -6,6 +6,7 @@ import math
 import sys
 
 import numpy as np
+import skrf
 from scipy.interpolate import CubicSpline
 
 BOLTZMANN = 1.380649e-23
@@ -18,8 +19,6 @@ STABILITY_SPAN = (1e9, 120e9)
 
 # Grid edges are compared with this relative slack because ngspice prints 7 digits.
 EDGE_SLACK = 1e-6
-
-UNIT_SCALE = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 
 
 class InputError(Exception):
@@ -68,80 +67,59 @@ def covers(axis, low, high):
 
 def read_touchstone(path):
     lines = read_lines(path)
-    options = None
-    rows = []
+    check_layout(lines, path)
 
-    # Read option line and data rows
+    # Parse with scikit-rf, which raises many kinds of exception on bad text
+    try:
+        touchstone = skrf.io.Touchstone(path)
+    except Exception as error:
+        reason = " ".join(str(error).split()) or type(error).__name__
+        raise InputError(f"{path}: scikit-rf cannot read it ({reason})")
+
+    # Refuse what scikit-rf reads without complaint
+    if touchstone.parameter != "s":
+        raise InputError(f"{path}: {touchstone.parameter.upper()}-parameters given, S-parameters needed")
+    if touchstone.noise is not None:
+        raise InputError(f"{path}: frequency steps back, which would be read as noise data")
+    freq = touchstone.f
+    if len(freq) and freq[0] < 0:
+        raise InputError(f"{path}: negative frequency")
+    check_increasing(freq, path, "frequency")
+    if not np.all(np.isfinite(touchstone.s)):
+        raise InputError(f"{path}: non-finite value")
+    other = touchstone.z0[np.abs(touchstone.z0 - Z0) > 1e-9]
+    if len(other):
+        raise InputError(f"{path}: reference is {other[0].real:g} ohm, 50 ohm needed")
+
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=touchstone.s, z0=touchstone.z0)
+
+
+def check_layout(lines, path):
+    # scikit-rf takes a missing option line as GHz and MA, ignores a second one,
+    # and wraps rows of any length, so these are checked on the text.
+    if not str(path).lower().endswith(".s2p"):
+        raise InputError(f"{path}: a 2-port Touchstone file must end in .s2p")
+    option = None
+    rows = 0
     for number, line in enumerate(lines, start=1):
         text = line.split("!", 1)[0].strip()
         if not text:
             continue
         if text.startswith("#"):
-            if options is not None:
+            if option is not None:
                 raise InputError(f"{path}:{number}: second option line")
-            options = parse_options(text, path, number)
+            option = number
             continue
-        if options is None:
+        if option is None:
             raise InputError(f"{path}:{number}: data before the option line")
-        values = parse_numbers(text.split(), path, number)
-        if len(values) != 9:
-            raise InputError(f"{path}:{number}: expected 9 numbers for a 2-port, found {len(values)}")
-        rows.append(values)
-
-    if options is None:
+        count = len(text.split())
+        if count != 9:
+            raise InputError(f"{path}:{number}: expected 9 numbers for a 2-port, found {count}")
+        rows += 1
+    if option is None:
         raise InputError(f"{path}: no option line")
     if not rows:
         raise InputError(f"{path}: no data rows")
-
-    scale, form = options
-    data = np.array(rows)
-    freq = data[:, 0] * scale
-    if freq[0] < 0:
-        raise InputError(f"{path}: negative frequency")
-    check_increasing(freq, path, "frequency")
-
-    # Convert pairs to complex values
-    first = data[:, 1::2]
-    second = data[:, 2::2]
-    if form == "ri":
-        values = first + 1j * second
-    elif form == "ma":
-        values = first * np.exp(1j * np.radians(second))
-    else:
-        values = 10 ** (first / 20) * np.exp(1j * np.radians(second))
-
-    # Touchstone 2-port order is S11 S21 S12 S22
-    sparams = np.empty((len(freq), 2, 2), dtype=complex)
-    sparams[:, 0, 0] = values[:, 0]
-    sparams[:, 1, 0] = values[:, 1]
-    sparams[:, 0, 1] = values[:, 2]
-    sparams[:, 1, 1] = values[:, 3]
-    return freq, sparams
-
-
-def parse_options(text, path, number):
-    tokens = text[1:].lower().split()
-    unit, parameter, form, resistance = "ghz", "s", "ma", Z0
-    index = 0
-    while index < len(tokens):
-        token = tokens[index]
-        if token in UNIT_SCALE:
-            unit = token
-        elif token in ("s", "y", "z", "h", "g"):
-            parameter = token
-        elif token in ("ri", "ma", "db"):
-            form = token
-        elif token == "r" and index + 1 < len(tokens):
-            resistance = parse_numbers([tokens[index + 1]], path, number)[0]
-            index += 1
-        else:
-            raise InputError(f"{path}:{number}: unknown option '{token}'")
-        index += 1
-    if parameter != "s":
-        raise InputError(f"{path}:{number}: {parameter.upper()}-parameters given, S-parameters needed")
-    if abs(resistance - Z0) > 1e-9:
-        raise InputError(f"{path}:{number}: reference is {resistance:g} ohm, 50 ohm needed")
-    return UNIT_SCALE[unit], form
 
 
 def magnitude_db(values, label):
@@ -338,9 +316,10 @@ def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
         if args.command == "sp":
-            freq, sparams = read_touchstone(args.file)
+            network = read_touchstone(args.file)
+            freq = network.f
             log(f"{args.file}: {len(freq)} points, {freq[0]:g} to {freq[-1]:g} Hz")
-            figures = sp_figures(freq, sparams)
+            figures = sp_figures(freq, network.s)
         elif args.command == "noise":
             freq, inoise = read_wrdata(args.file)
             log(f"{args.file}: {len(freq)} points, {freq[0]:g} to {freq[-1]:g} Hz")

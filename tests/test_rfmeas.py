@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "rfmeas.py"
@@ -14,8 +15,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(SCRIPT.parent))
 import rfmeas  # noqa: E402
-
-HEADER = "# Hz S RI R 50\n"
 
 
 def run(*args):
@@ -29,13 +28,13 @@ def run(*args):
 
 
 def write_s2p(path, freq, s11, s21, s12, s22):
-    lines = [HEADER]
-    for row in zip(freq, s11, s21, s12, s22):
-        values = [row[0]]
-        for value in row[1:]:
-            values += [complex(value).real, complex(value).imag]
-        lines.append(" ".join(f"{value:.9e}" for value in values) + "\n")
-    path.write_text("".join(lines))
+    sparams = np.empty((len(freq), 2, 2), dtype=complex)
+    sparams[:, 0, 0] = s11
+    sparams[:, 1, 0] = s21
+    sparams[:, 0, 1] = s12
+    sparams[:, 1, 1] = s22
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=sparams, z0=50)
+    network.write_touchstone(str(path), form="ri")
     return path
 
 
@@ -60,15 +59,7 @@ def db(values):
 
 
 def swapped(source, target):
-    lines = []
-    for line in source.read_text().splitlines():
-        fields = line.split()
-        if line.startswith(("!", "#")) or len(fields) != 9:
-            lines.append(line)
-            continue
-        order = [0, 7, 8, 5, 6, 3, 4, 1, 2]
-        lines.append(" ".join(fields[index] for index in order))
-    target.write_text("\n".join(lines) + "\n")
+    skrf.Network(str(source)).flipped().write_touchstone(str(target), form="ri")
     return target
 
 
@@ -272,7 +263,7 @@ def test_garbled_line(tmp_path):
     garbled = tmp_path / "garbled.s2p"
     garbled.write_text("\n".join(lines) + "\n")
     code, figures, message = run("sp", garbled)
-    assert code != 0 and not figures and ":11:" in message
+    assert code != 0 and not figures and "cannot read" in message
 
     noise = tmp_path / "noise.txt"
     noise.write_text((CASES / "noise_pad.txt").read_text().replace("6.00000000e+10", "6.0000000oe+10"))
@@ -284,6 +275,110 @@ def test_garbled_line(tmp_path):
     (tmp_path / "tone.txt").write_text("\n".join(text) + "\n")
     code, figures, _ = tone(tmp_path / "tone.txt")
     assert code != 0 and not figures
+
+
+def option_index(lines):
+    return next(index for index, line in enumerate(lines) if line.startswith("#"))
+
+
+def data_indices(lines):
+    return [index for index, line in enumerate(lines) if line.strip() and line[0] not in "!#"]
+
+
+def drop_option(lines):
+    del lines[option_index(lines)]
+
+
+def repeat_option(lines):
+    lines.insert(option_index(lines) + 1, "# GHz S MA R 50")
+
+
+def option_after_data(lines):
+    lines.append(lines.pop(option_index(lines)))
+
+
+def short_row(lines):
+    row = data_indices(lines)[4]
+    lines[row] = " ".join(lines[row].split()[:8])
+
+
+def one_port_rows(lines):
+    for row in data_indices(lines):
+        lines[row] = " ".join(lines[row].split()[:3])
+
+
+def admittance(lines):
+    lines[option_index(lines)] = "# Hz Y RI R 50"
+
+
+def other_reference(lines):
+    lines[option_index(lines)] = "# Hz S RI R 75"
+
+
+def terahertz(lines):
+    lines[option_index(lines)] = "# THz S RI R 50"
+
+
+def step_back(lines):
+    lines.append(lines[data_indices(lines)[3]])
+
+
+def not_a_number(lines):
+    row = data_indices(lines)[6]
+    lines[row] = lines[row].replace(lines[row].split()[3], "nan", 1)
+
+
+def negative_frequency(lines):
+    row = data_indices(lines)[0]
+    lines[row] = "-" + lines[row].lstrip()
+
+
+def letter(lines):
+    row = data_indices(lines)[2]
+    lines[row] = lines[row].replace(lines[row].split()[2], "0.1q3", 1)
+
+
+# scikit-rf reads most of these without complaint, so each needs its own check
+@pytest.mark.parametrize("damage, words", [
+    (drop_option, "option line"),
+    (repeat_option, "second option line"),
+    (option_after_data, "data before the option line"),
+    (short_row, "expected 9 numbers"),
+    (one_port_rows, "expected 9 numbers"),
+    (admittance, "S-parameters needed"),
+    (other_reference, "50 ohm needed"),
+    (terahertz, "cannot read"),
+    (step_back, "steps back"),
+    (not_a_number, "non-finite"),
+    (negative_frequency, "negative frequency"),
+    (letter, "cannot read"),
+])
+def test_garbled_touchstone(tmp_path, damage, words):
+    freq = np.arange(1e9, 121e9, 7e9)
+    clean = write_s2p(tmp_path / "clean.s2p", freq, *attenuator(freq))
+    code, figures, _ = run("sp", clean)
+    assert code == 0 and figures
+    lines = clean.read_text().splitlines()
+    damage(lines)
+    garbled = tmp_path / "garbled.s2p"
+    garbled.write_text("\n".join(lines) + "\n")
+    code, figures, message = run("sp", garbled)
+    assert code != 0 and not figures and words in message
+    assert len(message.strip().splitlines()) == 1
+
+
+def test_not_two_port(tmp_path):
+    three = tmp_path / "amp.s3p"
+    three.write_text((CASES / "att.s2p").read_text())
+    code, figures, message = run("sp", three)
+    assert code != 0 and not figures and ".s2p" in message
+
+
+def test_binary_file(tmp_path):
+    binary = tmp_path / "noise.s2p"
+    binary.write_bytes(bytes(range(256)) * 4)
+    code, figures, message = run("sp", binary)
+    assert code != 0 and not figures and "not a text file" in message
 
 
 def test_out_of_range(tmp_path):
