@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layout layout-picture sim check signoff crossings clean
+.PHONY: all netlists layout layout-picture sim check signoff crossings p1db clean
 
 all: netlists
 
@@ -63,6 +63,11 @@ crossings: netlists layout $(VENV)/.stamp
 	done
 	$(PYTHON) scripts/crossings_table.py $(CROSSING_CONFIG) build/crossings > build/crossings/table.rst
 	@echo "table in build/crossings/table.rst"
+
+# input P1dB at tt in high gain, outside CI
+p1db: netlists layout $(VENV)/.stamp
+	@rm -rf build/p1db && mkdir -p build/p1db
+	$(PYTHON) scripts/p1db.py sweep --out build/p1db -j 3
 
 # whole sign-off run
 signoff: netlists layout $(VENV)/.stamp

@@ -1,0 +1,141 @@
+# Input P1dB script tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "p1db.py"
+
+sys.path.insert(0, str(SCRIPT.parent))
+import p1db  # noqa: E402
+from rfmeas import InputError  # noqa: E402
+
+
+def run(*args):
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def write_tone(path, amplitude, growth=0.0, seed=1):
+    # Cover the bench's window with non-uniform steps, DC and a harmonic
+    rng = np.random.default_rng(seed)
+    start, stop = p1db.WINDOW
+    steps = rng.uniform(0.1e-12, 0.25e-12, int((stop - start + 40e-12) / 0.175e-12))
+    time = start - 20e-12 + np.concatenate(([0.0], np.cumsum(steps)))
+    envelope = amplitude * (1 + growth * (time - start) / (stop - start))
+    voltage = 0.2 + envelope * np.sin(2 * np.pi * 60e9 * time + 1.1) \
+        + 0.2 * envelope * np.sin(2 * np.pi * 180e9 * time)
+    path.write_text("".join(f" {t:.10e}  {v:.10e} \n" for t, v in zip(time, voltage)))
+    return path
+
+
+def matched(pin_dbm):
+    # Half the EMF of a matched source appears across 50 ohm
+    return np.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10)) / 2
+
+
+# Gain of one level
+
+def test_level_gain(tmp_path):
+    code, figures, _ = run("level", write_tone(tmp_path / "a.txt", 10 * matched(-30)), "--pin-dbm", -30)
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.02)
+    assert figures["gain_early_db"] == pytest.approx(figures["gain_late_db"], abs=0.01)
+    code, half, _ = run("level", write_tone(tmp_path / "b.txt", 5 * matched(-30)), "--pin-dbm", -30)
+    assert figures["gain_db"] - half["gain_db"] == pytest.approx(6.0206, abs=0.01)
+    code, lower, _ = run("level", tmp_path / "a.txt", "--pin-dbm", -33)
+    assert lower["gain_db"] - figures["gain_db"] == pytest.approx(3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("growth", [0.02, -0.02])
+def test_unsettled_level(tmp_path, growth):
+    # A 2 % amplitude ramp over the window moves the halves by about 0.09 dB
+    figures = p1db.level_figures(write_tone(tmp_path / "a.txt", matched(-30), growth), -30)
+    step = figures["gain_late_db"] - figures["gain_early_db"]
+    assert step == pytest.approx(20 * np.log10((1 + 0.75 * growth) / (1 + 0.25 * growth)), abs=0.01)
+    with pytest.raises(InputError, match="halves"):
+        p1db.check_settled(figures, -30)
+
+
+def test_settled_level(tmp_path):
+    figures = p1db.level_figures(write_tone(tmp_path / "a.txt", matched(-30), 0.002), -30)
+    p1db.check_settled(figures, -30)
+
+
+def test_level_bad_input(tmp_path):
+    code, figures, message = run("level", tmp_path / "absent.txt", "--pin-dbm", -30)
+    assert code != 0 and not figures and "no such file" in message
+    lines = write_tone(tmp_path / "a.txt", matched(-30)).read_text().splitlines()
+    lines[500] = lines[500].replace("e", "q", 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines) + "\n")
+    code, figures, message = run("level", garbled, "--pin-dbm", -30)
+    assert code != 0 and not figures and "not a number" in message
+
+
+def test_level_coarse_steps(tmp_path):
+    # Every other point removed leaves steps over 0.3 ps
+    lines = write_tone(tmp_path / "a.txt", matched(-30)).read_text().splitlines()
+    coarse = tmp_path / "coarse.txt"
+    coarse.write_text("\n".join(lines[::2]) + "\n")
+    code, figures, message = run("level", coarse, "--pin-dbm", -30)
+    assert code != 0 and not figures and "time step" in message
+
+
+# Input P1dB from the sweep
+
+def compression_curve(levels):
+    # Flat to -30 dBm, then 0.3 dB less gain per dB, so the 1 dB point is at -26.667 dBm
+    levels = np.asarray(levels, dtype=float)
+    return 20 - 0.3 * np.clip(levels + 30, 0, None)
+
+
+def test_p1db_known_curve():
+    levels = np.arange(-40, -19, 2.0)
+    assert p1db.input_p1db(levels, compression_curve(levels)) == pytest.approx(-26.667, abs=1e-3)
+
+
+def test_p1db_order_does_not_matter():
+    levels = np.arange(-40, -19, 2.0)
+    gains = compression_curve(levels)
+    forward = p1db.input_p1db(levels, gains)
+    backward = p1db.input_p1db(levels[::-1], gains[::-1])
+    shuffled = np.random.default_rng(3).permutation(len(levels))
+    assert backward == pytest.approx(forward, abs=1e-9)
+    assert p1db.input_p1db(levels[shuffled], gains[shuffled]) == pytest.approx(forward, abs=1e-9)
+
+
+def test_p1db_after_expansion():
+    # Gain expansion before compression counts from the lowest level's gain
+    levels = np.array([-40, -35, -30, -25, -20])
+    gains = np.array([20.0, 20.0, 20.5, 19.0, 18.0])
+    assert p1db.input_p1db(levels, gains) == pytest.approx(-25.0, abs=1e-9)
+    gains = np.array([20.0, 20.0, 20.5, 19.6, 18.6])
+    assert p1db.input_p1db(levels, gains) == pytest.approx(-22.0, abs=1e-9)
+
+
+def test_p1db_first_crossing():
+    # A dip that recovers still sets the 1 dB point
+    levels = np.array([-40, -38, -36, -34, -32])
+    gains = np.array([20.0, 19.5, 18.5, 19.2, 17.0])
+    assert p1db.input_p1db(levels, gains) == pytest.approx(-37.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, gains, words", [
+    ([-40, -38, -36], [20.0, 19.8, 19.5], "falls by"),
+    ([-40], [20.0], "two levels"),
+    ([-40, -38], [20.0], "two levels"),
+    ([-40, -40, -38], [20.0, 20.0, 18.0], "twice"),
+    ([-40, -38, -36], [20.0, float("nan"), 18.0], "non-finite"),
+])
+def test_p1db_bad_sweep(levels, gains, words):
+    with pytest.raises(InputError, match=words):
+        p1db.input_p1db(levels, gains)
