@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layout layout-picture sim check signoff crossings datasheet clean
+.PHONY: all netlists layout layout-picture sim check signoff crossings p1db datasheet clean
 
 all: netlists
 
@@ -83,6 +83,11 @@ datasheet: netlists layout layout-picture $(VENV)/.stamp
 	$(PYTHON) scripts/plots.py --config $(CONFIG) --runs $(DATASHEET) --out doc/plots \
 	  --model $(DATASHEET)/model/spec/model/tt_hg_1/compression.csv || status=1; \
 	exit $$status
+
+# input P1dB at tt in high gain, outside CI
+p1db: netlists layout $(VENV)/.stamp
+	@rm -rf build/p1db && mkdir -p build/p1db
+	$(PYTHON) scripts/p1db.py sweep --out build/p1db -j 3
 
 # whole sign-off run
 signoff: netlists layout $(VENV)/.stamp
