@@ -147,6 +147,9 @@ def make_runs(tmp_path, view="extracted by Magic"):
     for corner, temp in (("tt", 27), ("ss_hot", 85)):
         for hg in (0, 1):
             shutil.copy(CASES / "att.s2p", folder("sp", f"{corner}_hg_{hg}", temp) / "sp.s2p")
+        model = folder("model", f"{corner}_hg_1", temp)
+        shutil.copy(CASES / "amp_stable.s2p", model / "lna.s2p")
+        shutil.copy(CASES / "amp_feedback.s2p", model / "model.s2p")
         density = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * 50 * 2)
         (folder("noise", f"{corner}_hg_1", temp) / "noise.txt").write_text(
             "".join(f" {f:.8e}  {density:.8e}\n" for f in (50e9, 60e9, 70e9)))
@@ -176,7 +179,7 @@ def test_all_plots(tmp_path, capsys):
     for path in out.glob("*.png"):
         assert Image.open(path).size == (800, 500)
         assert path.stat().st_size < 100_000
-    assert "7 of 7 plots" in capsys.readouterr().err
+    assert "8 of 8 plots" in capsys.readouterr().err
 
 
 def test_missing_compression_is_skipped(tmp_path, capsys):
