@@ -351,13 +351,7 @@ def main():
         log(f"error: {error}")
         return 1
 
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            log(f"error: {name} is not finite")
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return lvb_model.print_figures(figures, "model bench")
 
 
 if __name__ == "__main__":

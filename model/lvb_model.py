@@ -257,14 +257,6 @@ def y_to_abcd(y):
     return abcd
 
 
-def noise_y_to_abcd(abcd, noise_y):
-    transform = np.zeros_like(abcd)
-    transform[:, 0, 1] = abcd[:, 0, 1]
-    transform[:, 1, 0] = 1
-    transform[:, 1, 1] = abcd[:, 1, 1]
-    return transform @ noise_y @ np.conj(transform.transpose(0, 2, 1))
-
-
 def noise_z_to_abcd(abcd, noise_z):
     transform = np.zeros_like(abcd)
     transform[:, 0, 0] = 1
@@ -278,13 +270,6 @@ def network(frequency, abcd, noise_abcd, name):
     result.noise = noise_abcd
     result.noise_freq = frequency
     return result
-
-
-def passive_network(frequency, abcd, temp_k, name):
-    # Noise of a passive two-port from the real part of its impedance matrix
-    impedance = skrf.network.a2z(abcd)
-    noise_z = 2 * BOLTZMANN * temp_k * (impedance + np.conj(impedance.transpose(0, 2, 1)))
-    return network(frequency, abcd, noise_z_to_abcd(abcd, noise_z), name)
 
 
 def shunt_network(frequency, admittance, temp_k, name):
@@ -549,6 +534,17 @@ def friis(stages):
     return total
 
 
+def print_figures(figures, program):
+    # Print nothing unless every figure is a number
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: error: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LugVband model figures from a parameter file")
     parser.add_argument("parameters")
@@ -559,9 +555,7 @@ def main(argv=None):
     except ParameterError as error:
         print(f"lvb_model: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return print_figures(figures, "lvb_model")
 
 
 if __name__ == "__main__":

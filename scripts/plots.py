@@ -279,6 +279,21 @@ def finish(figure, title, note, path):
     log(f"wrote {path} ({size // 1000} kB)")
 
 
+def corner_legend(axes, corners, styles):
+    # Label corners by colour and curves by line style
+    corner_lines = [plt.Line2D([], [], color=COLORS[index % len(COLORS)], label=corner)
+                    for index, corner in enumerate(corners)]
+    style_lines = [plt.Line2D([], [], color="0.3", linestyle=style, label=name)
+                   for name, style in styles.items()]
+    first = axes.legend(handles=corner_lines, title="Corner", loc="upper left",
+                        bbox_to_anchor=(1.01, 1.0), fontsize=8, title_fontsize=8)
+    axes.add_artist(first)
+    axes.legend(handles=style_lines, loc="lower left", bbox_to_anchor=(1.01, 0.0), fontsize=8)
+    axes.set_xlim(*SP_SPAN_GHZ)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.grid(alpha=0.3)
+
+
 def plot_sparams(context, hg, path):
     figure, axes = new_figure()
     figure.subplots_adjust(left=0.09, right=0.8, top=0.9, bottom=0.16)
@@ -299,19 +314,8 @@ def plot_sparams(context, hg, path):
             axes.plot(freq[keep], network.s_db[keep, row, column], style,
                       color=COLORS[index % len(COLORS)], linewidth=1.2)
 
-    # Label corners by colour and parameters by line style
-    corner_lines = [plt.Line2D([], [], color=COLORS[index % len(COLORS)], label=corner)
-                    for index, corner in enumerate(context["corners"])]
-    style_lines = [plt.Line2D([], [], color="0.3", linestyle=style, label=name)
-                   for name, (_, style) in styles.items()]
-    first = axes.legend(handles=corner_lines, title="Corner", loc="upper left",
-                        bbox_to_anchor=(1.01, 1.0), fontsize=8, title_fontsize=8)
-    axes.add_artist(first)
-    axes.legend(handles=style_lines, loc="lower left", bbox_to_anchor=(1.01, 0.0), fontsize=8)
-    axes.set_xlim(*SP_SPAN_GHZ)
-    axes.set_xlabel("Frequency (GHz)")
+    corner_legend(axes, context["corners"], {name: style for name, (_, style) in styles.items()})
     axes.set_ylabel("Magnitude (dB)")
-    axes.grid(alpha=0.3)
 
     view = core_view(folders)
     finish(figure, f"S-parameters, {MODES[hg]}, {view}",
@@ -504,18 +508,8 @@ def plot_model_s21(context, path):
             freq = network.f / 1e9
             axes.plot(freq, network.s_db[:, 1, 0], style, color=color, linewidth=1.2)
 
-    corner_lines = [plt.Line2D([], [], color=COLORS[index % len(COLORS)], label=corner)
-                    for index, corner in enumerate(context["corners"])]
-    style_lines = [plt.Line2D([], [], color="0.3", linestyle="-", label="transistors"),
-                   plt.Line2D([], [], color="0.3", linestyle="--", label="model")]
-    first = axes.legend(handles=corner_lines, title="Corner", loc="upper left",
-                        bbox_to_anchor=(1.01, 1.0), fontsize=8, title_fontsize=8)
-    axes.add_artist(first)
-    axes.legend(handles=style_lines, loc="lower left", bbox_to_anchor=(1.01, 0.0), fontsize=8)
-    axes.set_xlim(*SP_SPAN_GHZ)
-    axes.set_xlabel("Frequency (GHz)")
+    corner_legend(axes, context["corners"], {"transistors": "-", "model": "--"})
     axes.set_ylabel("S21 (dB)")
-    axes.grid(alpha=0.3)
 
     view = core_view(folders)
     finish(figure, f"S21 of the model and the transistors, high gain (hg=1), {view}",
