@@ -47,6 +47,7 @@ sim: netlists layout $(VENV)/.stamp
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) startup --corner tt
 	signoff sim $(CONFIG) tran --corner tt
+	signoff sim $(CONFIG) model --corner tt
 
 # measurement tests
 check: netlists $(VENV)/.stamp

@@ -83,8 +83,8 @@ Second review
    * - 3
      - A signed model error passes the 1 dB agreement row however far the model reads low.
      - serious
-     - Not built yet. The figure ``s21_error_db`` will be the absolute difference between the model's and the transistors' S21 at 60 GHz, and it will be tested with errors of both signs.
-     - The rule is in the pending row ``lugvband:spec:model_s21``.
+     - The figure ``s21_error_db`` of the ``model`` bench is the absolute difference between the model's and the transistors' S21 at 60 GHz. The model's tests give it errors of +2 dB and -2 dB, and both read 2 dB.
+     - ``model_s21`` in the clean-clone CI run of commit b9db4ba: 0.24 to 0.30 dB over the five corners, model above the transistors. Met. The planted fault of a second tank resistor drawn at the first one's length moves it to 1.55 to 2.39 dB, and the row fails.
 
 Review of the first cut
 -----------------------

@@ -54,3 +54,6 @@ Model reading high
 
 Compression model against the transistors
   The first compression model clipped each stage's collector current at its bias current (class A). It gave an input P1dB of -35.6 dBm at tt, while the transistor-level power sweep (``make p1db``, tt, extracted) compressed by only 0.47 dB at -30 dBm and by 1 dB near -25 dBm. A degenerated stage whose base is held by a voltage draws more average current as the drive grows, so its bias current does not clip the swing (a time-domain solution of the exponential with the emitter resistance of stage 3 stays within 0.3 dB up to six times the bias current). The model now clips each stage where its collector reaches the knee of the device's output curve, measured by the model bench at the stage's bias. It gives -19.5 dBm at tt, about 5 dB above the transistors, because the transistors compress gradually from -40 dBm and the knee is a hard limit. The model's ip1db is the figure of the stretch row, so the row is read with this offset in mind.
+
+Input P1dB short of the stretch row
+  The transistor-level power sweep gives an input P1dB of -24.49 dBm at tt in high gain (``make p1db``, extracted), against the -20 dBm stretch row, and the output compresses near -1.9 dBm. The last stage limits it. Only more Q3 current would move it, and high gain draws 7.51 mA of its 10 mA at tt. Nothing was changed.

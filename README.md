@@ -21,7 +21,7 @@ Each collector coil has a fixed MIM (Ct1 to Ct3) and a resistor (Rs1 to Rs3) acr
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 98805f4, with an empty HOME, on 2026-12-22, which took 9 min 39 s. Every row is simulated on the extracted core (`lvb_core` drawn in Magic, capacitance extracted) with the lumped coil models around it. The Python model is not built yet. "Worst" is the worst value over the five corners, or over 30 mismatch seeds at tt where the row says so, and the margin is taken from it.
+Every figure below comes from one `.ci/run` on a clean clone of commit b9db4ba, with an empty HOME, on 2026-12-22, which took 10 min 21 s. Every row is simulated on the extracted core (`lvb_core` drawn in Magic, capacitance extracted) with the lumped coil models around it, and the model rows come from the Python model with its parameters taken from those transistors at each corner. "Worst" is the worst value over the five corners, or over 30 mismatch seeds at tt where the row says so, and the margin is taken from it. The datasheet (`doc/datasheet.rst`) gives the same run's minimum, typical and maximum of every row, and its curves.
 
 | Row | Limit | Worst | Margin | Corner | State |
 |---|---|---|---|---|---|
@@ -40,12 +40,14 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 98805f4, 
 | High-gain NF over mismatch | at most 6.5 dB | 3.93 dB | 2.57 dB | tt, 30 seeds | met |
 | S11 over mismatch | at most -8 dB | -13.40 dB | 5.40 dB | tt, 30 seeds | met |
 | Start-up over mismatch | 0.9 to 1.1 | 1.076 | 0.024 | tt, 30 seeds | met |
-| Model against transistors, S21 | at most 1 dB | not measured | | | pending, the model is not built |
+| Model against transistors, S21 at 60 GHz | at most 1 dB | 0.30 dB | 0.70 dB | ff_cold | met |
 | Drawn core NF (`lugvband_core`) | at most 6.5 dB | 5.46 dB | 1.04 dB | ss_hot | met |
 | S11 stretch | at most -10 dB | -10.51 dB | 0.51 dB | ff_cold, LP | met (stretch row) |
-| Input P1dB stretch | at least -20 dBm | not measured | | | pending, the model is not built |
+| Input P1dB stretch, on the model | at least -20 dBm | -27.25 dBm | -7.25 dB | ff_cold | missed (stretch row), pending |
 
-The drawn core passes DRC and LVS, and `lugvband_core` ends in SIGNOFF PASS. `lugvband` ends in SIGNOFF OPEN, because `model_s21` (the model is not built) and the project row `open_idd` below fail, and both are listed in `signoff/pending`.
+The drawn core passes DRC and LVS, and `lugvband_core` ends in SIGNOFF PASS. `lugvband` ends in SIGNOFF OPEN, because the project row `open_idd` below fails, and it is listed in `signoff/pending`. The three planted faults are caught in the same run: a reversed transformer dot fails S11 (-2.83 dB at ff_cold), a second tank resistor drawn at the first one's length fails the model agreement (1.55 to 2.39 dB), and two PTAT units drawn without emitters fail LVS.
+
+The transistor-level power sweep (`make p1db`, tt, high gain, extracted, outside CI) gives an input P1dB of -24.49 dBm against the gain at -40 dBm. The model gives -19.54 dBm at tt, about 5 dB higher, because its stages clip hard at the knee of the output curve while the transistors compress gradually. The model's noise figure reads 0.35 to 0.60 dB below the `noise` bench, and its S21 reads 0.24 to 0.30 dB above the transistors.
 
 The project adds rows of its own, taken in the same run:
 
@@ -83,22 +85,25 @@ The picture is drawn by `make layout-picture` from `build/layout/lvb_core.gds`. 
 | `xschem/` | leaf cells `lvb_input_stage`, `lvb_gain_stage`, `lvb_ptat`, `lvb_bias_dist` |
 | `spice/` | `lvb_core` (the drawn core), `lvb_coils` (the coils around it), `lvb_lna` (the two together), `lvb_coil`, `lvb_xfmr` |
 | `layout/` | Magic Tcl of the drawn core, its PCell generator and its picture script |
-| `benches/` | ngspice decks `sp`, `noise`, `startup`, `tran`, `mode`, and the crossing corners for `make crossings` |
+| `benches/` | ngspice decks `sp`, `noise`, `startup`, `tran`, `mode` and `p1db`, the crossing corners for `make crossings` and the power sweep configuration for `make p1db` |
+| `model/` | the gain, noise and compression model (`lvb_model.py`) and its corner bench (`bench.py`) |
 | `scripts/rfmeas.py` | S-parameter, noise figure and tone measurements for the benches |
+| `scripts/p1db.py` | transistor-level power sweep and its input P1dB |
+| `scripts/plots.py`, `scripts/datasheet_table.py` | datasheet plots and the table of figures over the corners |
 | `scripts/crossings_table.py` | collects the crossing runs into one table |
 | `signoff/` | sign-off configurations (`lugvband` for every row, `lugvband_core` for the drawn core), their locked limits and the pending list |
-| `tests/` | measurement tests, their cases, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossing runs, layout picture |
+| `tests/` | model and measurement tests, their cases, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet and its plots, design review, design failures, crossing runs, layout picture |
 
 ## Use
 
 The project needs the `signoff` command on PATH, with ngspice, xschem, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the sign-off tool of the project, and only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
-make sim      # netlists, layout, Python environment, main figures at the typical corner
+make sim      # netlists, layout, Python environment, main figures and the model at the typical corner
 make check    # netlists, Python environment, measurement tests
 ```
 
-`make layout` writes the core layout to `build/layout/lvb_core.gds`. `make signoff` runs the whole sign-off of both configurations, `make crossings` runs the crossing corners (outside CI), and `.ci/run` runs everything that CI runs.
+`make layout` writes the core layout to `build/layout/lvb_core.gds`. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` runs everything that CI runs. Three targets run outside CI and record their results in the documents: `make crossings` runs the crossing corners, `make datasheet` runs the benches at every corner and draws `doc/plots/` (about 2 min), and `make p1db` runs the transistor-level power sweep at tt (about 45 min on 3 cores). After `make signoff`, `scripts/datasheet_table.py build/signoff/lugvband` prints the datasheet's table.
 
 The IP has no digital logic: HG drives a transistor inverter, so there is no RTL, logic testbench or digital flow.
