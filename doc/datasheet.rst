@@ -90,7 +90,7 @@ The coil values that the figures below were taken with are these:
      - VC3 and C3
      - 106 pH
 
-The transformer's dots are at INAC and E1, so Lb, Le and twice the mutual inductance add in the input loop. If you reverse one winding, the input match is lost (S11 of -2.8 dB at ff_cold in the planted fault of ``signoff run``).
+The transformer's dots are at INAC and E1, so Lb, Le and twice the mutual inductance add in the input loop. If you reverse one winding, the input match is lost (S11 of -2.83 dB at ff_cold, extracted, in the planted fault of the CI run of commit b9db4ba).
 
 Using the IP
 ------------

@@ -23,9 +23,6 @@ DEVICE_SWEEP = (20e9, 100e9, 17)
 
 # Extracted net names that differ from the model's
 NET_ALIASES = {"b2": "B2", "b3": "B3", "xg2.b": "B2", "xg3.b": "B3"}
-AC_GROUNDS = {"VSS", "VDD", "VC1", "VC2", "VC3", "0"}
-PAIRS = {frozenset(pair) for pair in
-         [("B1", "E1"), ("B1", "C1"), ("C1", "E1"), ("B2", "C2"), ("B3", "C3")]}
 
 LNA_DECK = """* LugVband model bench, whole LNA
 .include {header}
@@ -194,7 +191,7 @@ def read_capacitance(path):
             continue
         ends = [NET_ALIASES.get(token, token) for token in tokens[1:3]]
         value = spice_number(tokens[3])
-        if frozenset(ends) in PAIRS:
+        if frozenset(ends) in lvb_model.COUPLINGS:
             key = "-".join(ends)
             couplings[key] = couplings.get(key, 0.0) + value
             continue
@@ -226,10 +223,14 @@ def passives(folder, header, frequency):
     capacitors, resistors = {}, {}
     for name in lvb_model.DESIGN["capacitors"]:
         impedance = 1 / -(values[name] + 1j * values[name + "_im"])
-        capacitors[name] = {"c": -1 / (omega * impedance.imag), "r": max(impedance.real, 1e-6)}
+        capacitors[name] = {"c": -1 / (omega * impedance.imag), "r": impedance.real}
     for name in lvb_model.DESIGN["resistors"]:
         admittance = -(values[name] + 1j * values[name + "_im"])
-        resistors[name] = {"r": 1 / admittance.real, "c": max(admittance.imag / omega, 1e-21)}
+        resistors[name] = {"r": 1 / admittance.real, "c": admittance.imag / omega}
+    for kind, table in (("capacitor", capacitors), ("resistor", resistors)):
+        for name, entry in table.items():
+            if not all(value > 0 for value in entry.values()):
+                raise BenchError(f"{kind} {name}: series or parallel part not positive ({entry})")
     return capacitors, resistors
 
 
@@ -301,6 +302,9 @@ def main():
                 stage=name, header=header, vce=f"{vce:.6f}", ic=f"{ic:.6e}", devices=devices,
                 points=DEVICE_SWEEP[2], start=DEVICE_SWEEP[0], stop=DEVICE_SWEEP[1]))
             device = echoed(text, "device", ["ic", "gm", "gpi", "knee"])
+            if abs(device["ic"] - ic) > 0.01 * ic:
+                raise BenchError(f"stage {name}: the lone device drew {device['ic'] * 1e3:.4g} mA, "
+                                 f"not the stage's {ic * 1e3:.4g} mA")
             path = folder / "device.s2p"
             hbt, error = fit_hbt(path, units, ic, vce, device["gm"] * units, device["gpi"] * units,
                                  device["knee"])

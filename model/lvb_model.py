@@ -34,8 +34,10 @@ DESIGN = {
     "pad_capacitance": 25e-15,
 }
 
-# Nets whose extracted capacitance the model places
+# Nets whose extracted capacitance the model places, to ground or between them
 NETS = ["RFIN", "INAC", "B1", "E1", "C1", "B2", "C2", "B3", "C3", "RFOUT"]
+COUPLINGS = {frozenset(pair) for pair in
+             [("B1", "E1"), ("B1", "C1"), ("C1", "E1"), ("B2", "C2"), ("B3", "C3")]}
 
 # Position of each stage's device in the list of sections
 STAGE_SECTIONS = (1, 4, 7)
@@ -120,7 +122,7 @@ def parameters_from_dict(data, path="parameters"):
                                             positive=field.name not in ("go", "tau"))
         hbts.append(Hbt(**values))
 
-    def table(key, names, allow_zero=False):
+    def table(key, names, parts):
         entries = need(data, key, "the file")
         if not isinstance(entries, dict):
             raise ParameterError(f"{path}: '{key}' is not an object")
@@ -129,32 +131,29 @@ def parameters_from_dict(data, path="parameters"):
             entry = need(entries, name, f"'{key}'")
             if not isinstance(entry, dict):
                 raise ParameterError(f"{path}: {key} {name} is not an object")
-            result[name] = {part: number(need(entry, part, f"{key} {name}"), f"{key} {name} {part}",
-                                         positive=not allow_zero)
-                            for part in entry}
+            result[name] = {part: number(need(entry, part, f"{key} {name}"), f"{key} {name} {part}")
+                            for part in parts}
         return result
 
-    capacitors = table("capacitors", DESIGN["capacitors"])
-    resistors = table("resistors", DESIGN["resistors"])
-    for name, entry in capacitors.items():
-        for part in ("c", "r"):
-            if part not in entry:
-                raise ParameterError(f"{path}: capacitors {name} has no '{part}'")
-    for name, entry in resistors.items():
-        for part in ("r", "c"):
-            if part not in entry:
-                raise ParameterError(f"{path}: resistors {name} has no '{part}'")
+    capacitors = table("capacitors", DESIGN["capacitors"], ("c", "r"))
+    resistors = table("resistors", DESIGN["resistors"], ("r", "c"))
 
+    # Every named net is written, with zero where the netlist has no wiring
     nets = need(data, "net_capacitance", "the file")
     couplings = need(data, "coupling_capacitance", "the file")
     if not isinstance(nets, dict) or not isinstance(couplings, dict):
         raise ParameterError(f"{path}: net and coupling capacitances must be objects")
-    net_capacitance = {name: number(nets.get(name, 0.0), f"net_capacitance {name}", positive=False)
-                       for name in NETS}
-    coupling_capacitance = {key: number(value, f"coupling_capacitance {key}", positive=False)
-                            for key, value in couplings.items()}
-    if any(value < 0 for value in net_capacitance.values()):
-        raise ParameterError(f"{path}: a net capacitance is negative")
+    net_capacitance = {}
+    for name in NETS:
+        value = number(need(nets, name, "'net_capacitance'"), f"net_capacitance {name}", positive=False)
+        if value < 0:
+            raise ParameterError(f"{path}: net_capacitance {name} is negative")
+        net_capacitance[name] = value
+    coupling_capacitance = {}
+    for key, value in couplings.items():
+        if frozenset(key.split("-")) not in COUPLINGS:
+            raise ParameterError(f"{path}: coupling_capacitance {key} is not a pair that the model places")
+        coupling_capacitance[key] = number(value, f"coupling_capacitance {key}", positive=False)
 
     corner = need(data, "corner", "the file")
     temp_c = number(need(data, "temp_c", "the file"), "temp_c", positive=False)

@@ -229,6 +229,20 @@ def test_parameter_not_a_number(tmp_path):
         model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
 
 
+def test_missing_net(tmp_path):
+    data = tt_parameters()
+    del data["net_capacitance"]["C2"]
+    with pytest.raises(model.ParameterError, match="'net_capacitance' has no 'C2'"):
+        model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
+
+
+def test_unknown_coupling(tmp_path):
+    data = tt_parameters()
+    data["coupling_capacitance"]["C1-C3"] = 1e-15
+    with pytest.raises(model.ParameterError, match="C1-C3 is not a pair"):
+        model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
+
+
 def test_negative_capacitance(tmp_path):
     data = tt_parameters()
     data["stages"][0]["cpi"] = -1e-15

@@ -1,6 +1,5 @@
 # Input P1dB script tests
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,18 +9,14 @@ import pytest
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "p1db.py"
 
 sys.path.insert(0, str(SCRIPT.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from script_run import run_script  # noqa: E402
 import p1db  # noqa: E402
 from rfmeas import InputError  # noqa: E402
 
 
 def run(*args):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, *args)
 
 
 def write_tone(path, amplitude, growth=0.0, seed=1):

@@ -1,7 +1,6 @@
 # RF measurement script tests
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,17 +13,13 @@ SCRIPT = ROOT / "scripts" / "rfmeas.py"
 CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(SCRIPT.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from script_run import run_script  # noqa: E402
 import rfmeas  # noqa: E402
 
 
 def run(*args):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, *args)
 
 
 def write_s2p(path, freq, s11, s21, s12, s22):
