@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layout layout-picture sim check signoff crossings p1db datasheet currents clean
+.PHONY: all netlists layout layout-picture sim check signoff crossings datasheet currents clean
 
 all: netlists
 
@@ -86,14 +86,8 @@ datasheet: netlists layout layout-picture $(VENV)/.stamp
 	signoff sim $(CONFIG) mode --corner tt --samples 0 -j 1 --out $(DATASHEET)/mode || status=1; \
 	echo "datasheet: model at every corner"; \
 	signoff sim $(CONFIG) model --samples 0 -j 3 --out $(DATASHEET)/model || status=1; \
-	$(PYTHON) scripts/plots.py --config $(CONFIG) --runs $(DATASHEET) --out doc/plots \
-	  --model $(DATASHEET)/model/spec/model/tt_hg_1/compression.csv || status=1; \
+	$(PYTHON) scripts/plots.py --config $(CONFIG) --runs $(DATASHEET) --out doc/plots || status=1; \
 	exit $$status
-
-# input P1dB at tt in high gain, outside CI
-p1db: netlists layout $(VENV)/.stamp
-	@rm -rf build/p1db && mkdir -p build/p1db
-	$(PYTHON) scripts/p1db.py sweep --out build/p1db -j 3
 
 # DC path currents at the corner that draws most, outside CI
 currents: netlists $(VENV)/.stamp

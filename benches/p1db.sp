@@ -1,16 +1,15 @@
-* LugVband 60 GHz tone at one input level
+* LugVband 60 GHz tone levels from the operating point
 
 .include ../spice/lvb_coil.spice
 .include ../spice/lvb_xfmr.spice
 .include ../spice/lvb_straps.spice
 .include ../spice/lvb_lna.spice
 .param hg=1
-.param pin_dbm=-40
-.param tone_start=4u
-.param fine_start={tone_start - 10p}
+.param pin_dbm=-45
+.param powerup=1
 
-* supply ramp from zero
-Vdd vdd_src 0 pwl(0 0 10n {vdd})
+* supply, ramped from zero for the current check and held for the tones
+Vdd vdd_src 0 dc {vdd} pwl(0 {vdd * (1 - powerup)} 10n {vdd})
 Lsup vdd_src vdd_l 0.5n
 Rsup vdd_l VDD 0.2
 
@@ -18,8 +17,9 @@ Rsup vdd_l VDD 0.2
 Ehg hg_src 0 vdd_src 0 {hg}
 Rhg hg_src HG 1k
 
-* tone of pin_dbm available power into 50 ohm, from a zero crossing
-Vsrc src 0 dc 0 sin(0 {sqrt(0.4 * pwr(10, pin_dbm / 10))} 60e9 {tone_start})
+* tone of pin_dbm available power into 50 ohm, from a zero crossing at t = 0
+* The tone is off during the power-up, whose steps would otherwise follow it.
+Vsrc src 0 dc 0 sin(0 {(1 - powerup) * sqrt(0.4 * pwr(10, pin_dbm / 10))} 60e9 0)
 Rsrc src RFIN 50
 Cpad RFIN 0 25f
 Rload OUT 0 50
@@ -28,19 +28,36 @@ Rload OUT 0 50
 xcore VDD 0 HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 lvb_core
 xcoils INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 RFOUT OUT 0 lvb_coils
 
-* step pacer for the tone, as in the tran bench
-* The tone runs 10 ns at the fine step before the 2 ns window. That is two
-* thermal time constants of a unit HBT, and it covers the ring of the supply
-* coil with the filter MIMs, which a large tone excites when it starts.
-Vmark mark 0 pwl(0 0 {fine_start} 0 {fine_start + 1p} 1)
-Vpace pace 0 sin(0 1 300e9 {fine_start})
-Cpace pace 0 1p
-
 .control
-save v(OUT)
+save v(OUT) i(Vdd)
 
-* coarse steps while the bias settles, paced ones from the tone on
-tran 20n 4.012u 3.9999u 2n uic
-wrdata tone.txt v(OUT)
+* supply current after a power-up from zero, as in the startup bench
+tran 2n 6u uic
+meas tran idd_powerup avg i(Vdd) from=5u to=6u
+let powerup_idd = -1000 * idd_powerup
+set powerup_value = "$&powerup_idd"
+
+* operating point at the full supply
+* A failed operating point turns silently into a transient one, which can
+* leave the PTAT loop off, so its current is printed beside the power-up's.
+alterparam powerup=0
+reset
+op
+let op_idd = -1000 * i(Vdd)
+set op_value = "$&op_idd"
+
+* tone levels from the operating point
+* The gain settles within 0.03 dB by 1 ns at 1 dB of compression, and a
+* 0.2 ps step reads the small-signal gain within 0.07 dB of S21.
+foreach level -45 -30 -27 -24 -21 -18
+  alterparam pin_dbm = $level
+  reset
+  tran 0.2p 1.5n 0.9n 0.2p
+  wrdata tone{$level}.txt v(OUT)
+end
+
+let powerup_idd_ma = $powerup_value
+let op_idd_ma = $op_value
+print powerup_idd_ma op_idd_ma
 .endc
 .end

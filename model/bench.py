@@ -14,9 +14,13 @@ import skrf
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import lvb_model  # noqa: E402
+import p1db  # noqa: E402
+from rfmeas import InputError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+TONE_BENCH = ROOT / "benches" / "p1db.sp"
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 SWEEP = (40e9, 80e9, 41)
 DEVICE_SWEEP = (20e9, 100e9, 17)
@@ -102,17 +106,90 @@ print device_ic device_gm device_gpi
 sp lin {points} {start} {stop}
 let Rbase = 50
 wrs2p device.s2p
-
-* knee of the output curve: the collector voltage that keeps 90 % of the bias current
-dc Vcc 0 {vce} 2m
-let ic = -i(Vcc)
-let target = 0.9 * ic[length(ic) - 1]
-meas dc knee find v(c) when ic=target
-let device_knee = knee
-print device_knee
 .endc
 .end
 """
+
+LIMITS_DECK = """* LugVband model bench, stage {stage} output curve
+.include {header}
+.param vbias=0.8
+
+* isothermal device, base held at the voltage of the stage's current
+* A 60 GHz swing is far faster than the devices' thermal time constant, so
+* self-heating is left out of the output curve.
+Vcc c 0 dc {vce}
+Vbb b 0 dc {{vbias}}
+{devices}
+
+.control
+set num_threads=1
+dc Vbb 0.6 1.0 0.25m
+let ic = -i(Vcc)
+meas dc vb find v(b) when ic={ic}
+alterparam vbias = $&vb
+reset
+
+* knee at 90 % and breakdown at 110 % of the current at the bias
+dc Vcc 0 5 2m
+let ic = -i(Vcc)
+meas dc ibias find ic at={vce}
+let low = 0.9 * ibias
+let high = 1.1 * ibias
+meas dc knee find v(c) when ic=low rise=1
+meas dc breakdown find v(c) when ic=high rise=1
+let limit_knee = knee
+let limit_breakdown = breakdown
+print limit_knee limit_breakdown
+.endc
+.end
+"""
+
+DRIVE_DECK = """* LugVband model bench, stage {stage} current gain under drive
+.include {header}
+.param vbias=0.8 amp=0
+
+* base fed through the stage's bias resistor, collector held for RF
+Vcc cc 0 dc {vce}
+Lc cc c 10n
+Cshort c short 10p
+Vshort short 0 dc 0
+Vbb bb 0 dc {{vbias}}
+Rfeed bb b {feed}
+Cdrive b drive 10p
+Vdrive drive source dc 0
+Idrive 0 source dc 0 sin(0 {{amp}} 60e9 0)
+{devices}
+
+.control
+set num_threads=1
+dc Vbb 0.6 1.3 0.5m
+let ic = -i(Vcc)
+meas dc vb find v(bb) when ic={ic}
+alterparam vbias = $&vb
+
+* fundamental collector and drive currents over 1 to 1.5 ns at each level
+foreach level {levels}
+  alterparam amp = $level
+  reset
+  tran 0.2p 1.5n 0 0.2p
+  linearize
+  let w = 2 * pi * 60e9
+  let window = time ge 1e-9
+  let weight = mean(window)
+  let ic_cos = 2 * mean(window * i(Vshort) * cos(w * time)) / weight
+  let ic_sin = 2 * mean(window * i(Vshort) * sin(w * time)) / weight
+  let ib_cos = 2 * mean(window * i(Vdrive) * cos(w * time)) / weight
+  let ib_sin = 2 * mean(window * i(Vdrive) * sin(w * time)) / weight
+  let ib_amp = sqrt(ib_cos * ib_cos + ib_sin * ib_sin)
+  let ic_amp = sqrt(ic_cos * ic_cos + ic_sin * ic_sin)
+  echo "drive_level $&ib_amp $&ic_amp"
+end
+.endc
+.end
+"""
+
+# Base current amplitudes of the drive deck, over the stage's collector current
+DRIVE_LEVELS = (0.02, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0)
 
 PASSIVE_DECK = """* LugVband model bench, kit passives at 60 GHz
 .include {header}
@@ -248,7 +325,7 @@ def passives(folder, header, frequency):
     return capacitors, resistors
 
 
-def fit_hbt(path, units, ic, vce, gm, gpi, knee):
+def fit_hbt(path, units, ic, vce, gm, gpi, limits):
     # Hybrid-pi at the bias: gm and beta from the operating point, the rest fitted
     device = skrf.Network(str(path))
     omega = 2 * np.pi * device.f
@@ -260,7 +337,7 @@ def fit_hbt(path, units, ic, vce, gm, gpi, knee):
 
     def hbt(values):
         fitted = dict(zip(names, np.exp(values)))
-        return lvb_model.Hbt(units=units, ic=ic, vce=vce, gm=gm, beta=gm / gpi, knee=knee, **fitted)
+        return lvb_model.Hbt(units=units, ic=ic, vce=vce, gm=gm, beta=gm / gpi, **limits, **fitted)
 
     def residual(values):
         model, _, _ = lvb_model.hbt_y(hbt(values), omega)
@@ -274,6 +351,54 @@ def fit_hbt(path, units, ic, vce, gm, gpi, knee):
     return fitted, error
 
 
+def stage_limits(folder, header, name, units, ic, vce, feed):
+    # Isothermal knee and breakdown, then the current gain under drive
+    devices = "\n".join(f"xq{unit} c b 0 0 npn13G2 Nx=1 selft=0" for unit in range(1, units + 1))
+    text = ngspice(folder, f"limits{name}", LIMITS_DECK.format(
+        stage=name, header=header, vce=f"{vce:.6f}", ic=f"{ic:.6e}", devices=devices))
+    limits = echoed(text, "limit", ["knee", "breakdown"])
+    if not limits["knee"] < vce < limits["breakdown"]:
+        raise BenchError(f"stage {name}: vce {vce:.3f} V lies outside the knee {limits['knee']:.3f} V "
+                         f"and the breakdown {limits['breakdown']:.3f} V")
+
+    devices = "\n".join(f"xq{unit} c b 0 0 npn13G2 Nx=1" for unit in range(1, units + 1))
+    levels = " ".join(f"{ratio * ic:.4e}" for ratio in DRIVE_LEVELS)
+    text = ngspice(folder, f"drive{name}", DRIVE_DECK.format(
+        stage=name, header=header, vce=f"{vce:.6f}", ic=f"{ic:.6e}", feed=f"{feed:.4f}",
+        devices=devices, levels=levels))
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("drive_level ")]
+    try:
+        table = [(float(base), float(collector)) for base, collector in rows]
+    except ValueError:
+        raise BenchError(f"stage {name}: a drive line is not two numbers")
+    if len(table) != len(DRIVE_LEVELS) or not all(base > 0 and collector > 0 for base, collector in table):
+        raise BenchError(f"stage {name}: the drive deck printed {len(table)} good levels "
+                         f"of {len(DRIVE_LEVELS)}")
+    return {"knee": limits["knee"], "breakdown": limits["breakdown"],
+            "drive": [base for base, _ in table],
+            "current_gain": [collector / base for base, collector in table]}
+
+
+def tone_deck(header, netlist):
+    # The p1db bench as it stands, on this run's netlist and corner
+    lines = TONE_BENCH.read_text().splitlines()
+    body = [line.replace(".include ../spice/", f".include {ROOT}/spice/") for line in lines[1:]
+            if line.strip().lower() != ".end"]
+    return "\n".join([lines[0], f".include {netlist}"] + body + [f".include {header}", ".end", ""])
+
+
+def transistor_compression(folder, header, netlist):
+    # Tone levels of the p1db bench on the same netlist, read as that bench reads them
+    text = ngspice(folder, "tones", tone_deck(header, netlist))
+    (folder / "run.log").write_text(text)
+    try:
+        levels, gains, figures = p1db.sweep_figures(folder)
+    except InputError as error:
+        raise BenchError(f"tone levels: {error}")
+    p1db.write_sweep(folder / "sweep.csv", levels, gains)
+    return figures
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -281,6 +406,7 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         corner = os.environ["SIGNOFF_CORNER"]
         temp_c = float(os.environ["SIGNOFF_TEMP"])
+        with_tones = os.environ.get("SIGNOFF_COMPRESSION", "0") == "1"
     except KeyError as error:
         log(f"error: {error.args[0]} is not set; run this through signoff")
         return 1
@@ -315,18 +441,23 @@ def main():
             text = ngspice(folder, f"device{name}", DEVICE_DECK.format(
                 stage=name, header=header, vce=f"{vce:.6f}", ic=f"{ic:.6e}", devices=devices,
                 points=DEVICE_SWEEP[2], start=DEVICE_SWEEP[0], stop=DEVICE_SWEEP[1]))
-            device = echoed(text, "device", ["ic", "gm", "gpi", "knee"])
+            device = echoed(text, "device", ["ic", "gm", "gpi"])
             if abs(device["ic"] - ic) > 0.01 * ic:
                 raise BenchError(f"stage {name}: the lone device drew {device['ic'] * 1e3:.4g} mA, "
                                  f"not the stage's {ic * 1e3:.4g} mA")
+            limits = stage_limits(folder, header, name, units, ic, vce,
+                                  resistors["rb" + name]["r"])
             path = folder / "device.s2p"
             hbt, error = fit_hbt(path, units, ic, vce, device["gm"] * units, device["gpi"] * units,
-                                 device["knee"])
+                                 limits)
             path.rename(folder / f"device{name}.s2p")
             log(f"stage {name}: ic {ic * 1e3:.3f} mA, vce {vce:.3f} V, gm {hbt.gm * 1e3:.1f} mS, "
                 f"beta {hbt.beta:.0f}, cpi {hbt.cpi * 1e15:.1f} fF, cmu {hbt.cmu * 1e15:.2f} fF, "
                 f"rb {hbt.rb:.1f} ohm, re {hbt.re:.2f} ohm, knee {hbt.knee:.3f} V, "
-                f"fit error {error * 100:.1f} %")
+                f"breakdown {hbt.breakdown:.3f} V, fit error {error * 100:.1f} %")
+            log(f"stage {name}: current gain under drive " + ", ".join(
+                f"{gain / hbt.current_gain[0]:.3f} at {drive * 1e3:.2f} mA"
+                for drive, gain in zip(hbt.drive, hbt.current_gain)))
             stages.append(hbt)
 
         nets, couplings = read_capacitance(netlist)
@@ -352,13 +483,10 @@ def main():
                                       for level, loss in zip(levels, compression)]
         (folder / "compression.csv").write_text("\n".join(rows) + "\n")
 
-        # Noise budget and clip levels
+        # Noise budget
         for name, factor, gain in lna_model.noise_budget():
             log(f"noise budget {name}: NF {10 * math.log10(factor):.2f} dB, "
                 f"available gain {10 * math.log10(gain):.2f} dB")
-        for index, (transfer, level) in enumerate(lna_model.clip_levels(), start=1):
-            log(f"stage {index} clips at {level * 1e3:.0f} mV on its collector, "
-                f"{transfer:.2f} V per volt of source EMF")
         figures = {
             "s21_db": transistor_s21,
             "model_s21_db": model_s21,
@@ -366,6 +494,15 @@ def main():
             "nf_db": lna_model.nf_db(),
             "ip1db_dbm": lna_model.ip1db_dbm(),
         }
+
+        # Model against the transistors' tone levels
+        if with_tones:
+            tones = transistor_compression(folder, header, netlist)
+            figures.update({
+                "p1db_dbm": tones["p1db_dbm"],
+                "model_p1db_dbm": figures["ip1db_dbm"],
+                "p1db_error_db": lvb_model.model_error_db(figures["ip1db_dbm"], tones["p1db_dbm"]),
+            })
     except (BenchError, lvb_model.ParameterError, OSError) as error:
         log(f"error: {error}")
         return 1

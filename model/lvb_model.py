@@ -9,7 +9,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 import skrf
-from scipy.special import i0e, i1e
+from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -67,6 +67,9 @@ class Hbt:
     go: float
     ccs: float
     knee: float
+    breakdown: float
+    drive: list
+    current_gain: list
 
 
 @dataclass
@@ -123,10 +126,19 @@ def parameters_from_dict(data, path="parameters"):
                 if not isinstance(value, int) or value < 1:
                     raise ParameterError(f"{path}: stage {index} units must be a whole number")
                 values["units"] = value
+            elif field.name in ("drive", "current_gain"):
+                if not isinstance(value, list) or len(value) < 2:
+                    raise ParameterError(f"{path}: stage {index} {field.name} must list two values or more")
+                values[field.name] = [number(item, f"stage {index} {field.name}") for item in value]
             else:
                 values[field.name] = number(value, f"stage {index} {field.name}",
                                             positive=field.name not in ("go", "tau"))
-        hbts.append(Hbt(**values))
+        hbt = Hbt(**values)
+        if len(hbt.drive) != len(hbt.current_gain):
+            raise ParameterError(f"{path}: stage {index} drive and current_gain differ in length")
+        if any(later <= earlier for earlier, later in zip(hbt.drive, hbt.drive[1:])):
+            raise ParameterError(f"{path}: stage {index} drive must rise")
+        hbts.append(hbt)
 
     def table(key, names, parts):
         entries = need(data, key, "the file")
@@ -199,13 +211,16 @@ def coupling(parameters, first, second):
     return pair.get(f"{first}-{second}", 0.0) + pair.get(f"{second}-{first}", 0.0)
 
 
-def hbt_y(hbt, omega):
+def hbt_y(hbt, omega, scale=1.0):
     # Hybrid-pi between the internal nodes
-    gpi = hbt.gm / hbt.beta
+    # scale is the stage's describing function, applied to the transfer
+    # current and the base current alike.
+    gm = hbt.gm * scale
+    gpi = gm / hbt.beta
     internal = np.zeros((len(omega), 2, 2), dtype=complex)
     internal[:, 0, 0] = gpi + 1j * omega * (hbt.cpi + hbt.cmu)
     internal[:, 0, 1] = -1j * omega * hbt.cmu
-    internal[:, 1, 0] = hbt.gm * np.exp(-1j * omega * hbt.tau) - 1j * omega * hbt.cmu
+    internal[:, 1, 0] = gm * np.exp(-1j * omega * hbt.tau) - 1j * omega * hbt.cmu
     internal[:, 1, 1] = hbt.go + 1j * omega * hbt.cmu
 
     # Base and emitter resistance in series
@@ -309,25 +324,23 @@ class Lna:
         self.parameters = parameters
         self.temp_k = parameters.temp_c + 273.15
 
-    def stage_y(self, index, omega):
+    def stage_y(self, index, omega, scale=1.0):
         # Device with the extracted capacitance between its own terminals
         hbt = self.parameters.stages[index]
         base = ["B1", "B2", "B3"][index]
         collector = ["C1", "C2", "C3"][index]
         emitter = "E1" if index == 0 else "VSS"
-        admittance, _, _ = hbt_y(hbt, omega)
+        admittance, _, _ = hbt_y(hbt, omega, scale)
         return add_pi_capacitance(admittance, omega,
                                   coupling(self.parameters, base, emitter),
                                   coupling(self.parameters, base, collector),
                                   coupling(self.parameters, collector, emitter))
 
-    def input_stage(self, frequency):
+    def input_stage_z(self, omega, scale=1.0):
         # Transformer feedback added in series to the device
         # Dots at INAC and E1: the base current and the emitter current both
         # enter a dotted end, so the mutual term adds in the input loop.
-        omega = 2 * np.pi * frequency.f
         coils = DESIGN["coils"]
-        hbt = self.parameters.stages[0]
         mutual = coils["k"] * math.sqrt(coils["lb"] * coils["le"])
         straps = self.parameters.straps
         z_base = coil_impedance(coils["lb"], omega) + 1j * omega * (straps["INAC"] + straps["B1"])
@@ -335,7 +348,7 @@ class Lna:
         z_mutual = 1j * omega * mutual
 
         # Base bias resistor and base capacitance to ground taken at the device input
-        admittance = self.stage_y(0, omega)
+        admittance = self.stage_y(0, omega, scale)
         admittance[:, 0, 0] += resistor_admittance(self.parameters.resistors["rb1"], omega)
         admittance[:, 0, 0] += 1j * omega * self.parameters.net_capacitance["B1"]
         device_z = np.linalg.inv(admittance)
@@ -345,7 +358,12 @@ class Lna:
         feedback[:, 0, 1] = z_emitter + z_mutual
         feedback[:, 1, 0] = z_emitter + z_mutual
         feedback[:, 1, 1] = z_emitter
-        impedance = device_z + feedback
+        return device_z + feedback, device_z, feedback
+
+    def input_stage(self, frequency):
+        omega = 2 * np.pi * frequency.f
+        hbt = self.parameters.stages[0]
+        impedance, device_z, feedback = self.input_stage_z(omega)
 
         # Noise of the device, the bias resistor and the coil losses
         noise_device = hbt_noise_z(hbt, self.temp_k, omega)
@@ -452,47 +470,181 @@ class Lna:
 
     # Compression
 
-    def collector_swings(self, f=F_CENTER):
-        # Collector amplitude per volt of source EMF, and the collector's load
-        frequency = skrf.Frequency.from_f([f], unit="hz")
-        sections = self.sections(frequency)
-        swings = []
-        for stage, cut in enumerate(STAGE_SECTIONS):
-            front = cascade(sections[:cut + 1])
-            load = input_impedance(cascade(sections[cut + 1:]).a[0], Z0)
-            (a, b), (c, d) = front.a[0]
-            transfer = load / (a * load + b + Z0 * (c * load + d))
-            swings.append((abs(transfer), abs(load)))
-        return swings
-
-    def clip_levels(self, f=F_CENTER):
-        # Collector amplitude at which each stage reaches the knee of its output curve
-        # The bias current does not clip the swing. With its base held by a
-        # voltage and its emitter degenerated, a stage draws more average
-        # current as the drive grows, so only the collector headroom limits it.
-        return [(transfer, hbt.vce - hbt.knee)
-                for hbt, (transfer, _) in zip(self.parameters.stages, self.collector_swings(f))]
+    def compression(self, f=F_CENTER):
+        return Compression(self, f)
 
     def gain_compression_db(self, pin_dbm, f=F_CENTER):
-        # Drive each stage with the already compressed swing of the one before
-        emf = np.sqrt(8 * Z0 * 1e-3 * 10 ** (np.asarray(pin_dbm, dtype=float) / 10))
-        factor = np.ones_like(emf)
-        for transfer, level in self.clip_levels(f):
-            factor = factor * one_sided_clip(emf * transfer * factor / level)
-        return 20 * np.log10(factor)
+        compression = self.compression(f)
+        return np.array([compression.compression_db(level) for level in np.atleast_1d(pin_dbm)]).reshape(
+            np.shape(pin_dbm))
 
     def ip1db_dbm(self, f=F_CENTER):
-        # Bisect for 1 dB of compression
-        low, high = -80.0, 20.0
-        if self.gain_compression_db(low, f) <= -1 or self.gain_compression_db(high, f) > -1:
-            raise ParameterError("the 1 dB compression point lies outside -80 to +20 dBm")
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if self.gain_compression_db(middle, f) > -1:
-                low = middle
+        return self.compression(f).input_p1db_dbm()
+
+
+class Compression:
+    # Single-tone solution of the cascade with each stage's describing function
+    # The passive sections are fixed. Each stage's transfer current is scaled
+    # by its current gain under drive and by its collector limits, found from
+    # the input towards the output until the scales settle.
+
+    ITERATIONS = 500
+    TOLERANCE = 1e-9
+
+    def __init__(self, lna, f=F_CENTER):
+        self.lna = lna
+        self.omega = np.array([2 * np.pi * f])
+        frequency = skrf.Frequency.from_f([f], unit="hz")
+        self.abcds = [section.a[0] for section in lna.sections(frequency)]
+        self.stages = lna.parameters.stages
+        for index, hbt in enumerate(self.stages, start=1):
+            if not hbt.knee < hbt.vce < hbt.breakdown:
+                raise ParameterError(f"stage {index}: vce {hbt.vce:.3f} V lies outside its knee "
+                                     f"({hbt.knee:.3f} V) and breakdown ({hbt.breakdown:.3f} V)")
+        self.small_signal_db = self.solve(1e-9)["gain_db"]
+
+    def stage_abcd(self, index, scale):
+        if index == 0:
+            impedance, _, _ = self.lna.input_stage_z(self.omega, scale)
+            return skrf.network.z2a(impedance)[0]
+        return y_to_abcd(self.lna.stage_y(index, self.omega, scale))[0]
+
+    def states(self, scales):
+        # Voltage and current at every section boundary for 1 V of source EMF
+        abcds = list(self.abcds)
+        for index, position in enumerate(STAGE_SECTIONS):
+            abcds[position] = self.stage_abcd(index, scales[index])
+        state = np.array([Z0, 1.0], dtype=complex)
+        states = [state]
+        for abcd in reversed(abcds):
+            state = abcd @ state
+            states.append(state)
+        states.reverse()
+        emf = states[0][0] + Z0 * states[0][1]
+        return [state / emf for state in states]
+
+    def device_amplitudes(self, index, states, scale):
+        # Base current and collector voltage of a stage's device per volt of EMF
+        position = STAGE_SECTIONS[index]
+        if index == 0:
+            _, device_z, _ = self.lna.input_stage_z(self.omega, scale)
+            terminals = device_z[0] @ np.array([states[position][1], -states[position + 1][1]])
+        else:
+            terminals = np.array([states[position][0], states[position + 1][0]])
+        _, _, impedance = hbt_y(self.stages[index], self.omega, scale)
+        current = np.linalg.solve(impedance[0], terminals)
+        return abs(current[0]), abs(terminals[1])
+
+    def collector_swing(self, index, scales, emf):
+        # Collector amplitude of one stage with these scales
+        states = self.states(scales)
+        return emf * self.device_amplitudes(index, states, scales[index])[1]
+
+    def stage_scale(self, index, scales, emf):
+        # Current gain under drive, then the knee and breakdown limits
+        # A clipped collector keeps the fundamental of the clipped sine, so
+        # the scale is lowered until the swing comes down to it.
+        hbt = self.stages[index]
+        base, _ = self.device_amplitudes(index, self.states(scales), scales[index])
+        gain = current_gain_function(hbt, emf * base)
+        trial = list(scales)
+        trial[index] = gain
+        unclipped = self.collector_swing(index, trial, emf)
+        limited = clip_function(unclipped, hbt.vce - hbt.knee, hbt.breakdown - hbt.vce) * unclipped
+        if limited >= unclipped:
+            return gain, unclipped
+
+        def excess(scale):
+            trial[index] = scale
+            return self.collector_swing(index, trial, emf) - limited
+
+        # A swing that the stage's feedthrough alone exceeds leaves the device off
+        floor = 1e-9 * gain
+        if excess(floor) >= 0:
+            return floor, unclipped
+        return brentq(excess, floor, gain, xtol=1e-12 * gain), unclipped
+
+    def solve(self, emf, scales=None):
+        # Fixed point of the three scales at one source EMF
+        scales = [1.0, 1.0, 1.0] if scales is None else list(scales)
+        for _ in range(self.ITERATIONS):
+            change = 0.0
+            for index in range(3):
+                target, _ = self.stage_scale(index, scales, emf)
+                change = max(change, abs(target - scales[index]))
+                scales[index] = target
+            if change < self.TOLERANCE:
+                break
+        else:
+            raise ParameterError(f"the large-signal solution did not settle at {emf:g} V of EMF")
+
+        # Output power and each collector's swing at the solution
+        states = self.states(scales)
+        swings = []
+        for index, hbt in enumerate(self.stages):
+            _, unclipped = self.stage_scale(index, scales, emf)
+            swings.append((hbt.vce - min(unclipped, hbt.vce - hbt.knee),
+                           hbt.vce + min(unclipped, hbt.breakdown - hbt.vce)))
+        gain = 4 * abs(states[-1][0]) ** 2
+        return {"scales": scales, "gain_db": float(10 * np.log10(gain)), "collector_range": swings,
+                "output_dbm": float(10 * np.log10(gain * emf**2 / (8 * Z0) / 1e-3))}
+
+    def compression_db(self, pin_dbm):
+        return self.solve(source_emf(pin_dbm))["gain_db"] - self.small_signal_db
+
+    def input_p1db_dbm(self, low=-60.0, high=20.0, step=1.0):
+        # Step up to the first level past 1 dB, then bisect inside that step
+        level = low
+        scales = None
+        while level <= high:
+            result = self.solve(source_emf(level), scales)
+            if result["gain_db"] - self.small_signal_db <= -1:
+                break
+            scales = result["scales"]
+            level += step
+        else:
+            raise ParameterError(f"the gain falls by less than 1 dB up to {high:g} dBm")
+        if level == low:
+            raise ParameterError(f"the gain has fallen by 1 dB already at {low:g} dBm")
+        below, above = level - step, level
+        for _ in range(40):
+            middle = 0.5 * (below + above)
+            if self.solve(source_emf(middle), scales)["gain_db"] - self.small_signal_db > -1:
+                below = middle
             else:
-                high = middle
-        return 0.5 * (low + high)
+                above = middle
+        return 0.5 * (below + above)
+
+
+def source_emf(pin_dbm):
+    # Peak EMF of a 50 ohm source with pin_dbm of available power
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (pin_dbm / 10))
+
+
+def current_gain_function(hbt, base_current):
+    # Fundamental current gain of the lone device at this base current, over its small-signal gain
+    # The table comes from the device driven through its own base feed, so the
+    # rise of the average current and the device's high-current charge are in
+    # it. Past the table the last segment is extended as a power law.
+    drive, gain = hbt.drive, hbt.current_gain
+    if base_current <= drive[-1]:
+        return float(np.interp(base_current, drive, gain)) / gain[0]
+    slope = math.log(gain[-1] / gain[-2]) / math.log(drive[-1] / drive[-2])
+    return gain[-1] * (base_current / drive[-1]) ** slope / gain[0]
+
+
+def limiter(ratio):
+    # Fundamental of a sine clipped symmetrically at ratio of its amplitude
+    if ratio >= 1:
+        return 1.0
+    return 2 / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio**2))
+
+
+def clip_function(amplitude, low, high):
+    # Fundamental of a sine clipped at -low and +high, over the sine's
+    if amplitude <= 0:
+        return 1.0
+    return 0.5 * (limiter(low / amplitude) + limiter(high / amplitude))
 
 
 def cascade(sections):
@@ -530,18 +682,6 @@ def available_gain(section, source):
 def input_impedance(abcd, load):
     a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
     return (a * load + b) / (c * load + d)
-
-
-def symmetric_clip(ratio):
-    # Describing function of a limiter, amplitude over limit
-    ratio = np.asarray(ratio, dtype=float)
-    inverse = np.minimum(1.0, 1.0 / np.maximum(ratio, 1e-30))
-    return np.where(ratio <= 1.0, 1.0,
-                    2 / np.pi * (np.arcsin(inverse) + inverse * np.sqrt(1 - inverse**2)))
-
-
-def one_sided_clip(ratio):
-    return 0.5 * (1 + symmetric_clip(ratio))
 
 
 def friis(stages):

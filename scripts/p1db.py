@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-# LugVband input P1dB sweep
+# LugVband input P1dB from tone levels
 
 import argparse
-import concurrent.futures
-import subprocess
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -13,23 +13,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfmeas  # noqa: E402
 from rfmeas import InputError  # noqa: E402
 
-CONFIG = "benches/p1db.toml"
-SP_CONFIG = "signoff/lugvband.toml"
 F0 = 60e9
-MAX_STEP = 0.3e-12
+MAX_STEP = 0.25e-12
 
-# Tone window of benches/p1db.sp
-WINDOW = (4.010e-6, 4.012e-6)
+# Tone window of benches/p1db.sp, after the 1 ns that the gain takes to settle
+WINDOW = (1.0e-9, 1.5e-9)
 
 # Gain step between the window's halves that still counts as settled
 SETTLE_DB = 0.05
 COMPRESSION_DB = 1.0
-SP_AGREEMENT_DB = 0.2
 
-FIRST_LEVEL = -40.0
-COARSE_STEP = 2.0
-FINE_STEP = 0.5
-LAST_LEVEL = 0.0
+# Operating point current against the power-up's
+CURRENT_AGREEMENT = 0.01
 
 
 def log(message):
@@ -82,134 +77,101 @@ def input_p1db(levels, gains, compression=COMPRESSION_DB):
     return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
 
 
-def level_name(pin_dbm):
-    return f"pin_{pin_dbm:+.1f}".replace("+", "p").replace("-", "m").replace(".", "_")
+def read_printed(path, names):
+    # Values that the deck printed as "name = number"
+    text = "\n".join(rfmeas.read_lines(path))
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise InputError(f"{path}: expected one line '{name} = number', found {len(found)}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise InputError(f"{path}: '{name} = {found[0]}' is not a number")
+        if not math.isfinite(values[name]):
+            raise InputError(f"{path}: {name} is not finite")
+    return values
 
 
-def simulate_level(pin_dbm, runs):
-    # Run one level in its own folder and measure its tone
-    out = runs / level_name(pin_dbm)
-    command = ["signoff", "sim", CONFIG, "p1db", "--corner", "tt", "--samples", "0", "-j", "1",
-               "--at", f"pin_dbm={pin_dbm:g}", "--out", str(out)]
-    with open(f"{out}.log", "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
-    tones = sorted(out.glob("spec/p1db/*/tone.txt"))
-    if result.returncode != 0 or len(tones) != 1:
-        raise InputError(f"{pin_dbm:g} dBm: the run failed, see {out}.log")
-    figures = level_figures(tones[0], pin_dbm)
-    check_settled(figures, pin_dbm)
+def check_operating_point(folder):
+    # The tones start from the operating point, so it must carry the power-up's current
+    values = read_printed(folder / "run.log", ["powerup_idd_ma", "op_idd_ma"])
+    powerup, op = values["powerup_idd_ma"], values["op_idd_ma"]
+    if not powerup > 0:
+        raise InputError(f"the supply current after power-up is {powerup:g} mA")
+    if abs(op - powerup) > CURRENT_AGREEMENT * powerup:
+        raise InputError(f"the operating point draws {op:.4f} mA, the power-up {powerup:.4f} mA, "
+                         f"more than {CURRENT_AGREEMENT * 100:g} % apart")
+    log(f"operating point {op:.4f} mA, power-up {powerup:.4f} mA")
+    return values
+
+
+def tone_files(folder):
+    # Levels from the names tone-45.txt and so on
+    levels = {}
+    for path in sorted(folder.glob("tone*.txt")):
+        match = re.fullmatch(r"tone(-?\d+(?:\.\d+)?)\.txt", path.name)
+        if not match:
+            raise InputError(f"{path}: not a tone file name")
+        levels[float(match.group(1))] = path
+    if len(levels) < 3:
+        raise InputError(f"{folder}: {len(levels)} tone files, at least 3 needed")
+    return dict(sorted(levels.items()))
+
+
+def sweep_figures(folder):
+    # Gain at every level, then the input and output P1dB
+    check_operating_point(folder)
+    levels, gains = [], []
+    for level, path in tone_files(folder).items():
+        figures = level_figures(path, level)
+        check_settled(figures, level)
+        log(f"{level:6.1f} dBm: gain {figures['gain_db']:.3f} dB "
+            f"(halves {figures['gain_early_db']:.3f} and {figures['gain_late_db']:.3f})")
+        levels.append(level)
+        gains.append(figures["gain_db"])
+    p1db = input_p1db(levels, gains)
+    small = gains[0]
+    return levels, gains, {"p1db_dbm": p1db, "op1db_dbm": p1db + small - COMPRESSION_DB,
+                           "small_gain_db": small}
+
+
+def write_sweep(path, levels, gains):
+    rows = ["pin_dbm,gain_db"] + [f"{level:g},{gain:.4f}" for level, gain in zip(levels, gains)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def bench(folder):
+    levels, gains, figures = sweep_figures(folder)
+    write_sweep(folder / "sweep.csv", levels, gains)
     return figures
 
 
-def simulate_s21(folder):
-    # Take S21 at 60 GHz from the sp bench at tt in high gain
-    command = ["signoff", "sim", SP_CONFIG, "sp", "--corner", "tt", "--samples", "0", "-j", "1",
-               "--at", "hg=1", "--out", str(folder)]
-    with open(f"{folder}.log", "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
-    files = sorted(folder.glob("spec/sp/*/sp.s2p"))
-    if result.returncode != 0 or len(files) != 1:
-        raise InputError(f"the sp run failed, see {folder}.log")
-    network = rfmeas.read_touchstone(str(files[0]))
-    return rfmeas.sp_figures(network.f, network.s)["s21_db"]
-
-
-def run_levels(levels, runs, jobs, results):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate_level, level, runs): level for level in levels}
-        for future in concurrent.futures.as_completed(futures):
-            level = futures[future]
-            figures = future.result()
-            results[level] = figures
-            log(f"{level:6.1f} dBm: gain {figures['gain_db']:.3f} dB "
-                f"(halves {figures['gain_early_db']:.3f} and {figures['gain_late_db']:.3f})")
-
-
-def compressed(results, compression=COMPRESSION_DB):
-    if not results:
-        return []
-    small = results[min(results)]["gain_db"]
-    return [level for level, figures in results.items() if small - figures["gain_db"] >= compression]
-
-
-def check_small_signal(results, s21):
-    small = results[min(results)]["gain_db"]
-    if abs(small - s21) > SP_AGREEMENT_DB:
-        raise InputError(f"gain at {min(results):g} dBm is {small:.3f} dB, S21 is {s21:.3f} dB, "
-                         f"more than {SP_AGREEMENT_DB} dB apart")
-
-
-def sweep(out, jobs):
-    runs = out / "runs"
-    runs.mkdir(parents=True, exist_ok=True)
-
-    # Take S21 for the small-signal check
-    log("sp bench at tt in high gain")
-    s21 = simulate_s21(out / "sp")
-    log(f"S21 at 60 GHz is {s21:.3f} dB")
-
-    # Step up in coarse levels until the gain has dropped by 1 dB
-    results = {}
-    start = FIRST_LEVEL
-    while not compressed(results):
-        batch = [start + COARSE_STEP * index for index in range(jobs)]
-        batch = [level for level in batch if level <= LAST_LEVEL]
-        if not batch:
-            raise InputError(f"no {COMPRESSION_DB:g} dB compression up to {LAST_LEVEL:g} dBm")
-        log(f"levels {', '.join(f'{level:g}' for level in batch)} dBm")
-        run_levels(batch, runs, jobs, results)
-        check_small_signal(results, s21)
-        start = batch[-1] + COARSE_STEP
-
-    # Fill the step that holds the 1 dB point with fine levels
-    first = min(compressed(results))
-    below = max(level for level in results if level < first)
-    fine = [round(float(level), 3) for level in np.arange(below + FINE_STEP, first - FINE_STEP / 2, FINE_STEP)]
-    if fine:
-        log(f"fine levels {', '.join(f'{level:g}' for level in fine)} dBm")
-        run_levels(fine, runs, jobs, results)
-
-    levels = sorted(results)
-    gains = [results[level]["gain_db"] for level in levels]
-    return levels, gains, input_p1db(levels, gains), s21
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="input P1dB of the LNA at tt in high gain")
+    parser = argparse.ArgumentParser(description="input P1dB of the LNA from tone levels")
     commands = parser.add_subparsers(dest="command", required=True)
 
     level = commands.add_parser("level", help="gain of one level from the wrdata of the output")
     level.add_argument("file")
     level.add_argument("--pin-dbm", type=float, required=True)
 
-    run = commands.add_parser("sweep", help="simulate the levels and find the input P1dB")
-    run.add_argument("--out", default="build/p1db")
-    run.add_argument("-j", "--jobs", type=int, default=3)
+    run = commands.add_parser("bench", help="input P1dB from a run folder of the p1db bench")
+    run.add_argument("folder")
+
     args = parser.parse_args(argv)
 
     try:
         if args.command == "level":
             figures = level_figures(args.file, args.pin_dbm)
-            for name, value in figures.items():
-                print(f"{name} = {value:.4f}")
-            return 0
-
-        if not 1 <= args.jobs <= 3:
-            raise InputError("use 1 to 3 jobs")
-        out = Path(args.out)
-        levels, gains, p1db, s21 = sweep(out, args.jobs)
+        else:
+            figures = bench(Path(args.folder))
     except InputError as error:
         log(f"error: {error}")
         return 1
 
-    # Write the sweep and the result
-    with open(out / "sweep.csv", "w") as handle:
-        handle.write("pin_dbm,gain_db\n")
-        handle.writelines(f"{level:g},{gain:.4f}\n" for level, gain in zip(levels, gains))
-    (out / "p1db.txt").write_text(f"p1db_in_dbm = {p1db:.2f}\n")
-    log(f"small-signal gain {gains[0]:.3f} dB against S21 {s21:.3f} dB")
-    log(f"input P1dB {p1db:.2f} dBm, written to {out / 'p1db.txt'}")
-    print(f"p1db_in_dbm = {p1db:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -30,6 +30,7 @@ FIGURE_SIZE = (8, 5)
 DPI = 100
 MAX_BYTES = 100_000
 MODES = {1: "high gain (hg=1)", 0: "low power (hg=0)"}
+COMPRESSION_CORNERS = ("tt", "ss_hot", "ff_cold")
 COLORS = ["black", "tab:blue", "tab:red", "tab:green", "tab:orange", "tab:brown", "tab:olive"]
 
 
@@ -233,23 +234,6 @@ def read_compression(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise PlotError(f"{path}: pin_dbm does not increase strictly")
     return data[:, 0], data[:, 1]
-
-
-def read_p1db(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MissingInput(f"{path}: no such file")
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*p1db_in_dbm\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                value = float(match.group(1))
-            except ValueError:
-                break
-            if math.isfinite(value):
-                return value
-            break
-    raise PlotError(f"{path}: no line 'p1db_in_dbm = number'")
 
 
 def new_figure(rows=1, columns=1, **options):
@@ -459,37 +443,31 @@ def plot_mode(context, path):
 
 
 def plot_compression(context, path):
-    pin, gain = read_compression(context["model"])
     figure, axes = new_figure()
-    figure.subplots_adjust(left=0.09, right=0.97, top=0.9, bottom=0.16)
-    axes.plot(pin, gain, color="black", label="Model")
-    note = f"Run: commit {context['label']}, bench model. Curve from the model"
-    title = "Gain compression, high gain (hg=1), model"
+    figure.subplots_adjust(left=0.09, right=0.8, top=0.9, bottom=0.16)
+    corners = [corner for corner in COMPRESSION_CORNERS if corner in context["corners"]]
+    if not corners:
+        raise MissingInput(f"none of the corners {', '.join(COMPRESSION_CORNERS)} in the configuration")
+    folders = []
 
-    # Add the transistor sweep and its P1dB where they exist
-    sweep = Path(context["p1db"]) / "sweep.csv"
-    if sweep.is_file():
-        sweep_pin, sweep_gain = read_compression(sweep)
-        axes.plot(sweep_pin, sweep_gain, "o", color="tab:blue", markersize=4,
-                  label="Transistors, extracted core")
-        note += ", points from the transistor-level sweep of the extracted core"
-        title += " and extracted core"
-        p1db_file = Path(context["p1db"]) / "p1db.txt"
-        if p1db_file.is_file():
-            p1db = read_p1db(p1db_file)
-            axes.axvline(p1db, color="tab:red", linestyle="--", linewidth=1.0,
-                         label=f"Transistor input P1dB {p1db:.1f} dBm")
-        else:
-            log(f"{p1db_file} is missing, so no P1dB is marked")
-    else:
-        log(f"{sweep} is missing, so the model is drawn alone")
-        note += ", no transistor sweep"
+    # Draw the model's curve and the transistors' tone levels at each corner
+    for index, corner in enumerate(corners):
+        folder = find_run(context["runs"], "model", context["corners"], corner, compression=1, hg=1)
+        folders.append(folder)
+        color = COLORS[index % len(COLORS)]
+        pin, gain = read_compression(folder / "compression.csv")
+        axes.plot(pin, gain, "-", color=color, linewidth=1.2, label=f"{corner}, model")
+        pin, gain = read_compression(folder / "sweep.csv")
+        axes.plot(pin, gain, "o", color=color, markersize=4, label=f"{corner}, transistors")
 
+    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8)
+    axes.grid(alpha=0.3)
     axes.set_xlabel("Available input power (dBm)")
     axes.set_ylabel("Gain (dB)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="lower left")
-    finish(figure, title, note + ".", path)
+    view = core_view(folders)
+    finish(figure, f"Gain compression, high gain (hg=1), model and {view}",
+           f"Run: commit {context['label']}, bench model with compression=1. Curves from the model, "
+           f"points from the transistors' tone levels on the {view}.", path)
 
 
 def plot_model_s21(context, path):
@@ -532,16 +510,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from signoff sim runs")
     parser.add_argument("--config", default="signoff/lugvband.toml")
     parser.add_argument("--runs", default="build/datasheet", help="folder of the signoff sim outputs")
-    parser.add_argument("--model", help="model compression table (default RUNS/model/compression.csv)")
-    parser.add_argument("--p1db", default="build/p1db", help="folder of the transistor P1dB sweep")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
 
     # Gather what every plot needs
     try:
         context = {"corners": read_corners(args.config), "runs": Path(args.runs),
-                   "model": Path(args.model) if args.model else Path(args.runs) / "model" / "compression.csv",
-                   "p1db": Path(args.p1db), "label": run_label(Path.cwd())}
+                   "label": run_label(Path.cwd())}
     except PlotError as error:
         log(f"error: {error}")
         return 1

@@ -22,7 +22,8 @@ OMEGA = 2 * np.pi * F60.f
 
 def simple_hbt(**changes):
     values = dict(units=1, ic=1e-3, vce=1.2, gm=0.04, beta=100.0, cpi=30e-15, cmu=0.0,
-                  rb=0.0, re=0.0, tau=0.0, go=1e-3, ccs=0.0, knee=0.3)
+                  rb=0.0, re=0.0, tau=0.0, go=1e-3, ccs=0.0, knee=0.3, breakdown=2.8,
+                  drive=[1e-5, 1e-3], current_gain=[4.0, 4.0])
     values.update(changes)
     return model.Hbt(**values)
 
@@ -37,9 +38,15 @@ def stage_network(hbt, temp_k=T0):
 def tt_parameters():
     # Typed in from a run of the model bench at tt on the extracted core, rounded
     stage1 = dict(units=8, ic=2.993e-3, vce=1.177, gm=0.09886, beta=693.7, cpi=53.2e-15,
-                  cmu=14.29e-15, rb=6.446, re=3.772, tau=0.2374e-12, go=2.344e-4, ccs=5.902e-15, knee=0.171)
+                  cmu=14.29e-15, rb=6.446, re=3.772, tau=0.2374e-12, go=2.344e-4, ccs=5.902e-15,
+                  knee=0.1066, breakdown=2.845,
+                  drive=[x * 1e-3 for x in (0.0599, 0.7492, 1.4984, 2.2477, 2.9969, 4.4954, 5.9939, 8.9908)],
+                  current_gain=[3.627, 3.583, 3.501, 3.456, 3.45, 3.418, 3.353, 3.186])
     stage2 = dict(units=3, ic=1.604e-3, vce=1.187, gm=0.05061, beta=633.8, cpi=24.06e-15,
-                  cmu=5.368e-15, rb=17.16, re=9.975, tau=0.2243e-12, go=6.853e-5, ccs=1.94e-15, knee=0.289)
+                  cmu=5.368e-15, rb=17.16, re=9.975, tau=0.2243e-12, go=6.853e-5, ccs=1.94e-15,
+                  knee=0.1235, breakdown=2.839,
+                  drive=[x * 1e-3 for x in (0.032, 0.4006, 0.8012, 1.2018, 1.6024, 2.4035, 3.2048, 4.8071)],
+                  current_gain=[4.16, 4.067, 3.908, 3.827, 3.762, 3.655, 3.516, 3.13])
     capacitance = {"cin": 93.69, "cc2": 102.17, "cc3": 102.17, "ct1": 39.06, "ct2": 14.91,
                    "ct3": 14.91, "cout": 24.04, "cd": 1949.76}
     resistance = {"rb1": 1976.5, "rb2": 1976.5, "rb3": 1976.5, "rs1": 398.8, "rs2": 899.5,
@@ -52,7 +59,8 @@ def tt_parameters():
               "RFOUT": 2.917}
     return {
         "corner": "tt", "temp_c": 27.0,
-        "stages": [stage1, stage2, dict(stage2)],
+        "stages": [stage1, stage2, {**stage2, "drive": list(stage2["drive"]),
+                                    "current_gain": list(stage2["current_gain"])}],
         "capacitors": {name: {"c": value * 1e-15, "r": 0.055} for name, value in capacitance.items()},
         "resistors": {name: {"r": value, "c": 0.25e-15} for name, value in resistance.items()},
         "net_capacitance": {name: value * 1e-15 for name, value in nets.items()},
@@ -93,28 +101,77 @@ def test_base_resistance_adds_its_thermal_noise():
     assert with_rb - plain > 0.5
 
 
-def fundamental_of_clip(ratio):
-    # Fourier coefficient of a sine clipped from below at -1
+def fundamental_of_clip(amplitude, low, high):
+    # Fourier coefficient of a sine clipped at -low and +high, over the amplitude
     phase = np.linspace(0, 2 * np.pi, 200001)[:-1]
-    wave = np.maximum(ratio * np.sin(phase), -1.0)
-    return 2 * np.mean(wave * np.sin(phase)) / ratio
+    wave = np.clip(amplitude * np.sin(phase), -low, high)
+    return 2 * np.mean(wave * np.sin(phase)) / amplitude
 
 
-@pytest.mark.parametrize("ratio", [0.5, 1.0, 1.5, 2.0, 4.0])
-def test_clip_against_fourier(ratio):
-    assert model.one_sided_clip(ratio) == pytest.approx(fundamental_of_clip(ratio), abs=1e-5)
+@pytest.mark.parametrize("amplitude", [0.5, 1.0, 1.5, 2.0, 4.0])
+@pytest.mark.parametrize("low, high", [(1.0, 1.0), (0.6, 1.6), (1.6, 0.6), (1.0, 100.0)])
+def test_clip_against_fourier(amplitude, low, high):
+    assert model.clip_function(amplitude, low, high) == pytest.approx(
+        fundamental_of_clip(amplitude, low, high), abs=1e-5)
 
 
-def test_single_stage_compression_by_hand(monkeypatch):
-    # One stage, 10 V of collector swing per volt of EMF, clipping at 0.1 V
+def test_current_gain_table_by_hand():
+    # Halfway between two points, then a power law past the last one
+    hbt = simple_hbt(drive=[1e-4, 1e-3, 2e-3], current_gain=[4.0, 3.6, 3.2])
+    assert model.current_gain_function(hbt, 5e-5) == pytest.approx(1.0)
+    assert model.current_gain_function(hbt, 1.5e-3) == pytest.approx(0.85)
+    slope = math.log(3.2 / 3.6) / math.log(2)
+    assert model.current_gain_function(hbt, 4e-3) == pytest.approx(0.8 * 2**slope)
+
+
+def linear_front(data):
+    # Stages 1 and 2 without compression and with headroom to spare
+    for stage in data["stages"][:2]:
+        stage.update(drive=[1e-6, 1.0], current_gain=[1.0, 1.0], knee=1e-6, breakdown=50.0)
+    return data
+
+
+def test_single_stage_compression_by_hand():
+    # Only the last stage compresses, by its knee alone, and it is made
+    # unilateral: the gain falls as the clipped sine's fundamental, taken at
+    # the collector swing of small signal.
+    data = linear_front(tt_parameters())
+    data["stages"][2].update(drive=[1e-6, 1.0], current_gain=[1.0, 1.0], breakdown=50.0, cmu=1e-21)
+    data["coupling_capacitance"]["C3-B3"] = 0.0
+    lna = model.Lna(model.parameters_from_dict(data))
+    compression = lna.compression()
+    states = compression.states([1.0, 1.0, 1.0])
+    _, swing = compression.device_amplitudes(2, states, 1.0)
+    hbt = lna.parameters.stages[2]
+    for level in (-30.0, -20.0, -15.0):
+        amplitude = swing * model.source_emf(level)
+        expected = 20 * math.log10(model.clip_function(amplitude, hbt.vce - hbt.knee, 50.0 - hbt.vce))
+        assert lna.gain_compression_db(level) == pytest.approx(expected, abs=0.05)
+
+
+def test_last_stage_limits_the_cascade():
+    # With the last stage's headroom halved, the input P1dB falls by 6 dB
+    data = linear_front(tt_parameters())
+    stage = data["stages"][2]
+    stage.update(drive=[1e-6, 1.0], current_gain=[1.0, 1.0])
+    full = model.Lna(model.parameters_from_dict(data)).ip1db_dbm()
+    stage["knee"] = stage["vce"] - (stage["vce"] - stage["knee"]) / 2
+    stage["breakdown"] = stage["vce"] + (stage["breakdown"] - stage["vce"]) / 2
+    half = model.Lna(model.parameters_from_dict(data)).ip1db_dbm()
+    assert full - half == pytest.approx(20 * math.log10(2), abs=0.2)
+
+
+@pytest.mark.parametrize("level", [-10.0, 0.0, 10.0, 20.0])
+def test_nothing_swings_past_the_device(level):
+    # Every collector stays between its knee and its breakdown, and the output saturates
     lna = model.Lna(model.parameters_from_dict(tt_parameters()))
-    monkeypatch.setattr(lna, "clip_levels", lambda f=model.F_CENTER: [(10.0, 0.1)])
-    ratio = 1.0
-    for _ in range(60):
-        ratio *= 1.0 + (fundamental_of_clip(ratio) - 10 ** (-1 / 20))
-    emf = ratio * 0.1 / 10.0
-    expected = 10 * math.log10(emf**2 / (8 * model.Z0) / 1e-3)
-    assert lna.ip1db_dbm() == pytest.approx(expected, abs=0.02)
+    compression = lna.compression()
+    result = compression.solve(model.source_emf(level))
+    for hbt, (lowest, highest) in zip(lna.parameters.stages, result["collector_range"]):
+        assert hbt.knee - 1e-12 <= lowest <= highest <= hbt.breakdown + 1e-12
+    last = lna.parameters.stages[2]
+    assert result["output_dbm"] < compression.solve(model.source_emf(30.0))["output_dbm"] + 0.5
+    assert result["scales"][2] <= 1.0
 
 
 # Friis both ways round
@@ -185,17 +242,21 @@ def test_compression_is_one_db_at_ip1db():
     lna = model.Lna(model.parameters_from_dict(tt_parameters()))
     level = lna.ip1db_dbm()
     assert lna.gain_compression_db(level) == pytest.approx(-1.0, abs=1e-6)
-    assert lna.gain_compression_db(level - 20) == pytest.approx(0.0, abs=1e-9)
+    assert abs(lna.gain_compression_db(level - 30)) < 0.02
 
 
-def test_more_headroom_in_the_last_stage_raises_ip1db():
-    # Halving the last stage's headroom lowers the input P1dB by 6 dB
-    data = tt_parameters()
-    stage = data["stages"][2]
-    full = model.Lna(model.parameters_from_dict(data)).ip1db_dbm()
-    stage["knee"] = stage["vce"] - (stage["vce"] - stage["knee"]) / 2
-    half = model.Lna(model.parameters_from_dict(data)).ip1db_dbm()
-    assert full - half == pytest.approx(20 * math.log10(2), abs=0.3)
+def test_tt_compression_against_typed_in_run():
+    # The model bench at tt on the extracted core gave -26.84 dBm with these parameters
+    lna = model.Lna(model.parameters_from_dict(tt_parameters()))
+    assert lna.ip1db_dbm() == pytest.approx(-26.84, abs=0.3)
+
+
+@pytest.mark.parametrize("offset", [2.0, -2.0])
+def test_p1db_error_of_either_sign_fails_the_row(offset):
+    # The row model_p1db allows 1 dB between the model's and the transistors' input P1dB
+    transistors = -25.39
+    assert model.model_error_db(transistors + offset, transistors) == pytest.approx(2.0)
+    assert model.model_error_db(transistors + offset, transistors) > 1.0
 
 
 # Parameter file
@@ -245,6 +306,26 @@ def test_unknown_coupling(tmp_path):
     data["coupling_capacitance"]["C1-C3"] = 1e-15
     with pytest.raises(model.ParameterError, match="C1-C3 is not a pair"):
         model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"drive": [1e-3]}, "two values or more"),
+    ({"drive": [1e-3, 1e-4], "current_gain": [4.0, 3.9]}, "drive must rise"),
+    ({"current_gain": [4.0, 3.9]}, "differ in length"),
+    ({"current_gain": "4.0"}, "two values or more"),
+])
+def test_bad_drive_table(tmp_path, change, words):
+    data = tt_parameters()
+    data["stages"][2].update(change)
+    with pytest.raises(model.ParameterError, match=words):
+        model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
+
+
+def test_bias_outside_its_limits():
+    data = tt_parameters()
+    data["stages"][1]["breakdown"] = 1.0
+    with pytest.raises(model.ParameterError, match="outside its knee"):
+        model.Lna(model.parameters_from_dict(data)).ip1db_dbm()
 
 
 def test_negative_capacitance(tmp_path):

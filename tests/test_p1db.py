@@ -134,3 +134,58 @@ def test_p1db_first_crossing():
 def test_p1db_bad_sweep(levels, gains, words):
     with pytest.raises(InputError, match=words):
         p1db.input_p1db(levels, gains)
+
+
+# Bench folder: operating point, tone files and their levels
+
+def matched_gain(pin_dbm, small_gain_db=20.0):
+    # Flat to -30 dBm, then 0.3 dB less gain per dB
+    return small_gain_db - 0.3 * max(pin_dbm + 30, 0)
+
+
+def write_bench_folder(folder, levels=(-45, -30, -27, -24, -21), powerup=7.5, op=7.5):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(f"Circuit: * tone levels\npowerup_idd_ma = {powerup}\nop_idd_ma = {op}\n")
+    for index, level in enumerate(levels):
+        amplitude = matched(level) * 10 ** (matched_gain(level) / 20)
+        write_tone(folder / f"tone{level:g}.txt", amplitude, seed=index + 1)
+    return folder
+
+
+def test_bench_folder(tmp_path):
+    code, figures, _ = run("bench", write_bench_folder(tmp_path / "run"))
+    assert code == 0
+    assert figures["small_gain_db"] == pytest.approx(20.0, abs=0.02)
+    assert figures["p1db_dbm"] == pytest.approx(-26.667, abs=0.05)
+    assert figures["op1db_dbm"] == pytest.approx(-26.667 + 19.0, abs=0.05)
+    assert (tmp_path / "run" / "sweep.csv").read_text().startswith("pin_dbm,gain_db\n-45,")
+
+
+@pytest.mark.parametrize("powerup, op", [(7.5, 7.0), (7.0, 7.5)])
+def test_bench_operating_point_off(tmp_path, powerup, op):
+    code, figures, message = run("bench", write_bench_folder(tmp_path / "run", powerup=powerup, op=op))
+    assert code != 0 and not figures and "apart" in message
+
+
+def test_bench_operating_point_missing(tmp_path):
+    folder = write_bench_folder(tmp_path / "run")
+    (folder / "run.log").write_text("powerup_idd_ma = 7.5\n")
+    code, figures, message = run("bench", folder)
+    assert code != 0 and not figures and "op_idd_ma" in message
+
+
+def test_bench_too_few_tones(tmp_path):
+    code, figures, message = run("bench", write_bench_folder(tmp_path / "run", levels=(-45, -30)))
+    assert code != 0 and not figures and "at least 3" in message
+
+
+def test_bench_tone_name_garbled(tmp_path):
+    folder = write_bench_folder(tmp_path / "run")
+    (folder / "tone-24.txt").rename(folder / "tone_24.txt")
+    code, figures, message = run("bench", folder)
+    assert code != 0 and not figures and "not a tone file name" in message
+
+
+def test_bench_not_compressed(tmp_path):
+    code, figures, message = run("bench", write_bench_folder(tmp_path / "run", levels=(-45, -40, -35)))
+    assert code != 0 and not figures and "falls by" in message

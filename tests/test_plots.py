@@ -94,7 +94,6 @@ def test_compression_known_answer():
     assert len(pin) == 16
     assert (pin[0], gain[0]) == (-40, pytest.approx(19.982))
     assert (pin[-1], gain[-1]) == (-10, pytest.approx(12.923))
-    assert plots.read_p1db(CASES / "p1db" / "p1db.txt") == pytest.approx(-21.5)
 
 
 @pytest.mark.parametrize("text", [
@@ -109,14 +108,6 @@ def test_compression_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(plots.PlotError):
         plots.read_compression(path)
-
-
-@pytest.mark.parametrize("text", ["p1db = -21\n", "p1db_in_dbm = low\n", ""])
-def test_p1db_garbled(tmp_path, text):
-    path = tmp_path / "p1db.txt"
-    path.write_text(text)
-    with pytest.raises(plots.PlotError):
-        plots.read_p1db(path)
 
 
 def test_compression_missing(tmp_path):
@@ -150,6 +141,9 @@ def make_runs(tmp_path, view="extracted by Magic"):
         model = folder("model", f"{corner}_hg_1", temp)
         shutil.copy(CASES / "amp_stable.s2p", model / "lna.s2p")
         shutil.copy(CASES / "amp_feedback.s2p", model / "model.s2p")
+        tones = folder("model", f"{corner}_compression_1_hg_1", temp)
+        shutil.copy(CASES / "compression_model.csv", tones / "compression.csv")
+        shutil.copy(CASES / "p1db" / "sweep.csv", tones / "sweep.csv")
         density = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * 50 * 2)
         (folder("noise", f"{corner}_hg_1", temp) / "noise.txt").write_text(
             "".join(f" {f:.8e}  {density:.8e}\n" for f in (50e9, 60e9, 70e9)))
@@ -171,8 +165,7 @@ def run_main(config, runs, out, *extra):
 def test_all_plots(tmp_path, capsys):
     config, runs = make_runs(tmp_path)
     out = tmp_path / "plots"
-    code = run_main(config, runs, out, "--model", str(CASES / "compression_model.csv"),
-                    "--p1db", str(CASES / "p1db"))
+    code = run_main(config, runs, out)
     assert code == 0
     names = sorted(path.name for path in out.glob("*.png"))
     assert names == sorted(name for name, _, _ in plots.PLOTS)
@@ -184,8 +177,9 @@ def test_all_plots(tmp_path, capsys):
 
 def test_missing_compression_is_skipped(tmp_path, capsys):
     config, runs = make_runs(tmp_path)
+    shutil.rmtree(runs / "model" / "spec" / "model" / "ss_hot_compression_1_hg_1")
     out = tmp_path / "plots"
-    code = run_main(config, runs, out, "--p1db", str(tmp_path / "none"))
+    code = run_main(config, runs, out)
     err = capsys.readouterr().err
     assert code != 0
     assert "compression plot skipped because its input is missing" in err
@@ -193,20 +187,22 @@ def test_missing_compression_is_skipped(tmp_path, capsys):
     assert len(list(out.glob("*.png"))) == len(plots.PLOTS) - 1
 
 
-def test_model_alone(tmp_path, capsys):
+def test_garbled_tone_levels_fail_the_compression_plot(tmp_path, capsys):
     config, runs = make_runs(tmp_path)
+    (runs / "model" / "spec" / "model" / "tt_compression_1_hg_1" / "sweep.csv").write_text("pin_dbm,gain_db\n-30,x\n")
     out = tmp_path / "plots"
-    code = run_main(config, runs, out, "--model", str(CASES / "compression_model.csv"),
-                    "--p1db", str(tmp_path / "none"))
-    assert code == 0
-    assert "model is drawn alone" in capsys.readouterr().err
+    code = run_main(config, runs, out)
+    err = capsys.readouterr().err
+    assert code != 0
+    assert "compression plot failed" in err
+    assert not (out / "compression.png").exists()
 
 
 def test_garbled_sparameters_fail_one_plot(tmp_path, capsys):
     config, runs = make_runs(tmp_path)
     (runs / "sp" / "spec" / "sp" / "ss_hot_hg_0" / "sp.s2p").write_text("# Hz S RI R 50\n1e9 0.1 0\n")
     out = tmp_path / "plots"
-    code = run_main(config, runs, out, "--model", str(CASES / "compression_model.csv"))
+    code = run_main(config, runs, out)
     err = capsys.readouterr().err
     assert code != 0
     assert "S-parameters in low power plot failed" in err
@@ -217,7 +213,7 @@ def test_garbled_sparameters_fail_one_plot(tmp_path, capsys):
 def test_missing_corner_is_skipped(tmp_path, capsys):
     config, runs = make_runs(tmp_path)
     shutil.rmtree(runs / "noise" / "spec" / "noise" / "ss_hot_hg_1")
-    code = run_main(config, runs, tmp_path / "plots", "--model", str(CASES / "compression_model.csv"))
+    code = run_main(config, runs, tmp_path / "plots")
     assert code != 0
     assert "noise figure plot skipped because its input is missing" in capsys.readouterr().err
 
