@@ -102,7 +102,7 @@ Note that the three supply filters (a 36 um MIM of about 1.95 pF after an rsil r
 Performance
 -----------
 
-Every figure in the table below comes from one ``.ci/run`` on a clean clone of commit fcbb184 with an empty HOME, on 2026-12-23. Every row is simulated on the extracted core with the drawn straps and the lumped coils around it, and the model row compares the model with those transistors. Min, Typ and Max are taken over the five corners, and the mismatch column is the worst of 30 fixed seeds at tt. ``scripts/datasheet_table.py`` printed the table from that run's report.
+Every figure in the table below comes from one ``.ci/run`` on a clean clone of commit defdc61 with an empty HOME, on 2026-12-23, which took 22 min 12 s. Its rows from the specification give the same figures as the run of commit fcbb184, because the circuit and the layout did not change. Every row is simulated on the extracted core with the drawn straps and the lumped coils around it, and the model row compares the model with those transistors. Min, Typ and Max are taken over the five corners, and the mismatch column is the worst of 30 fixed seeds at tt. ``scripts/datasheet_table.py`` printed the table from that run's report.
 
 .. list-table::
    :header-rows: 1
@@ -329,9 +329,9 @@ Every figure in the table below comes from one ``.ci/run`` on a clean clone of c
      - hg=1
      - >= -20
      - dBm
-     - -27.08
-     - -19.55
-     - -12.86
+     - -30.78
+     - -26.84
+     - -23.1
      - not run
      - extracted
      - missed (stretch)
@@ -415,13 +415,33 @@ Every figure in the table below comes from one ``.ci/run`` on a clean clone of c
      - not run
      - extracted
      - pending
+   * - High-gain input P1dB on the transistors, from tone levels (stretch)
+     - hg=1
+     - >= -20
+     - dBm
+     - -28.38
+     - -25.39
+     - -21.69
+     - not run
+     - extracted
+     - missed (stretch)
+   * - Model against transistors, input P1dB in high gain
+     - compression=1 hg=1
+     - <= 1
+     - dB
+     - 1.446
+     - 1.446
+     - 2.447
+     - not run
+     - extracted
+     - pending
 
-The rows after the input P1dB are the project's own, on top of the specification. The drawn core alone (``signoff/lugvband_core.toml``) gives an NF of 5.62 dB at ss_hot in the same run, with DRC clean and LVS matched. The supply current with HG open misses 3.5 mA at ff_hot and is listed below.
+The rows after the input P1dB are the project's own, on top of the specification. The drawn core alone (``signoff/lugvband_core.toml``) gives an NF of 5.62 dB at ss_hot in the same run, with DRC clean and LVS matched. The supply current with HG open misses 3.5 mA at ff_hot, and the model's input P1dB misses the transistors' by more than 1 dB, and both are listed below.
 
 Curves
 ------
 
-Every curve comes from ``make datasheet`` at commit fcbb184 (the plots say "with local changes", which were in the documents alone), on the extracted core, with the drawn straps and the lumped coils around it. ``make datasheet`` runs the benches at every corner (the start-up and mode benches at tt) and draws the plots again.
+Every curve but the compression plot comes from ``make datasheet`` at commit fcbb184 (the plots say "with local changes", which were in the documents alone), on the extracted core, with the drawn straps and the lumped coils around it. ``make datasheet`` runs the benches at every corner (the start-up and mode benches at tt) and draws the plots again.
 
 .. figure:: plots/sparams_hg.png
 
@@ -460,19 +480,29 @@ Each HBT is a hybrid-pi with its transconductance gm, current gain beta, Cpi, Cm
 
    Z = Z_{device} + \begin{pmatrix} Z_b + Z_e + 2j\omega M & Z_e + j\omega M \\ Z_e + j\omega M & Z_e \end{pmatrix}
 
-Each collector tank is its coil (Q of 15 at 60 GHz), its MIM and its loss resistor in parallel, in series with the supply filter MIM to ground. The coupling MIMs, the base bias resistors, the input MIM, the 25 fF pad, the output MIM and the RFOUT pull-down complete the chain, and the extracted wiring capacitance of each named net (B1, E1, C1 and so on) is placed where it sits. The noise of each section is its correlation matrix: shot noise of the base and collector currents at the device's internal nodes, and thermal noise of rb, re and every resistive element at the corner temperature. The noise figure of the cascade equals the Friis sum of the sections, each taken at the impedance that drives it, and the model bench prints that budget. For compression, each stage clips where its collector swing reaches the knee of the device's output curve (the collector voltage that keeps 90 % of the bias current). The clip is one-sided, each stage is driven by the already compressed swing of the stage before, and the input P1dB is found by bisection.
+Each collector tank is its coil (Q of 15 at 60 GHz), its MIM and its loss resistor in parallel, in series with the supply filter MIM to ground. The coupling MIMs, the base bias resistors, the input MIM, the 25 fF pad, the output MIM and the RFOUT pull-down complete the chain, and the extracted wiring capacitance of each named net (B1, E1, C1 and so on) is placed where it sits. The noise of each section is its correlation matrix: shot noise of the base and collector currents at the device's internal nodes, and thermal noise of rb, re and every resistive element at the corner temperature. The noise figure of the cascade equals the Friis sum of the sections, each taken at the impedance that drives it, and the model bench prints that budget.
+
+For compression the model solves the cascade for one 60 GHz tone. Each stage's transconductance and base conductance are scaled by its describing function, and the scales are found from the input to the output until they settle, so each stage is driven by the already compressed stage before it. The describing function has two parts. The first is the current gain that the stage's lone device keeps under drive, at the base current that the cascade gives it. It is measured with the device fed through its own base resistor, so its average current rises with the drive as it does in the amplifier, and the fall includes the device's charge at the current peaks. The second part limits the collector to the isothermal knee and breakdown of the device's output curve (the collector voltages at which the current is 90 % and 110 % of its bias value, with the base held). A clipped collector keeps the fundamental of a sine clipped at those two voltages,
+
+.. math::
+
+   D(A) = \frac{1}{2}\left[f\left(\frac{V_{CE} - V_{knee}}{A}\right) + f\left(\frac{V_{BR} - V_{CE}}{A}\right)\right], \qquad f(r) = \frac{2}{\pi}\left(\arcsin r + r\sqrt{1 - r^2}\right) \text{ for } r < 1,
+
+with f(r) = 1 for r of 1 or more, so no collector swings past what its device can do. The input P1dB is found by bisection.
 
 The ``model`` bench (``model/bench.py``) makes every parameter at each corner from the same netlist that ``signoff`` simulates, which is the extracted core:
 
 1. The whole LNA's operating point gives each stage's collector current (from its coil current) and collector-emitter voltage, and its S-parameters from 40 to 80 GHz give the transistors' S21.
 2. The kit's MIM and rppd devices are simulated at their drawn sizes at 60 GHz.
 3. Each stage's device (8 unit HBTs for Q1, 3 for Q2 and Q3) is biased alone at that current and voltage. gm and beta come from its operating point. rb, re, Cpi, Cmu, tau, go and Ccs are fitted to its Y-parameters from 20 to 100 GHz, within 6.8 % at every corner.
-4. The drawn straps are read from ``spice/lvb_straps.spice`` and placed in series with the coils, as in the benches. A DC sweep of its collector gives the knee.
-5. The bench writes ``parameters.json``, the model's S-parameters and its compression curve into its run folder, and prints ``s21_error_db`` (the absolute difference between the model's and the transistors' S21 at 60 GHz) and ``ip1db_dbm``.
+4. The same device without self-heating, whose time constant is far longer than a 60 GHz period, gives the knee and breakdown from a sweep of its collector voltage. Driven by a 60 GHz current into its base at eight levels up to three times its collector current, with its collector held for RF, it gives the current gain under drive.
+5. The drawn straps are read from ``spice/lvb_straps.spice`` and placed in series with the coils, as in the benches.
+6. The bench writes ``parameters.json``, the model's S-parameters and its compression curve into its run folder, and prints ``s21_error_db`` (the absolute difference between the model's and the transistors' S21 at 60 GHz) and ``ip1db_dbm``.
+7. With the parameter ``compression`` set to 1 it also runs the tone levels of the ``p1db`` bench on the same netlist, reads them as that bench does, and prints ``p1db_error_db``, the absolute difference between the model's and the transistors' input P1dB. Only the row ``model_p1db`` sets it, at tt, ss_hot and ff_cold.
 
 The drawn sizes of the MIMs and resistors, the coil values and the number of unit HBTs are the model's own table (``DESIGN``). A netlist that departs from them moves the transistors but not the model, so the agreement row catches it. The planted fault that draws the second tank resistor at the first one's length (400 ohm for 900 ohm) makes the model read 1.46 to 2.32 dB high (CI run of commit fcbb184).
 
-.. list-table:: Model bench in the CI run of commit fcbb184, transistors on the extracted core
+.. list-table:: Model bench in the CI run of commit defdc61, transistors on the extracted core
    :header-rows: 1
 
    * - Corner
@@ -488,41 +518,88 @@ The drawn sizes of the MIMs and resistors, the coil values and the number of uni
      - 0.14
      - 3.92
      - 3.47
-     - -19.55
+     - -26.84
    * - ss_cold
      - 19.87
      - 19.98
      - 0.11
      - 4.35
      - 3.73
-     - -14.18
+     - -23.10
    * - ss_hot
      - 18.04
      - 18.13
      - 0.09
      - 5.62
      - 5.21
-     - -12.86
+     - -24.31
    * - ff_cold
      - 28.57
      - 28.74
      - 0.17
      - 2.74
      - 2.34
-     - -27.08
+     - -30.16
    * - ff_hot
      - 27.13
      - 27.26
      - 0.13
      - 3.70
      - 3.34
-     - -25.61
+     - -30.78
 
 The transistor NF is the ``noise`` bench's figure in the same run.
 
-The model reads 0.09 to 0.17 dB above the transistors. Its noise figure reads 0.36 to 0.62 dB below the ``noise`` bench. It leaves out the noise of the bias generator and of the supply filter resistors, and whether they make up the difference was not checked.
+The model reads 0.09 to 0.17 dB above the transistors. Its noise figure reads 0.36 to 0.62 dB below the ``noise`` bench. At tt in high gain, where the gap is 0.45 dB, 0.33 dB of it comes from the simulator. ngspice's VBIC routine connects the thermal noise of rbp, the base resistance of the substrate pnp, across the emitter resistance, where it reaches the signal. The other 0.12 dB is how the kit and the fitted hybrid-pi split the noise of the base resistance, the collector current and the collector resistance. Neither the kit's VBIC in ngspice nor the model has correlated transit-time noise. The other corners were not traced, and the model was not changed, so the NF rows are judged on a bench figure that is about 0.3 dB pessimistic (single-point ``.noise`` runs of the bench and of the lone stage 1 and 2 devices at tt, outside CI).
 
-The transistor-level power sweep (``make p1db``, tt, high gain) was run once, on the previous drawn core without straps, and gave an input P1dB of -24.49 dBm against the gain at -40 dBm. It was not run on the present core. The model gives -19.55 dBm at tt, about 5 dB above that sweep, because the transistors compress gradually from -40 dBm (0.47 dB at -30 dBm) while the knee is a hard limit. The stretch row of -20 dBm is judged on the model and is missed at the fast corners (-27.08 dBm at ff_cold). The last stage limits it, so only more current in Q3 would raise it, and high gain draws 7.51 mA of its 10 mA at tt.
+Compression
+-----------
+
+The ``p1db`` bench (``benches/p1db.sp``) measures the transistors' compression at every corner in high gain. It first ramps the supply from zero and takes the supply current after 5 us, as the start-up bench does. It then solves the operating point at the full supply, and the measurement script refuses the run if the two currents differ by more than 1 %, because a failed operating point turns silently into a transient one. From that operating point it applies a 60 GHz tone at -45, -30, -27, -24, -21 and -18 dBm for 1.5 ns each, with a time step of 0.2 ps, and ``scripts/p1db.py`` reads the gain over 1.0 to 1.5 ns. The gain settles within 0.03 dB by 1 ns at 1 dB of compression, and the two halves of the window must agree within 0.05 dB. The input P1dB is interpolated between the last level under 1 dB of compression and the first one over it, against the gain at -45 dBm, which reads within 0.07 dB of S21.
+
+.. list-table:: Input P1dB in high gain, CI run of commit defdc61, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal gain (dB)
+     - Transistors' input P1dB (dBm)
+     - Transistors' output P1dB (dBm)
+     - Model's input P1dB (dBm)
+     - Model error (dB)
+   * - tt
+     - 23.70
+     - -25.39
+     - -2.69
+     - -26.84
+     - 1.45
+   * - ss_cold
+     - 19.79
+     - -21.69
+     - -2.90
+     - -23.10
+     - not judged
+   * - ss_hot
+     - 17.96
+     - -21.86
+     - -4.90
+     - -24.31
+     - 2.45
+   * - ff_cold
+     - 28.46
+     - -28.38
+     - -0.92
+     - -30.16
+     - 1.78
+   * - ff_hot
+     - 27.08
+     - -28.33
+     - -2.25
+     - -30.78
+     - not judged
+
+The output stage compresses first, and the output P1dB is -0.9 to -4.9 dBm at every corner, so the input P1dB falls by about a dB for every dB of gain. The stretch row of -20 dBm is missed at every corner, by 1.7 dB at ss_cold and by 8.4 dB at ff_cold.
+
+The model reads 1.45 to 2.45 dB below the transistors at the three corners where the row ``model_p1db`` judges it, against its limit of 1 dB, so the row is listed below. Its curve falls gradually from about -40 dBm, while the transistors hold their gain to about -30 dBm and then fall more steeply, and past the P1dB the model reads up to 2.5 dB high. The lone-device drive table, whose base harmonics are left open by the current source, makes the early fall too large. A knee that rises with the current at the peaks, which the isothermal output curves show (0.12 V at Q3's bias and 0.41 V at six times its unit current, tt), is missing from the steep part. ``doc/failures.rst`` records the three attempts.
 
 .. figure:: plots/model_s21.png
 
@@ -530,7 +607,7 @@ The transistor-level power sweep (``make p1db``, tt, high gain) was run once, on
 
 .. figure:: plots/compression.png
 
-   Gain compression of the model at tt. The transistors' sweep was not run on this core, so it is not drawn.
+   Gain compression in high gain at tt, ss_hot and ff_cold. The curves are the model's and the points are the transistors' tone levels, from the model bench with compression=1 in the CI run of commit defdc61, extracted.
 
 Layout
 ------

@@ -23,7 +23,7 @@ The core is drawn as two explicit blocks, the RF row and the bias block, each in
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit fcbb184 with an empty HOME, on 2026-12-23, which took 15 min 48 s while `make crossings` shared the machine (11 min 20 s alone, at commit 66fa1cd). Every row is simulated on the extracted core (`lvb_core` drawn in Magic, capacitance extracted) with the drawn straps and the lumped coils around it, and the model rows come from the Python model with its parameters taken from those transistors at each corner. "Worst" is the worst value over the five corners, or over 30 mismatch seeds at tt where the row says so, and the margin is taken from it. The datasheet (`doc/datasheet.rst`) gives the same run's minimum, typical and maximum of every row, and its curves.
+Every figure below comes from one `.ci/run` on a clean clone of commit defdc61 with an empty HOME, on 2026-12-23, which took 22 min 12 s. The rows that it shares with the earlier run of commit fcbb184 give the same figures, because the circuit and the layout did not change. Every row is simulated on the extracted core (`lvb_core` drawn in Magic, capacitance extracted) with the drawn straps and the lumped coils around it, and the model rows come from the Python model with its parameters taken from those transistors at each corner. "Worst" is the worst value over the five corners, or over 30 mismatch seeds at tt where the row says so, and the margin is taken from it. The datasheet (`doc/datasheet.rst`) gives the same run's minimum, typical and maximum of every row, and its curves.
 
 | Row | Limit | Worst | Margin | Corner | State |
 |---|---|---|---|---|---|
@@ -45,9 +45,9 @@ Every figure below comes from one `.ci/run` on a clean clone of commit fcbb184 w
 | Model against transistors, S21 at 60 GHz | at most 1 dB | 0.17 dB | 0.83 dB | ff_cold | met |
 | Drawn core NF (`lugvband_core`) | at most 6.5 dB | 5.62 dB | 0.88 dB | ss_hot | met |
 | S11 stretch | at most -10 dB | -11.99 dB | 1.99 dB | ff_cold, HG | met (stretch row) |
-| Input P1dB stretch, on the model | at least -20 dBm | -27.08 dBm | -7.08 dB | ff_cold | missed (stretch row), pending |
+| Input P1dB stretch, on the model | at least -20 dBm | -30.78 dBm | -10.78 dB | ff_hot | missed (stretch row), pending |
 
-The drawn core passes DRC and LVS, and `lugvband_core` ends in SIGNOFF PASS. `lugvband` ends in SIGNOFF OPEN, because the project row `open_idd` below fails, and it is listed in `signoff/pending`. The three planted faults are caught in the same run: a reversed transformer dot fails S11 (-3.77 dB at ff_cold), a second tank resistor drawn at the first one's length fails the model agreement (1.46 to 2.32 dB over the corners), and PTAT buses that start one column late fail LVS.
+The drawn core passes DRC and LVS, and `lugvband_core` ends in SIGNOFF PASS. `lugvband` ends in SIGNOFF OPEN, because the project rows `open_idd` and `model_p1db` below fail, and both are listed in `signoff/pending`. The three planted faults are caught in the same run: a reversed transformer dot fails S11 (-3.77 dB at ff_cold), a second tank resistor drawn at the first one's length fails the model agreement (1.46 to 2.32 dB over the corners), and PTAT buses that start one column late fail LVS.
 
 The project adds rows of its own, taken in the same run:
 
@@ -63,6 +63,20 @@ The project adds rows of its own, taken in the same run:
 | Q1's lowest current over 100 ps HG edges, over its settled value | at least 0.8 | 0.918 | 0.118 | ss_cold | met |
 | Q1's highest current over 100 ps HG edges, over its settled value | at most 1.2 | 1.091 | 0.109 | tt | met |
 | Supply current with HG open | at most 3.5 mA | 3.68 mA | -0.18 mA | ff_hot | missed, pending |
+| Input P1dB on the transistors, stretch | at least -20 dBm | -28.38 dBm | -8.38 dB | ff_cold | missed (stretch row), pending |
+| Model against transistors, input P1dB | at most 1 dB | 2.45 dB | -1.45 dB | ss_hot | missed, pending |
+
+The `p1db` bench gives the transistors' compression at every corner, from the operating point (its supply current is checked against a power-up's in the same run), with a 60 GHz tone at six levels from -45 to -18 dBm. The model's input P1dB stands beside it:
+
+| Corner | Small-signal gain | Transistors' input P1dB | Transistors' output P1dB | Model's input P1dB | Model error |
+|---|---|---|---|---|---|
+| tt | 23.70 dB | -25.39 dBm | -2.69 dBm | -26.84 dBm | 1.45 dB |
+| ss_cold | 19.79 dB | -21.69 dBm | -2.90 dBm | -23.10 dBm | not judged |
+| ss_hot | 17.96 dB | -21.86 dBm | -4.90 dBm | -24.31 dBm | 2.45 dB |
+| ff_cold | 28.46 dB | -28.38 dBm | -0.92 dBm | -30.16 dBm | 1.78 dB |
+| ff_hot | 27.08 dB | -28.33 dBm | -2.25 dBm | -30.78 dBm | not judged |
+
+The output stage compresses first, so the corners with the most gain have the lowest input P1dB. The model scales each stage by the current gain that its lone device keeps under drive and clips its collector at the device's knee and breakdown. It reads 1.45 to 2.45 dB below the transistors, where the earlier model read 5 dB above them, and its row stays pending after the three attempts recorded in `doc/failures.rst`.
 
 High-gain S21 runs from 18.0 dB (ss_hot) to 28.6 dB (ff_cold), a spread of 10.5 dB, and low-power S21 from 7.8 to 14.8 dB. Most of it comes from the kit's HBT corner, which moves the transit time and the junction capacitances, so fT moves while the PTAT bias holds gm. The gain peaks at 57.5 to 60.5 GHz in high gain and at 60 to 64 GHz in low power. The stability factor's worst value sits at 1 GHz, where the RFOUT pull-down sets it, and in the band mu is 1.25 or more at every corner (1.248 at ff_cold in low power, the `mu_band_min` figure of the `sp` bench), and at the eight crossings of `make crossings` mu holds its floor of 1.095 as well. The tone bench agrees with S21 within 0.04 dB at every corner (23.74 against 23.77 dB at tt, 18.00 against 18.04 dB at ss_hot). Over 30 seeds at tt, high-gain S21 spans 21.6 to 25.2 dB and the PTAT ratio 0.977 to 1.044.
 
@@ -93,11 +107,11 @@ The straps between the devices and the coil pins carry 2.2 to 15.2 pH each. `mak
 | `xschem/` | leaf cells `lvb_input_stage`, `lvb_gain_stage`, `lvb_ptat`, `lvb_bias_dist` |
 | `spice/` | `lvb_core` (the drawn core), `lvb_straps` (the drawn straps), `lvb_coils` (the straps and coils around the core), `lvb_lna` (the IP as delivered), `lvb_coil`, `lvb_xfmr` |
 | `layout/` | Magic Tcl of the RF block, the bias block and the core, their drawing helpers, the current-limit check, the PCell generator and the picture script |
-| `benches/` | ngspice decks `sp`, `noise`, `startup`, `tran`, `mode`, `p1db` and `currents`, the crossing corners for `make crossings` and the configurations of `make p1db` and `make currents` |
-| `model/` | the gain, noise and compression model (`lvb_model.py`) and its corner bench (`bench.py`) |
+| `benches/` | ngspice decks `sp`, `noise`, `startup`, `tran`, `mode`, `p1db` and `currents`, the crossing corners for `make crossings` and the configuration of `make currents` |
+| `model/` | the gain, noise and compression model (`lvb_model.py`) and its corner bench (`bench.py`), which also runs the `p1db` bench's tone levels for the row `model_p1db` |
 | `scripts/rfmeas.py` | S-parameter, noise figure and tone measurements for the benches |
 | `scripts/straps.py` | strap inductance from the drawn lengths and widths, and its check against `spice/lvb_straps.spice` |
-| `scripts/p1db.py` | transistor-level power sweep and its input P1dB |
+| `scripts/p1db.py` | gain of each tone level of the `p1db` bench, its operating-point check, and the input and output P1dB |
 | `scripts/plots.py`, `scripts/datasheet_table.py` | datasheet plots and the table of figures over the corners |
 | `scripts/crossings_table.py` | collects the crossing runs into one table |
 | `signoff/` | sign-off configurations (`lugvband` for every row, `lugvband_core` for the drawn core), their locked limits and the pending list |
@@ -113,6 +127,6 @@ make sim      # netlists, layout, Python environment, main figures and the model
 make check    # netlists, layout, Python environment, measurement and layout tests
 ```
 
-`make layout` writes the core layout to `build/layout/lvb_core.gds` and checks its current limits. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` runs everything that CI runs. Four targets run outside CI and record their results in the documents: `make crossings` runs the crossing corners, `make datasheet` runs the benches at every corner, draws `doc/plots/` and copies the DC path table (about 3 min), `make currents` prints the branch currents at ff_hot that the layout is drawn for, and `make p1db` runs the transistor-level power sweep at tt (about 45 min on 3 cores). After `make signoff`, `scripts/datasheet_table.py build/signoff/lugvband` prints the datasheet's table.
+`make layout` writes the core layout to `build/layout/lvb_core.gds` and checks its current limits. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` runs everything that CI runs. Three targets run outside CI and record their results in the documents: `make crossings` runs the crossing corners, `make datasheet` runs the benches at every corner, draws `doc/plots/` and copies the DC path table (about 9 min on 3 cores), and `make currents` prints the branch currents at ff_hot that the layout is drawn for. After `make signoff`, `scripts/datasheet_table.py build/signoff/lugvband` prints the datasheet's table.
 
 The IP has no digital logic: HG drives a transistor inverter, so there is no RTL, logic testbench or digital flow.
