@@ -550,12 +550,12 @@ The drawn sizes of the MIMs and resistors, the coil values and the number of uni
 
 The transistor NF is the ``noise`` bench's figure in the same run.
 
-The model reads 0.09 to 0.17 dB above the transistors. Its noise figure reads 0.36 to 0.62 dB below the ``noise`` bench. At tt in high gain, where the gap is 0.45 dB, 0.33 dB of it comes from the simulator. ngspice's VBIC routine connects the thermal noise of rbp, the base resistance of the substrate pnp, across the emitter resistance, where it reaches the signal. The other 0.12 dB is how the kit and the fitted hybrid-pi split the noise of the base resistance, the collector current and the collector resistance. Neither the kit's VBIC in ngspice nor the model has correlated transit-time noise. The other corners were not traced, and the model was not changed, so the NF rows are judged on a bench figure that is about 0.3 dB pessimistic (single-point ``.noise`` runs of the bench and of the lone stage 1 and 2 devices at tt, outside CI).
+The model reads 0.09 to 0.17 dB above the transistors. Its noise figure reads 0.36 to 0.62 dB below the ``noise`` bench. At tt in high gain, where the gap is 0.45 dB, 0.33 dB of it comes from the simulator. ngspice's VBIC routine connects the thermal noise of rbp, the base resistance of the substrate pnp, across the emitter resistance, where it reaches the signal. The other 0.12 dB is how the kit and the fitted hybrid-pi split the noise of the base resistance, the collector current and the collector resistance. Neither the kit's VBIC in ngspice nor the model has correlated transit-time noise. The other corners were not traced, and the model was not changed, so the NF rows are judged on a bench figure that is about 0.3 dB pessimistic (single-point ``.noise`` runs of the bench on the extracted core and of the lone stage 1 and 2 devices at tt, outside CI).
 
 Compression
 -----------
 
-The ``p1db`` bench (``benches/p1db.sp``) measures the transistors' compression at every corner in high gain. It first ramps the supply from zero and takes the supply current after 5 us, as the start-up bench does. It then solves the operating point at the full supply, and the measurement script refuses the run if the two currents differ by more than 1 %, because a failed operating point turns silently into a transient one. From that operating point it applies a 60 GHz tone at -45, -30, -27, -24, -21 and -18 dBm for 1.5 ns each, with a time step of 0.2 ps, and ``scripts/p1db.py`` reads the gain over 1.0 to 1.5 ns. The gain settles within 0.03 dB by 1 ns at 1 dB of compression, and the two halves of the window must agree within 0.05 dB. The input P1dB is interpolated between the last level under 1 dB of compression and the first one over it, against the gain at -45 dBm, which reads within 0.07 dB of S21.
+The ``p1db`` bench (``benches/p1db.sp``) measures the transistors' compression at every corner in high gain. It first ramps the supply from zero and takes the supply current after 5 us, as the start-up bench does. It then solves the operating point at the full supply, and the measurement script refuses the run if the two currents differ by more than 1 %, because a failed operating point turns silently into a transient one. From that operating point it applies a 60 GHz tone at -45, -30, -27, -24, -21 and -18 dBm for 1.5 ns each, with a time step of 0.2 ps, and ``scripts/p1db.py`` reads the gain over 1.0 to 1.5 ns. The gain settles within 0.03 dB by 1 ns at 1 dB of compression, and the gain at -45 dBm reads within 0.07 dB of S21 (scratch decks of the extracted core at tt, outside CI). The two halves of the window must agree within 0.05 dB. The input P1dB is interpolated between the last level under 1 dB of compression and the first one over it, against the gain at -45 dBm.
 
 .. list-table:: Input P1dB in high gain, CI run of commit defdc61, extracted core
    :header-rows: 1
@@ -599,7 +599,7 @@ The ``p1db`` bench (``benches/p1db.sp``) measures the transistors' compression a
 
 The output stage compresses first, and the output P1dB is -0.9 to -4.9 dBm at every corner, so the input P1dB falls by about a dB for every dB of gain. The stretch row of -20 dBm is missed at every corner, by 1.7 dB at ss_cold and by 8.4 dB at ff_cold.
 
-The model reads 1.45 to 2.45 dB below the transistors at the three corners where the row ``model_p1db`` judges it, against its limit of 1 dB, so the row is listed below. Its curve falls gradually from about -40 dBm, while the transistors hold their gain to about -30 dBm and then fall more steeply, and past the P1dB the model reads up to 2.5 dB high. The lone-device drive table, whose base harmonics are left open by the current source, makes the early fall too large. A knee that rises with the current at the peaks, which the isothermal output curves show (0.12 V at Q3's bias and 0.41 V at six times its unit current, tt), is missing from the steep part. ``doc/failures.rst`` records the three attempts.
+The model reads 1.45 to 2.45 dB below the transistors at the three corners where the row ``model_p1db`` judges it, against its limit of 1 dB, so the row is listed below. Its curve falls gradually from about -40 dBm, while the transistors hold their gain to about -30 dBm and then fall more steeply, and past the P1dB the model reads up to 2.5 dB high. The lone-device drive table, whose base harmonics are left open by the current source, makes the early fall too large. A knee that rises with the current at the peaks, which the isothermal output curves of the lone Q3 show (0.12 V at its bias and 0.41 V at six times its unit current, a scratch DC sweep at tt outside CI), is missing from the steep part. ``doc/failures.rst`` records the three attempts.
 
 .. figure:: plots/model_s21.png
 

@@ -174,4 +174,4 @@ The results in this table come from the clean-clone CI run of commit fcbb184 on 
      - The transistors' input P1dB is measured at every corner by the ``p1db`` bench, from the operating point. The model scales each stage by the current gain that its lone device keeps under drive, and clips its collector at the isothermal knee and breakdown. It now reads 1.4 to 2.5 dB below the transistors, and ``model_p1db`` stays pending after three attempts (design failures).
      - Rows ``p1db`` and ``model_p1db`` in the CI run of commit defdc61.
 
-The review's minor remarks were handled as follows. QR23 now stands between Q2 and Q3, and QR1A and QR1B beside Q1. The high-gain legs ML1B and ML23B are interdigitated in an array of their own with dummies. S22 in the band and the ``open_idd`` row were not changed. The model's noise was traced and left as it is. At tt in high gain the ``noise`` bench reads 0.45 dB above the model, and no correlated transit-time noise is involved, because ngspice's VBIC computes every noise source on its own and the kit sets no excess phase. The VBIC noise routine of ngspice connects the thermal noise of rbp, the base resistance of the substrate pnp, between the internal and the external emitter, across re. There it reaches the signal, which it would not between its own nodes. This adds 0.33 dB to the bench's figure at tt. The other 0.12 dB is how the kit and the fitted hybrid-pi split the noise of the base resistance, the collector current and the collector resistance. The bench's NF is therefore about 0.3 dB pessimistic, and the NF rows are judged on it as it is (single-point ``.noise`` runs of the bench and of the lone stage 1 and 2 devices at tt, outside CI).
+The review's minor remarks were handled as follows. QR23 now stands between Q2 and Q3, and QR1A and QR1B beside Q1. The high-gain legs ML1B and ML23B are interdigitated in an array of their own with dummies. S22 in the band and the ``open_idd`` row were not changed. The model's noise was traced and left as it is. At tt in high gain the ``noise`` bench reads 0.45 dB above the model, and no correlated transit-time noise is involved, because ngspice's VBIC computes every noise source on its own and the kit sets no excess phase. The VBIC noise routine of ngspice connects the thermal noise of rbp, the base resistance of the substrate pnp, between the internal and the external emitter, across re. There it reaches the signal, which it would not between its own nodes. This adds 0.33 dB to the bench's figure at tt. The other 0.12 dB is how the kit and the fitted hybrid-pi split the noise of the base resistance, the collector current and the collector resistance. The bench's NF is therefore about 0.3 dB pessimistic, and the NF rows are judged on it as it is (single-point ``.noise`` runs of the bench on the extracted core and of the lone stage 1 and 2 devices at tt, outside CI).

@@ -80,15 +80,15 @@ Low-power instability at the fast crossing with slow passives
   With the straps and the first re-centred coils (Le 4.15 pH), ``make crossings`` found mu of -1.13 at 42 to 46 GHz in low power at ff_slowpass_cold (fast MOS and HBTs, slow resistors and MIMs, 1.26 V, -20 C), with S11 just above 0 dB (extracted, commit 8e24366). The five sign-off corners did not show it. Lowering Rs1 from 400 to 345 ohm only moved mu to -0.98. More emitter inductance did: Le of 5.2 pH already held mu at its 1.095 floor, and Le was set to 6 pH with Lb at 128 pH, which also improves the worst S11 from -11.8 to -12.0 dB for 0.2 dB of high-gain S21 at ss_hot (scratch runs of the extracted sp and noise decks at the five corners and that crossing).
 
 Tone levels that never finished
-  The first p1db bench ramped the supply with the tone already on, so the 6 us power-up followed the 60 GHz sine and had not finished after 6 minutes at tt (``signoff sim`` of the p1db bench). The tone amplitude is now zero while the supply ramps, and each level runs 1.5 ns from the operating point, which takes about 45 s at each corner.
+  The first p1db bench ramped the supply with the tone already on, so the 6 us power-up followed the 60 GHz sine and had not finished after 6 minutes at tt (``signoff sim`` of the p1db bench, extracted). The tone amplitude is now zero while the supply ramps, and each level runs 1.5 ns from the operating point, which takes about 45 s a level at each corner (the same run).
 
 Compression model against the transistors' tone levels
   The p1db bench gives the transistors' input P1dB as -25.39 dBm at tt, -21.86 dBm at ss_hot and -28.38 dBm at ff_cold (``signoff sim`` of the p1db bench at commit f370ad3 plus this change, extracted). Three attempts were made at a model within 1 dB of it.
 
-  The first attempt was the describing function of the exponential at each stage's bias impedance. The average current rises by u with the drive x (in thermal voltages), with ln u + a (u - 1) = ln I0(x) and a = gm (re + (rb + Rb) / beta), and the fundamental is 2 u I1(x) / I0(x) of the bias current, with the knee and breakdown as voltage clips. With a of 0.66 for Q3 the stage expanded by 0.1 to 0.2 dB up to -24 dBm, and the model gave -21.5 dBm at tt, 3.9 dB above the transistors. The device's own isothermal transfer curve in place of the exponential, with its high injection, gave -21.1 dBm. Probes of the transistors at -24 dBm and tt showed where the compression lies. Q3's base current at 60 GHz falls by only 0.3 dB, but the ratio of its fundamental collector current to its base current falls by 0.9 dB, while its collector swings from 0.55 to 1.92 V, clear of the knee. A static transfer curve cannot hold this, because the loss is in the device's charge at the current peaks. A lone Q3 driven by a base current shows the same loss (0.8 dB at 2 mA), with its collector shorted for RF or loaded by 27 ohm. A variant that let the diffusion charge follow the ideal forward current with high injection read about 4 dB below the transistors at tt.
+  The first attempt was the describing function of the exponential at each stage's bias impedance. The average current rises by u with the drive x (in thermal voltages), with ln u + a (u - 1) = ln I0(x) and a = gm (re + (rb + Rb) / beta), and the fundamental is 2 u I1(x) / I0(x) of the bias current, with the knee and breakdown as voltage clips. With a of 0.66 for Q3 the stage expanded by 0.1 to 0.2 dB up to -24 dBm, and the model gave -21.5 dBm at tt, 3.9 dB above the transistors. The device's own isothermal transfer curve in place of the exponential, with its high injection, gave -21.1 dBm. Both came from scratch scripts that ran the model on the parameters of the model bench at tt (extracted), and the other corners were not run. Probes of the transistors at -24 dBm and tt (a scratch deck of the extracted core) showed where the compression lies. Q3's base current at 60 GHz falls by only 0.3 dB, but the ratio of its fundamental collector current to its base current falls by 0.9 dB, while its collector swings from 0.55 to 1.92 V, clear of the knee. A static transfer curve cannot hold this, because the loss is in the device's charge at the current peaks. A lone Q3 driven by a base current shows the same loss (0.8 dB at 2 mA), with its collector shorted for RF or loaded by 27 ohm (scratch decks at tt). A variant that let the diffusion charge follow the ideal forward current with high injection read about 4 dB below the transistors at tt (scratch script, same parameters).
 
   The second attempt measures that current gain. For each stage the model bench drives the lone device through its own base feed resistor from a 60 GHz current source, at eight levels up to three times its collector current, with the collector held for RF, and the model scales the stage's transconductance by the measured fall at the base current that the cascade gives it. The knee and breakdown are taken from the isothermal output curve (90 % and 110 % of the bias current), and a clipped collector keeps the fundamental of the clipped sine. The model then reads 1.45 dB (tt), 2.45 dB (ss_hot) and 1.78 dB (ff_cold) below the transistors (``signoff sim`` of the model bench with compression=1, extracted, and the same in the CI run of commit defdc61). Its gain falls gradually from about -40 dBm, while the transistors hold theirs to about -30 dBm and then fall more steeply.
 
-  The third attempt drove the lone device through 50 ohm instead, so that its base harmonics are terminated as the interstage networks terminate them. The model then read 3.2 dB above the transistors at tt, 6.1 dB above at ss_hot and 0.27 dB below at ff_cold, so this attempt was dropped.
+  The third attempt drove the lone device through 50 ohm instead, so that its base harmonics are terminated as the interstage networks terminate them. The model then read 3.2 dB above the transistors at tt, 6.1 dB above at ss_hot and 0.27 dB below at ff_cold (``signoff sim`` of the model bench, extracted), so this attempt was dropped.
 
   The second attempt is kept, and the row ``model_p1db`` stays pending. A current source leaves the base harmonics unterminated, so it overstates the current gain's fall, while the 50 ohm source understates it. The interstage networks lie between the two (45 + j37 ohm at 60 GHz and 14 - j55 ohm at 120 GHz at Q3's base, tt), and a drive through each stage's own source network is the next step.

@@ -151,21 +151,12 @@ def bench(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="input P1dB of the LNA from tone levels")
     commands = parser.add_subparsers(dest="command", required=True)
-
-    level = commands.add_parser("level", help="gain of one level from the wrdata of the output")
-    level.add_argument("file")
-    level.add_argument("--pin-dbm", type=float, required=True)
-
     run = commands.add_parser("bench", help="input P1dB from a run folder of the p1db bench")
     run.add_argument("folder")
-
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "level":
-            figures = level_figures(args.file, args.pin_dbm)
-        else:
-            figures = bench(Path(args.folder))
+        figures = bench(Path(args.folder))
     except InputError as error:
         log(f"error: {error}")
         return 1

@@ -40,13 +40,12 @@ def matched(pin_dbm):
 # Gain of one level
 
 def test_level_gain(tmp_path):
-    code, figures, _ = run("level", write_tone(tmp_path / "a.txt", 10 * matched(-30)), "--pin-dbm", -30)
-    assert code == 0
+    figures = p1db.level_figures(write_tone(tmp_path / "a.txt", 10 * matched(-30)), -30)
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.02)
     assert figures["gain_early_db"] == pytest.approx(figures["gain_late_db"], abs=0.01)
-    code, half, _ = run("level", write_tone(tmp_path / "b.txt", 5 * matched(-30)), "--pin-dbm", -30)
+    half = p1db.level_figures(write_tone(tmp_path / "b.txt", 5 * matched(-30)), -30)
     assert figures["gain_db"] - half["gain_db"] == pytest.approx(6.0206, abs=0.01)
-    code, lower, _ = run("level", tmp_path / "a.txt", "--pin-dbm", -33)
+    lower = p1db.level_figures(tmp_path / "a.txt", -33)
     assert lower["gain_db"] - figures["gain_db"] == pytest.approx(3.0, abs=1e-3)
 
 
@@ -66,14 +65,14 @@ def test_settled_level(tmp_path):
 
 
 def test_level_bad_input(tmp_path):
-    code, figures, message = run("level", tmp_path / "absent.txt", "--pin-dbm", -30)
-    assert code != 0 and not figures and "no such file" in message
+    with pytest.raises(InputError, match="no such file"):
+        p1db.level_figures(tmp_path / "absent.txt", -30)
     lines = write_tone(tmp_path / "a.txt", matched(-30)).read_text().splitlines()
     lines[500] = lines[500].replace("e", "q", 1)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("\n".join(lines) + "\n")
-    code, figures, message = run("level", garbled, "--pin-dbm", -30)
-    assert code != 0 and not figures and "not a number" in message
+    with pytest.raises(InputError, match="not a number"):
+        p1db.level_figures(garbled, -30)
 
 
 def test_level_coarse_steps(tmp_path):
@@ -81,8 +80,8 @@ def test_level_coarse_steps(tmp_path):
     lines = write_tone(tmp_path / "a.txt", matched(-30)).read_text().splitlines()
     coarse = tmp_path / "coarse.txt"
     coarse.write_text("\n".join(lines[::2]) + "\n")
-    code, figures, message = run("level", coarse, "--pin-dbm", -30)
-    assert code != 0 and not figures and "time step" in message
+    with pytest.raises(InputError, match="time step"):
+        p1db.level_figures(coarse, -30)
 
 
 # Input P1dB from the sweep
@@ -177,6 +176,14 @@ def test_bench_operating_point_missing(tmp_path):
 def test_bench_too_few_tones(tmp_path):
     code, figures, message = run("bench", write_bench_folder(tmp_path / "run", levels=(-45, -30)))
     assert code != 0 and not figures and "at least 3" in message
+
+
+def test_bench_tone_garbled(tmp_path):
+    # A garbled tone file fails the whole bench run
+    folder = write_bench_folder(tmp_path / "run")
+    (folder / "tone-27.txt").write_text(" 1.0e-9 q\n")
+    code, figures, message = run("bench", folder)
+    assert code != 0 and not figures and "not a number" in message
 
 
 def test_bench_tone_name_garbled(tmp_path):
