@@ -679,11 +679,6 @@ def available_gain(section, source):
     return float(abs(open_voltage) ** 2 * source.real / z_out.real) if z_out.real > 0 else math.inf
 
 
-def input_impedance(abcd, load):
-    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
-    return (a * load + b) / (c * load + d)
-
-
 def friis(stages):
     # Noise factor of a cascade from (noise factor, available gain) pairs
     total = 0.0
