@@ -52,9 +52,14 @@ set op_value = "$&op_idd"
 * tone levels from the operating point
 * The gain settles within 0.03 dB by 1 ns at 1 dB of compression, and a
 * 0.2 ps step reads the small-signal gain within 0.07 dB of S21.
+* KLU is chosen after each reset, which drops the option. At ss_hot the
+* transient's operating point hits a singular pivot during gmin stepping,
+* and Sparse's new pivot order has about 27 times the fill-in, so each level
+* took 10 minutes in LU factoring. KLU gives the same waveform.
 foreach level -45 -30 -27 -24 -21 -18
   alterparam pin_dbm = $level
   reset
+  option klu
   tran 0.2p 1.5n 0.9n 0.2p
   wrdata tone{$level}.txt v(OUT,GOUT)
 end
