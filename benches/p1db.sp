@@ -54,8 +54,8 @@ set op_value = "$&op_idd"
 * 0.2 ps step reads the small-signal gain within 0.07 dB of S21.
 * KLU is chosen after each reset, which drops the option. At ss_hot the
 * transient's operating point hits a singular pivot during gmin stepping,
-* and Sparse's new pivot order has about 27 times the fill-in, so each level
-* took 10 minutes in LU factoring. KLU gives the same waveform.
+* and the pivot order that Sparse picks then fills the LU factors so densely
+* that the levels run past the time-out. KLU gives the same waveform.
 foreach level -45 -30 -27 -24 -21 -18
   alterparam pin_dbm = $level
   reset

@@ -403,6 +403,17 @@ def transistor_compression(folder, header, netlist):
     return figures
 
 
+def tones_wanted(text):
+    # Read 0 or 1, which signoff passes as 1.0 from the command line
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"compression = '{text}' is not 0 or 1")
+    if value not in (0, 1):
+        raise BenchError(f"compression = '{text}' is not 0 or 1")
+    return value == 1
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -410,9 +421,12 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         corner = os.environ["SIGNOFF_CORNER"]
         temp_c = float(os.environ["SIGNOFF_TEMP"])
-        with_tones = os.environ.get("SIGNOFF_COMPRESSION", "0") == "1"
+        with_tones = tones_wanted(os.environ.get("SIGNOFF_COMPRESSION", "0"))
     except KeyError as error:
         log(f"error: {error.args[0]} is not set; run this through signoff")
+        return 1
+    except BenchError as error:
+        log(f"error: {error}")
         return 1
 
     try:

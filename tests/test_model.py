@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -355,6 +356,38 @@ def test_command_line_prints_figures(tmp_path):
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["s21_db", "nf_db", "ip1db_dbm"]
+
+
+# Tone deck
+
+def test_tone_deck_solves_each_level_with_klu():
+    # Reset drops the option, so it must come between reset and tran in the loop
+    lines = [line.strip() for line in bench.tone_deck("header.lib", "core.spice").splitlines()]
+    start = next(index for index, line in enumerate(lines) if line.startswith("foreach level"))
+    loop = lines[start:lines.index("end", start)]
+    tran = next(index for index, line in enumerate(loop) if line.startswith("tran "))
+    assert loop.index("reset") + 1 == loop.index("option klu") < tran
+
+
+@pytest.mark.parametrize("text, wanted", [("1", True), ("1.0", True), ("0", False), ("0.0", False)])
+def test_tones_wanted(text, wanted):
+    assert bench.tones_wanted(text) is wanted
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "yes", ""])
+def test_tones_wanted_garbled(text):
+    with pytest.raises(bench.BenchError, match="not 0 or 1"):
+        bench.tones_wanted(text)
+
+
+def test_bench_stops_on_garbled_compression(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice",
+                       SIGNOFF_NETLIST="core.spice", SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27",
+                       SIGNOFF_COMPRESSION="yes")
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "not 0 or 1" in result.stderr
+    assert not list(tmp_path.iterdir())
 
 
 # Extracted capacitance
