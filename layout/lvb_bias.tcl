@@ -151,21 +151,30 @@ proc draw_bias_block {} {
     global bias device
 
     # currents at ff_hot in high gain, mA
-    set mirror_ma [expr {0.339 + 0.282 + 2 * 0.0288}]
-    set gain_ma [expr {0.716 + 0.458}]
-    set supply_ma 1.86
+    # Each stage's legs take the recorded currents of the shared legs that
+    # they replace.
+    set mirror_ma [expr {0.339 + 2 * 0.282 + 2 * 0.0288}]
+    set gain_ma [expr {0.716 + 2 * 0.458}]
+    set supply_ma 2.61
     set ptat_ma 0.0288
     set sense_ma 0.0028
     set mode_ma 0.01
 
     # outline and the columns that run the block's height
-    set width 237.0
+    set width 276.5
     set height 127.5
     set vb1_x {3.0 5.0}
-    set vb23_x {188.0 190.0}
     set vdd_x {162.5 166.5}
     set left_rail {0.0 2.0}
-    set right_rail {235.0 237.0}
+    set right_rail {274.5 276.5}
+
+    # right of the leg rows: the lower VDD strap, then each stage's switches
+    # and output line, which jogs over to the right of its decoupling MIM
+    set vdd_low_x {210.0 214.0}
+    set switch_x [dict create 2 215.5 3 238.0]
+    set line_x [dict create 2 {234.0 236.0} 3 {256.5 258.5}]
+    set upper_x [dict create 2 {225.6 227.6} 3 {270.5 272.5}]
+    set jog_y {58.0 60.0}
     set vss_bar [list 124.5 $height]
 
     # rows, by the bottom of their active
@@ -178,40 +187,56 @@ proc draw_bias_block {} {
     # -----------------------------------------------------------------------
     puts "lvb_bias.tcl: mirror row"
 
-    # XMP1, XMP2 (w=8 l=2 ng=2), XML1A (w=96 l=2 ng=24) and XML23A (w=80
-    # l=2 ng=20) share the 4 um by 2 um finger. Each leg's drain strips are
-    # mirrored about the centre, and the mirror pair holds the two middle ones.
-    set side {ML1A ML23A ML1A ML23A ML1A ML23A ML1A ML23A ML1A ML23A ML1A}
+    # XMP1, XMP2 (w=8 l=2 ng=2), XML1A (w=96 l=2 ng=24), XML2A and XML3A
+    # (w=80 l=2 ng=20 each) share the 4 um by 2 um finger. Each leg's drain
+    # strips are mirrored about the centre, and the mirror pair holds the two
+    # middle ones.
+    set side {ML1A ML2A ML3A ML1A ML2A ML3A ML1A ML2A ML3A ML1A ML2A ML3A ML1A ML2A ML3A ML1A}
     set owners [concat dummy $side MP1 MP2 [lreverse $side] dummy]
     set top [expr {$mirror_row + 4.0}]
-    set d1a_bus [list [expr {$top + 3.5}] [expr {$top + 4.3}]]
-    set d23a_bus [list [expr {$top + 4.9}] [expr {$top + 5.7}]]
-    set finger_ma [dict create ML1A [expr {0.339 / 24}] ML23A [expr {0.282 / 20}] \
+    set d1a_bus [list [expr {$top + 3.4}] [expr {$top + 4.0}]]
+    set leg_bus [dict create \
+        2 [list [expr {$top + 4.3}] [expr {$top + 4.9}]] \
+        3 [list [expr {$top + 5.2}] [expr {$top + 5.8}]]]
+    set finger_ma [dict create ML1A [expr {0.339 / 24}] ML2A [expr {0.282 / 20}] ML3A [expr {0.282 / 20}] \
         MP1 [expr {$ptat_ma / 2}] MP2 [expr {$ptat_ma / 2}]]
-    bias_finger_array mirror_array [pcell pmos w 208 l 2 ng 52] 36.0 $mirror_row $owners \
-        [list ML1A $d1a_bus ML23A $d23a_bus MP1 $pbias_bus MP2 $vbq_bus] $finger_ma
+    set mirror_cell [pcell pmos w 288 l 2 ng 72]
+    bias_finger_array mirror_array $mirror_cell 36.0 $mirror_row $owners \
+        [list ML1A $d1a_bus ML2A [dict get $leg_bus 2] ML3A [dict get $leg_bus 3] MP1 $pbias_bus MP2 $vbq_bus] $finger_ma
+    set mp2_strip [expr {2 * [lsearch $owners MP2] + 1}]
     lassign [part mirror_array active] mirror_left - mirror_right
-    wire mirror_array/vdd_bus 1 [expr {$mirror_left - 0.8}] [expr {$top + 0.8}] [lindex $vdd_x 1] [expr {$top + 2.4}] h $mirror_ma
-    cuts mirror_array/vdd_stack 1 6 [lindex $vdd_x 0] [expr {$top + 0.6}] [lindex $vdd_x 1] [expr {$top + 2.6}] $mirror_ma
+    wire mirror_array/vdd_bus 1 [expr {$mirror_left - 0.8}] [expr {$top + 0.8}] [lindex $vdd_low_x 1] [expr {$top + 2.4}] h $mirror_ma
+    cuts mirror_array/vdd_stack 1 6 [lindex $vdd_low_x 0] [expr {$top + 0.6}] [lindex $vdd_low_x 1] [expr {$top + 2.6}] $mirror_ma
 
-    # switches XMS1A (w=96 l=0.13 ng=24) and XMS23A (w=80 l=0.13 ng=20), gates on VSS
+    # switches XMS1A (w=96 l=0.13 ng=24), XMS2A and XMS3A (w=80 l=0.13 ng=20), gates on VSS
     set output_bus [list [expr {$top + 0.8}] [expr {$top + 2.3}]]
     bias_switch xbias/XMS1A [pcell pmos w 96 l 0.13 ng 24] 16.5 $mirror_row $d1a_bus [expr {0.339 / 24}]
-    bias_switch xbias/XMS23A [pcell pmos w 80 l 0.13 ng 20] 167.5 $mirror_row $d23a_bus [expr {0.282 / 20}]
     lassign [part xbias/XMS1A active] ms1a_left - ms1a_right
-    lassign [part xbias/XMS23A active] ms23a_left - ms23a_right
     lassign $output_bus y1 y2
     wire xbias/XMS1A/output 1 [lindex $vb1_x 0] $y1 $ms1a_right $y2 h 0.339
     cuts xbias/XMS1A/output_stack 1 4 [lindex $vb1_x 0] $y1 [lindex $vb1_x 1] $y2 0.339
-    wire xbias/XMS23A/output 1 $ms23a_left $y1 [lindex $vb23_x 1] $y2 h 0.282
-    cuts xbias/XMS23A/output_stack 1 4 [lindex $vb23_x 0] $y1 [lindex $vb23_x 1] $y2 0.282
     wire xbias/d1a_bus 3 $ms1a_left [lindex $d1a_bus 0] [expr {$mirror_right - 2.0}] [lindex $d1a_bus 1] h 0.339
-    wire xbias/d23a_bus 3 [expr {$mirror_left + 2.0}] [lindex $d23a_bus 0] $ms23a_right [lindex $d23a_bus 1] h 0.282
+    set switch_cell [pcell pmos w 80 l 0.13 ng 20]
+    foreach stage {2 3} {
+        set name xbias/XMS${stage}A
+        bias_switch $name $switch_cell [dict get $switch_x $stage] $mirror_row [dict get $leg_bus $stage] [expr {0.282 / 20}]
+        lassign [part $name active] left - right
+        lassign [dict get $line_x $stage] lx1 lx2
+        wire $name/output 1 $left $y1 $lx2 $y2 h 0.282
+        cuts $name/output_stack 1 4 $lx1 $y1 $lx2 $y2 0.282
+        lassign [dict get $leg_bus $stage] by1 by2
+        wire xbias/d${stage}a_bus 3 [expr {$mirror_left + 2.0}] $by1 $right $by2 h 0.282
+    }
+    lassign [part xbias/XMS2A active] ms2a_left
+    lassign [part xbias/XMS3A active] - - ms3a_right
+
+    # switch gates to the rails, XMS2A's through XMS3A's bar
     set y1 [expr {$mirror_row - 0.8}]
     set y2 [expr {$mirror_row - 0.3}]
     rect metal1 [lindex $left_rail 0] $y1 [lindex [part xbias/XMS1A gate 0] 0] $y2
     stack 1 3 [lindex $left_rail 0] [expr {$y1 - 0.25}] [lindex $left_rail 1] [expr {$y2 + 0.25}]
-    rect metal1 [lindex [part xbias/XMS23A gate 19] 2] $y1 [lindex $right_rail 1] $y2
+    rect metal1 [lindex [part xbias/XMS2A gate 19] 2] $y1 [lindex [part xbias/XMS3A gate 0] 0] $y2
+    rect metal1 [lindex [part xbias/XMS3A gate 19] 2] $y1 [lindex $right_rail 1] $y2
     stack 1 3 [lindex $right_rail 0] [expr {$y1 - 0.25}] [lindex $right_rail 1] [expr {$y2 + 0.25}]
 
     # well ties over the switches, fed from the VDD bus
@@ -219,59 +244,79 @@ proc draw_bias_block {} {
     set y2 [expr {$top + 3.2}]
     bias_tie n $ms1a_left $y1 $mirror_left $y2
     rect metal1 [expr {$mirror_left - 0.8}] [expr {$top + 2.0}] $mirror_left $y2
-    bias_tie n [expr {$ms23a_left - 0.6}] $y1 $ms23a_right $y2
-    rect metal1 [expr {[lindex $vdd_x 1] - 1.0}] [expr {$top + 2.0}] [lindex $vdd_x 1] $y2
-    rect metal1 [lindex $vdd_x 1] $y1 [expr {$ms23a_left - 0.6}] $y2
+    bias_tie n [expr {$ms2a_left - 0.6}] $y1 $ms3a_right $y2
+    rect metal1 [expr {[lindex $vdd_low_x 1] - 1.0}] [expr {$top + 2.0}] [lindex $vdd_low_x 1] $y2
+    rect metal1 [lindex $vdd_low_x 1] $y1 [expr {$ms2a_left - 0.6}] $y2
 
-    rect nwell 15.3 [expr {$mirror_row - 1.4}] 179.3 [expr {$top + 3.5}]
+    rect nwell 15.3 [expr {$mirror_row - 1.4}] [expr {$ms3a_right + 1.3}] [expr {$top + 3.5}]
 
     # -----------------------------------------------------------------------
     puts "lvb_bias.tcl: high-gain row"
 
-    # XML1B (w=100 l=1 ng=50) and XML23B (w=64 l=1 ng=32) share the 2 um by
-    # 1 um finger, in five-strip groups mirrored about an XML1B centre strip.
-    set group {ML1B ML23B ML1B ML23B ML1B}
+    # XML1B (w=100 l=1 ng=50), XML2B and XML3B (w=64 l=1 ng=32 each) share
+    # the 2 um by 1 um finger, in seven-strip groups mirrored about an XML1B
+    # centre strip.
+    set group {ML1B ML2B ML3B ML1B ML3B ML2B ML1B}
     set side [concat $group $group $group $group]
     set owners [concat dummy $side ML1B [lreverse $side] dummy]
     set top [expr {$gain_row + 2.0}]
     set switch_top [expr {$gain_row + 4.0}]
     set d1b_bus [list [expr {$gain_row + 7.5}] [expr {$gain_row + 8.3}]]
-    set d23b_bus [list [expr {$gain_row + 8.9}] [expr {$gain_row + 9.7}]]
-    set finger_ma [dict create ML1B [expr {0.716 / 50}] ML23B [expr {0.458 / 32}]]
-    bias_finger_array gain_array [pcell pmos w 172 l 1 ng 86] 41.0 $gain_row $owners \
-        [list ML1B $d1b_bus ML23B $d23b_bus] $finger_ma
+    set leg_bus [dict create \
+        2 [list [expr {$gain_row + 8.6}] [expr {$gain_row + 9.2}]] \
+        3 [list [expr {$gain_row + 9.5}] [expr {$gain_row + 10.1}]]]
+    set finger_ma [dict create ML1B [expr {0.716 / 50}] ML2B [expr {0.458 / 32}] ML3B [expr {0.458 / 32}]]
+    bias_finger_array gain_array [pcell pmos w 236 l 1 ng 118] 41.0 $gain_row $owners \
+        [list ML1B $d1b_bus ML2B [dict get $leg_bus 2] ML3B [dict get $leg_bus 3]] $finger_ma
     lassign [part gain_array active] gain_left - gain_right
-    wire gain_array/vdd_bus 1 [expr {$gain_left - 0.8}] [expr {$top + 0.8}] [lindex $vdd_x 1] [expr {$top + 2.4}] h $gain_ma
-    cuts gain_array/vdd_stack 1 6 [lindex $vdd_x 0] [expr {$top + 0.6}] [lindex $vdd_x 1] [expr {$top + 2.6}] $gain_ma
 
-    # switches XMS1B (w=200 l=0.13 ng=50) and XMS23B (w=128 l=0.13 ng=32), gates on hgb
+    # The bus carries the whole row from its strap, so it is 2.2 um wide.
+    wire gain_array/vdd_bus 1 [expr {$gain_left - 0.8}] [expr {$top + 0.8}] [lindex $vdd_low_x 1] [expr {$top + 3.0}] h $gain_ma
+    cuts gain_array/vdd_stack 1 6 [lindex $vdd_low_x 0] [expr {$top + 0.9}] [lindex $vdd_low_x 1] [expr {$top + 2.9}] $gain_ma
+
+    # switches XMS1B (w=200 l=0.13 ng=50), XMS2B and XMS3B (w=128 l=0.13 ng=32), gates on hgb
     bias_switch xbias/XMS1B [pcell pmos w 200 l 0.13 ng 50] 8.2 $gain_row $d1b_bus [expr {0.716 / 50}]
-    bias_switch xbias/XMS23B [pcell pmos w 128 l 0.13 ng 32] 167.5 $gain_row $d23b_bus [expr {0.458 / 32}]
     lassign [part xbias/XMS1B active] ms1b_left - ms1b_right
-    lassign [part xbias/XMS23B active] ms23b_left - ms23b_right
     set y1 [expr {$switch_top + 0.8}]
     set y2 [expr {$switch_top + 2.3}]
     wire xbias/XMS1B/output 1 [lindex $vb1_x 0] $y1 $ms1b_right $y2 h 0.716
     cuts xbias/XMS1B/output_stack 1 4 [lindex $vb1_x 0] $y1 [lindex $vb1_x 1] $y2 0.716
-    wire xbias/XMS23B/output 1 $ms23b_left $y1 [lindex $vb23_x 1] $y2 h 0.458
-    cuts xbias/XMS23B/output_stack 1 4 [lindex $vb23_x 0] $y1 [lindex $vb23_x 1] $y2 0.458
     wire xbias/d1b_bus 3 $ms1b_left [lindex $d1b_bus 0] [expr {$gain_right - 2.0}] [lindex $d1b_bus 1] h 0.716
-    wire xbias/d23b_bus 3 [expr {$gain_left + 2.0}] [lindex $d23b_bus 0] $ms23b_right [lindex $d23b_bus 1] h 0.458
+    set switch_cell [pcell pmos w 128 l 0.13 ng 32]
+    foreach stage {2 3} {
+        set name xbias/XMS${stage}B
+        bias_switch $name $switch_cell [dict get $switch_x $stage] $gain_row [dict get $leg_bus $stage] [expr {0.458 / 32}]
+        lassign [part $name active] left - right
+        lassign [dict get $line_x $stage] lx1 lx2
+        wire $name/output 1 $left $y1 $lx2 $y2 h 0.458
+        cuts $name/output_stack 1 4 $lx1 $y1 $lx2 $y2 0.458
+        lassign [dict get $leg_bus $stage] by1 by2
+        wire xbias/d${stage}b_bus 3 [expr {$gain_left + 2.0}] $by1 $right $by2 h 0.458
+    }
+    lassign [part xbias/XMS2B active] ms2b_left
+    lassign [part xbias/XMS3B active] - - ms3b_right
 
     # well ties over the switches, fed from the VDD bus
     set y1 [expr {$switch_top + 2.6}]
     set y2 [expr {$switch_top + 3.2}]
     bias_tie n $ms1b_left $y1 $gain_left $y2
     rect metal1 [expr {$gain_left - 0.8}] [expr {$top + 2.0}] $gain_left $y2
-    bias_tie n [expr {$ms23b_left - 0.6}] $y1 $ms23b_right $y2
-    rect metal1 [expr {[lindex $vdd_x 1] - 1.0}] [expr {$top + 2.0}] [lindex $vdd_x 1] $y2
-    rect metal1 [lindex $vdd_x 1] $y1 [expr {$ms23b_left - 0.6}] $y2
+    bias_tie n [expr {$ms2b_left - 0.6}] $y1 $ms3b_right $y2
+    rect metal1 [expr {[lindex $vdd_low_x 1] - 1.0}] [expr {$top + 2.0}] [lindex $vdd_low_x 1] $y2
+    rect metal1 [lindex $vdd_low_x 1] $y1 [expr {$ms2b_left - 0.6}] $y2
 
-    rect nwell 7.0 [expr {$gain_row - 1.4}] 185.5 [expr {$switch_top + 3.5}]
+    rect nwell 7.0 [expr {$gain_row - 1.4}] [expr {$ms3b_right + 1.4}] [expr {$switch_top + 3.5}]
 
-    # outputs up the block's sides to the top edge
+    # outputs up to the top edge, VB2 and VB3 over to the right of their MIMs
     wire xbias/VB1 4 [lindex $vb1_x 0] [expr {$switch_top + 0.8}] [lindex $vb1_x 1] $height v 1.06
-    wire xbias/VB23 4 [lindex $vb23_x 0] [expr {$switch_top + 0.8}] [lindex $vb23_x 1] $height v 0.74
+    lassign $jog_y jy1 jy2
+    foreach stage {2 3} {
+        lassign [dict get $line_x $stage] lx1 lx2
+        lassign [dict get $upper_x $stage] ux1 ux2
+        wire xbias/VB$stage 4 $lx1 [expr {$switch_top + 0.8}] $lx2 $jy2 v 0.74
+        wire xbias/VB$stage/jog 4 [expr {min($lx1, $ux1)}] $jy1 [expr {max($lx2, $ux2)}] $jy2 h 0.74
+        wire xbias/VB$stage/upper 4 $ux1 $jy1 $ux2 $height v 0.74
+    }
 
     # PBIAS down to both gate bars
     lassign $pbias_x x1 x2
@@ -287,10 +332,10 @@ proc draw_bias_block {} {
     # ep or the outputs.
 
     # VSS bar along the bottom edge, with a substrate tie under it
-    wire vss/bottom_metal1 1 0.0 0.0 $width 2.5 h $supply_ma
+    wire vss/bottom_metal1 1 0.0 0.0 $width 3.2 h $supply_ma
     wire vss/bottom 3 0.0 0.0 $width 2.5 h $supply_ma
     bias_tie p 2.5 0.4 234.5 1.6
-    foreach x {8.0 40.0 100.0 200.0 220.0} {
+    foreach x {8.0 40.0 100.0 200.0 220.0 250.0} {
         cuts vss/bottom_stack$x 1 3 $x 0.2 [expr {$x + 10.0}] 1.8 $supply_ma
     }
 
@@ -325,11 +370,11 @@ proc draw_bias_block {} {
     }
     rect metal2 [expr {[centre_x [part xbias/XMIN sd 1]] - 0.145}] 8.4 [expr {[centre_x [part xbias/XMIP sd 0]] + 0.145}] 8.9
 
-    # XMIP well, its tie and VDD from the strap above
+    # XMIP well, its tie and VDD from the lower strap
     rect nwell 160.8 6.3 168.5 11.3
     bias_tie n 162.3 10.2 166.3 10.8
-    rect metal1 162.3 10.0 [lindex $vdd_x 1] 12.2
-    cuts xbias/XMIP/vdd_stack 1 6 [lindex $vdd_x 0] 10.0 [lindex $vdd_x 1] 12.2 $mode_ma
+    wire xbias/XMIP/vdd 1 162.3 10.0 [lindex $vdd_low_x 1] 12.2 h $mode_ma
+    cuts xbias/XMIP/vdd_stack 1 6 [lindex $vdd_low_x 0] 10.0 [lindex $vdd_low_x 1] 12.2 $mode_ma
 
     # HG from its pin to the pull-down and both gates, VSS lines beside it
     pin HG 2 146.0 0.0 146.6 1.0
@@ -349,22 +394,26 @@ proc draw_bias_block {} {
 
     # hgb channel under the high-gain row: VSS Metal1 under it, VSS Metal2
     # lines beside it and VSS Metal3 over it, out to the rails
-    set stub_x {21.0 176.0}
-    rect metal1 6.0 16.4 186.0 19.6
+    set stub_x {21.0 224.0 246.0}
+    set channel_end 257.0
+    rect metal1 6.0 16.4 $channel_end 19.6
     rect metal2 6.0 16.6 159.1 17.3
-    rect metal2 160.7 16.6 186.0 17.3
-    rect metal2 6.0 18.7 [expr {[lindex $stub_x 0] - 1.1}] 19.4
-    rect metal2 [expr {[lindex $stub_x 0] + 1.1}] 18.7 [expr {[lindex $stub_x 1] - 1.1}] 19.4
-    rect metal2 [expr {[lindex $stub_x 1] + 1.1}] 18.7 186.0 19.4
+    rect metal2 160.7 16.6 $channel_end 17.3
+    set from 6.0
+    foreach x $stub_x {
+        rect metal2 $from 18.7 [expr {$x - 1.1}] 19.4
+        set from [expr {$x + 1.1}]
+    }
+    rect metal2 $from 18.7 $channel_end 19.4
     rect metal3 0.0 16.4 $width 19.6
-    foreach x {6.0 185.0} { stack 1 3 $x 16.4 [expr {$x + 1.0}] 19.6 }
-    foreach x {40.0 70.0 100.0 130.0 150.0} {
+    foreach x [list 6.0 [expr {$channel_end - 1.0}]] { stack 1 3 $x 16.4 [expr {$x + 1.0}] 19.6 }
+    foreach x {40.0 70.0 100.0 130.0 150.0 180.0 205.0} {
         stack 1 3 $x 16.6 [expr {$x + 1.0}] 17.3
         stack 1 3 $x 18.7 [expr {$x + 1.0}] 19.4
     }
-    rect metal2 [expr {[lindex $stub_x 0] - 0.3}] 17.7 [expr {[lindex $stub_x 1] + 0.3}] 18.3
+    rect metal2 [expr {[lindex $stub_x 0] - 0.3}] 17.7 [expr {[lindex $stub_x end] + 0.3}] 18.3
 
-    # stubs up to the gate bars of XMS1B and XMS23B
+    # stubs up to the gate bars of XMS1B, XMS2B and XMS3B
     foreach x $stub_x {
         rect metal2 [expr {$x - 0.3}] 17.7 [expr {$x + 0.3}] [expr {$gain_row - 0.3}]
         stack 1 2 [expr {$x - 0.3}] [expr {$gain_row - 0.8}] [expr {$x + 0.3}] [expr {$gain_row - 0.3}]
@@ -495,7 +544,7 @@ proc draw_bias_block {} {
     lassign $pbias_bus y1 y2
     wire xptat/PBIAS_bus 3 [lindex $pbias_x 0] $y1 156.0 $y2 h $ptat_ma
     cuts xptat/PBIAS_tap 3 4 [lindex $pbias_x 0] $y1 [lindex $pbias_x 1] $y2 $ptat_ma
-    set mp2_x [centre_x [part mirror_array sd 27]]
+    set mp2_x [centre_x [part mirror_array sd $mp2_strip]]
     lassign $vbq_bus y1 y2
     set x [expr {[lindex $xs 0] - 2.2}]
     wire xptat/vbq_bus 3 [expr {$x - 0.3}] $y1 [expr {$mp2_x + 0.145}] $y2 h $ptat_ma
@@ -607,15 +656,20 @@ proc draw_bias_block {} {
     # -----------------------------------------------------------------------
     puts "lvb_bias.tcl: decoupling MIMs"
 
-    # XCB1 and XCB23 (cmim 40x40) at the top corners, each right of its
-    # output line: top plate out on TopMetal1 to the line, bottom plate up
-    # to the VSS bar
-    foreach name {xbias/XCB1 xbias/XCB23} x {8.0 193.0} line [list $vb1_x $vb23_x] {
-        place $name [pcell cmim w 40 l 40] $x 71.0
+    # XCB1 (cmim 40x40) at the top left corner, right of its output line,
+    # and XCB2 and XCB3 at the top right, each left of its line: top plate
+    # out on TopMetal1 to the line, bottom plate up to the VSS bar
+    set cell [pcell cmim w 40 l 40]
+    foreach name {xbias/XCB1 xbias/XCB2 xbias/XCB3} x {8.0 184.0 229.0} line [list $vb1_x [dict get $upper_x 2] [dict get $upper_x 3]] {
+        place $name $cell $x 71.0
         lassign [part $name bottom] bx1 by1 bx2 by2
         lassign $line lx1 lx2
         stack 4 6 $lx1 88.0 $lx2 90.0
-        rect metal6 $lx1 88.0 [expr {$bx1 + 2.6}] 90.0
+        if {$lx1 < $bx1} {
+            rect metal6 $lx1 88.0 [expr {$bx1 + 2.6}] 90.0
+        } else {
+            rect metal6 [expr {$bx2 - 2.6}] 88.0 $lx2 90.0
+        }
         rect metal5 $bx1 $by2 $bx2 [expr {$height - 0.1}]
         stack 3 5 [expr {$bx1 + 1.6}] [expr {$by2 + 0.2}] [expr {$bx2 - 1.6}] [expr {$height - 0.2}]
     }
@@ -636,8 +690,13 @@ proc draw_bias_block {} {
     wire vss/top_bar 3 0.0 [lindex $vss_bar 0] $width $height h $supply_ma
 
     # VDD strap on TopMetal1, its TopMetal2 terminal and the branch to the start-up
+    # The leg rows run under the strap's upper part, so a lower part beside
+    # their right end feeds them and steps over to XCPB above them.
+    lassign $vdd_low_x lx1 lx2
     lassign $vdd_x x1 x2
-    wire vdd/strap 6 $x1 10.0 $x2 $height v $supply_ma
+    wire vdd/lower_strap 6 $lx1 10.0 $lx2 49.0 v $supply_ma
+    wire vdd/step 6 $x1 44.0 $lx2 49.0 h $supply_ma
+    wire vdd/strap 6 $x1 44.0 $x2 $height v $supply_ma
     wire vdd/branch 6 52.0 122.5 $x2 125.0 h $sense_ma
     cuts vdd/terminal_via 6 7 $x1 123.0 $x2 $height $supply_ma
     wire vdd/terminal 7 $x1 123.0 $x2 $height v $supply_ma
@@ -646,7 +705,10 @@ proc draw_bias_block {} {
     set bias(width) $width
     set bias(height) $height
     set bias(VB1) [list [lindex $vb1_x 0] 125.5 [lindex $vb1_x 1] $height]      ;# Metal4
-    set bias(VB23) [list [lindex $vb23_x 0] 125.5 [lindex $vb23_x 1] $height]   ;# Metal4
+    foreach stage {2 3} {
+        lassign [dict get $upper_x $stage] x1 x2
+        set bias(VB$stage) [list $x1 125.5 $x2 $height]                          ;# Metal4
+    }
     set bias(VDD) [list [lindex $vdd_x 0] 123.0 [lindex $vdd_x 1] $height]      ;# TopMetal2
     set bias(VSS) [list 0.0 [lindex $vss_bar 0] $width $height]                 ;# Metal3
 }

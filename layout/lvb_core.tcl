@@ -5,7 +5,7 @@ load lvb_core
 
 # bias block at the bottom, RF block over it
 # The RF block's right edge meets the bias block's, so RFOUT is at the core's
-# edge. The 10 um channel between them holds the VB1 and VB23 joins.
+# edge. The 10 um channel between them holds the VB1, VB2 and VB3 joins.
 at 0 0
 source $root/layout/lvb_bias.tcl
 set rf_width 200.6
@@ -27,17 +27,20 @@ proc terminal {block key} {
 }
 
 # Metal4 join from a bias terminal to an RF terminal through a channel track
-proc feed {name track ma} {
+proc feed {name track half ma} {
     lassign [terminal bias $name] bx1 by1 bx2 by2
     lassign [terminal rf $name] rx1 ry1 rx2 ry2
-    wire "$name from bias" 4 $bx1 $by1 $bx2 [expr {$track + 1.0}] v $ma
-    wire "$name across" 4 [expr {min($bx1, $rx1)}] [expr {$track - 1.0}] [expr {max($bx2, $rx2)}] [expr {$track + 1.0}] h $ma
-    wire "$name to RF" 4 $rx1 [expr {$track - 1.0}] $rx2 $ry2 v $ma
+    wire "$name from bias" 4 $bx1 $by1 $bx2 [expr {$track + $half}] v $ma
+    wire "$name across" 4 [expr {min($bx1, $rx1)}] [expr {$track - $half}] [expr {max($bx2, $rx2)}] [expr {$track + $half}] h $ma
+    wire "$name to RF" 4 $rx1 [expr {$track - $half}] $rx2 $ry2 v $ma
 }
 
 # join the bias feeds
-feed VB1 [expr {$channel + 2.0}] 1.06
-feed VB23 [expr {$channel + 6.0}] 0.74
+# VB3 takes the top track, because its rise from the bias block lies right
+# of VB2's track and its drop from the RF block right of VB2's rise.
+feed VB1 [expr {$channel + 2.0}] 1.0 1.06
+feed VB2 [expr {$channel + 4.5}] 0.8 0.74
+feed VB3 [expr {$channel + 7.0}] 0.8 0.74
 
 # join the supplies, labelled in the channel
 # The supply pads land here: VDD feeds the RF bar above and the bias
@@ -53,9 +56,11 @@ wire "VSS join" 3 $x1 $by1 $x2 $y2 v 12.5
 cuts "VSS join" 2 3 $x1 $y1 $x2 $y2 12.5
 pin VSS 3 $x1 [expr {$channel + 3.0}] $x2 [expr {$channel + 5.0}]
 
-# QR23's return straight down to the bias block's VSS bar
-lassign [terminal rf VSS23] x1 y1 x2 y2
-wire "QR23 return join" 3 $x1 $by1 $x2 $y2 v 0.734
+# each reference's return straight down to the bias block's VSS bar
+foreach stage {2 3} {
+    lassign [terminal rf VSS$stage] x1 y1 x2 y2
+    wire "QR$stage return join" 3 $x1 $by1 $x2 $y2 v 0.734
+}
 
 # write the layout and its records
 select top cell

@@ -66,9 +66,11 @@ proc rf_draw {} {
     set gain_unit 1.18
     set gain_total 3.15
     set reference1 0.64
-    set reference23 0.734
+    set reference2 0.734            ;# the shared reference's current, for each
+    set reference3 0.734
     set vb1_feed 1.06
-    set vb23_feed 0.74
+    set vb2_feed 0.74
+    set vb3_feed 0.74
     set vdd_total 12.5
     set base 0.01                   ;# base currents and resistors without DC
 
@@ -264,7 +266,15 @@ proc rf_draw {} {
         set unit2($k) [expr {$x + ($k - 1) * $pitch}]
         rf_unit xg2/XQ$k $unit2($k) $row 5 5 $gain_unit   ;# npn13G2 Nx 1
     }
-    rf_ring $left2 $ring_low $right2 $ring_high
+
+    # QR2 one pitch left of Q2 in the same ring, emitter to VSS through a
+    # strap on its far side, so Q2's emitter bar, band and mesh keep their extent
+    set reference2_x [expr {$x - $pitch}]
+    rf_unit xbias/XQR2 $reference2_x $row 4 3 $reference2   ;# npn13G2 Nx 1
+    rf_ring [expr {$left2 - $pitch}] $ring_low $right2 $ring_high
+    set strap2 [expr {$reference2_x - $pitch / 2.0}]
+    rf_ground_strap "QR2 ground strap" $strap2 $ring_low $ring_high $reference2 1
+    wire "QR2 emitter" 2 [expr {$strap2 - 1.05}] [expr {$row - 0.785}] [expr {$reference2_x + 0.925}] [expr {$row + 0.77}] h $reference2
 
     # join the emitters to the ground
     # Each unit's emitter current leaves to the straps on either side of it,
@@ -313,23 +323,23 @@ proc rf_draw {} {
     pin VF2 7 $vf2 $pin_low [expr {$vf2 + 4.4}] $top
 
     # ------------------------------------------------------------------
-    # Stage 3 row: QR23 beside Q2's channel, then Q3
+    # Stage 3 row: QR3 beside Q2's channel, then Q3
     puts "lvb_rf: stage 3"
     set left3 [expr {$channel2 + 18.1}]
     set right3 [expr {$left3 + 2.4 + 4 * $pitch}]
     set x [expr {$left3 + 4.55}]
     set reference $x
-    rf_unit xbias/XQR23 $reference $row 4 3 $reference23   ;# npn13G2 Nx 1
+    rf_unit xbias/XQR3 $reference $row 4 3 $reference3   ;# npn13G2 Nx 1
     foreach k {1 2 3} {
         set unit3($k) [expr {$x + $k * $pitch}]
         rf_unit xg3/XQ$k $unit3($k) $row 5 5 $gain_unit   ;# npn13G2 Nx 1
     }
     rf_ring $left3 $ring_low $right3 $ring_high
 
-    # QR23's emitter to VSS through the strap beside it, Q3's to G3 as in Q2
+    # QR3's emitter to VSS through the strap beside it, Q3's to G3 as in Q2
     set g3_left [expr {$x + $pitch / 2.0 + 1.55}]
-    wire "QR23 emitter" 2 [expr {$reference - 0.925}] [expr {$row - 0.785}] [expr {$g3_left - 0.5}] [expr {$row + 0.77}] h $reference23
-    rf_ground_strap "QR23 ground strap" [expr {$x + $pitch / 2.0}] $ring_low $ring_high $reference23 1
+    wire "QR3 emitter" 2 [expr {$reference - 0.925}] [expr {$row - 0.785}] [expr {$g3_left - 0.5}] [expr {$row + 0.77}] h $reference3
+    rf_ground_strap "QR3 ground strap" [expr {$x + $pitch / 2.0}] $ring_low $ring_high $reference3 1
     wire "Q3 emitters" 2 $g3_left [expr {$row - 0.785}] $right3 [expr {$row + 0.77}] h $gain_unit
     foreach k {1 2} {
         rf_ground_strap "Q3 ground strap $k" [expr {$x + $k * $pitch + $pitch / 2.0}] $ring_low $ring_high $gain_total
@@ -340,29 +350,75 @@ proc rf_draw {} {
     set channel3 [expr {$right3 + 0.8}]
     wire "C3 bus" 5 [expr {$unit3(1) - 0.25}] [expr {$row + 1.55}] [expr {$channel3 + 3.0}] [expr {$row + 3.8}] h $gain_total
 
-    # VB23 feed on Metal4 straight up between Cd2 and Cd3 to QR23's collector
-    set feed23 [expr {$reference - 0.25}]
-    wire VB23 4 $feed23 0 [expr {$feed23 + 1.6}] [expr {$row + 3.3}] v $vb23_feed
+    # VB3 feed on Metal4 straight up between Cd2 and Cd3 to QR3's collector
+    set feed3 [expr {$reference - 0.25}]
+    wire VB3 4 $feed3 0 [expr {$feed3 + 1.6}] [expr {$row + 3.3}] v $vb3_feed
 
-    # RR23 beside the feed, br23 end up to QR23's base
-    set rr23 [expr {$reference + 1.75}]
-    place xbias/XRR23 [pcell rppd w 1 l 22.5 b 0] $rr23 37.07   ;# w 1 l 22.5
-    rf_resistor xbias/XRR23 rppd 1 $base
-    rect metal1 $rr23 59.7 [expr {$rr23 + 1.0}] 60.5
-    cuts "xbias/XRR23 br23" 1 3 $rr23 60.0 [expr {$rr23 + 1.0}] 60.5 $base
-    rect metal3 [expr {$reference - 0.5}] 60.0 [expr {$rr23 + 1.0}] 60.5
+    # RR3 beside the feed, br3 end up to QR3's base
+    set rr3 [expr {$reference + 1.75}]
+    place xbias/XRR3 [pcell rppd w 1 l 22.5 b 0] $rr3 37.07   ;# w 1 l 22.5
+    rf_resistor xbias/XRR3 rppd 1 $base
+    rect metal1 $rr3 59.7 [expr {$rr3 + 1.0}] 60.5
+    cuts "xbias/XRR3 br3" 1 3 $rr3 60.0 [expr {$rr3 + 1.0}] 60.5 $base
+    rect metal3 [expr {$reference - 0.5}] 60.0 [expr {$rr3 + 1.0}] 60.5
     rect metal3 [expr {$reference - 0.5}] 60.0 [expr {$reference + 0.5}] [expr {$row - 1.6}]
-    rect metal1 $rr23 36.0 [expr {$rr23 + 1.0}] 36.94
-    cuts "xbias/XRR23 VB23" 1 4 $rr23 36.0 [expr {$rr23 + 1.0}] 36.6 $base
-    rect metal4 $feed23 36.0 [expr {$rr23 + 1.0}] 36.6
+    rect metal1 $rr3 36.0 [expr {$rr3 + 1.0}] 36.94
+    cuts "xbias/XRR3 VB3" 1 4 $rr3 36.0 [expr {$rr3 + 1.0}] 36.6 $base
+    rect metal4 $feed3 36.0 [expr {$rr3 + 1.0}] 36.6
 
-    # base resistors of Q2 and Q3 under the VC straps, VB23 along Metal4 just over the mesh
-    wire "VB23 to the bases" 4 [expr {$c1 + 12.0}] 56.3 [expr {$feed23 + 1.6}] 56.9 h $base
+    # ------------------------------------------------------------------
+    # Stage 2 bias: the VB2 feed, RR2 and QR2's return
+    # They pass the ground band through the one gap between Cd1's frame cuts
+    # and Cd2's, VB2 on Metal4 and the return and br2 on Metal3. Below it
+    # the feed and the return run just right of Rf1's cuts.
+    puts "lvb_rf: stage 2 bias"
+    set feed2 [expr {$left2 + 2.6}]
+    if {$feed2 < $vf1 + 7.0 + 0.3} { error "lvb_rf: the VB2 feed is too close to Rf1" }
+
+    # VB2 feed up to the band, over to QR2's column and up to its collector
+    wire VB2 4 $feed2 0 [expr {$feed2 + 1.6}] 57.6 v $vb2_feed
+    set column2 [expr {$reference2_x - 0.25}]
+    wire "VB2 to QR2" 4 $column2 56.3 [expr {$feed2 + 1.6}] 57.6 h $vb2_feed
+    wire "VB2 collector" 4 $column2 56.3 [expr {$column2 + 1.6}] [expr {$row + 3.3}] v $vb2_feed
+
+    # RR2 under Cd2's frame, VB2 end onto the feed
+    set rr2 [expr {$feed2 + 2.1}]
+    place xbias/XRR2 [pcell rppd w 1 l 22.5 b 0] $rr2 28.0   ;# w 1 l 22.5
+    rf_resistor xbias/XRR2 rppd 1 $base
+    rect metal1 $rr2 27.0 [expr {$rr2 + 1.0}] 27.87
+    cuts "xbias/XRR2 VB2" 1 4 $rr2 27.0 [expr {$rr2 + 1.0}] 27.6 $base
+    rect metal4 $feed2 27.0 [expr {$rr2 + 1.0}] 27.6
+
+    # br2 end up through the gap and over to QR2's base
+    set br2 [expr {$feed2 - 1.2}]
+    rect metal1 $rr2 50.63 [expr {$rr2 + 1.0}] 51.9
+    cuts "xbias/XRR2 br2" 1 3 $rr2 51.3 [expr {$rr2 + 1.0}] 51.9 $base
+    rect metal3 $br2 51.3 [expr {$rr2 + 1.0}] 51.9
+    rect metal3 $br2 51.3 [expr {$br2 + 0.5}] 59.3
+    rect metal3 [expr {$reference2_x - 0.5}] 58.8 [expr {$br2 + 0.5}] 59.3
+    rect metal3 [expr {$reference2_x - 0.5}] 58.8 [expr {$reference2_x + 0.5}] [expr {$row - 1.6}]
+
+    # QR2's return from under its strap to the bias block's VSS bar on Metal3
+    # The VSS line under the strap is the only VSS there with no stage mesh
+    # on Metal2 beneath it, so the return starts there.
+    set vss2 [expr {$strap2 - 0.6}]
+    set drop2 [expr {$br2 - 1.3}]
+    rect metal1 $vss2 59.0 [expr {$vss2 + 1.2}] $ring_low
+    cuts "QR2 return" 1 3 $vss2 59.2 [expr {$vss2 + 1.2}] [expr {$ring_low - 0.5}] $reference2
+    wire "QR2 return" 3 $vss2 57.2 [expr {$vss2 + 1.2}] [expr {$ring_low - 0.5}] v $reference2
+    wire "QR2 return across" 3 $vss2 57.2 [expr {$drop2 + 1.0}] 58.2 h $reference2
+    wire "QR2 return down" 3 $drop2 13.0 [expr {$drop2 + 1.0}] 58.2 v $reference2
+    wire "QR2 return over" 3 $drop2 13.0 [expr {$feed2 + 1.2}] 14.0 h $reference2
+    wire "QR2 return to the edge" 3 $feed2 0 [expr {$feed2 + 1.2}] 14.0 v $reference2
+
+    # base resistors of Q2 and Q3 under the VC straps, each stage's bias along Metal4 just over the mesh
+    wire "VB2 to the base" 4 [expr {$c1 + 12.0}] 56.3 $column2 56.9 h $base
+    wire "VB3 to the base" 4 [expr {$c2 + 10.5}] 56.3 [expr {$feed3 + 1.6}] 56.9 h $base
     foreach {stage x} [list xg2 [expr {$c1 + 12.0}] xg3 [expr {$c2 + 10.5}]] {
         place $stage/XRb [pcell rppd w 0.5 l 3.62 b 0] $x 59.0   ;# w 0.5 l 3.62
         rf_resistor $stage/XRb rppd 0.5 $base
         rect metal1 $x 57.5 [expr {$x + 0.5}] 58.87
-        cuts "$stage/XRb VB23" 1 4 $x 57.5 [expr {$x + 0.5}] 58.2 $base
+        cuts "$stage/XRb bias" 1 4 $x 57.5 [expr {$x + 0.5}] 58.2 $base
         rect metal4 $x 56.3 [expr {$x + 0.5}] 58.2
         rect metal1 $x 62.75 [expr {$x + 0.5}] 63.9
         cuts "$stage/XRb base" 1 5 $x 63.3 [expr {$x + 0.5}] 63.9 $base
@@ -471,11 +527,11 @@ proc rf_draw {} {
     # Only VSS taps the substrate, so the stage grounds stay nets of their
     # own in the extraction. The meshes stay out from under the coupling
     # capacitors and Cout, whose bottom plates are B2, B3 and RFOUT, and clear
-    # of RR23 and its feed.
+    # of RR3 and its feed.
     puts "lvb_rf: grounds"
     set mesh_low 53.3
     set under_channel 56.9
-    set gap_left [expr {$feed23 - 0.8}]
+    set gap_left [expr {$feed3 - 0.8}]
     # Metal wider than 30 um needs slits, so the field under Q1 is split in two,
     # with Rb in the gap
     set field_split [expr {$rb - 1.05}]
@@ -503,15 +559,15 @@ proc rf_draw {} {
     # VSS Metal2 across the Rb gap under QR1B's strap, which would leave notches
     rect metal2 $field_split [expr {$ring_low - 0.6}] $field_right [expr {$ring_low + 0.6}]
 
-    # VSS line along the rings' lower sides, and under QR23
+    # VSS line along the rings' lower sides, and under QR3
     rect metal1 $left1 [expr {$ring_low - 0.72}] $right3 $ring_low
     rect metal1 $left3 $mesh_low $gap_left $ring_low
 
-    # QR23's return down to the bias block's VSS bar on Metal3
-    set vss23 [expr {$reference + 3.0}]
-    rect metal1 $vss23 59.0 [expr {$vss23 + 1.2}] $ring_low
-    cuts "QR23 return" 1 3 $vss23 59.2 [expr {$vss23 + 1.2}] [expr {$ring_low - 0.5}] $reference23
-    wire "QR23 return" 3 $vss23 0 [expr {$vss23 + 1.2}] $ring_low v $reference23
+    # QR3's return down to the bias block's VSS bar on Metal3
+    set vss3 [expr {$reference + 3.0}]
+    rect metal1 $vss3 59.0 [expr {$vss3 + 1.2}] $ring_low
+    cuts "QR3 return" 1 3 $vss3 59.2 [expr {$vss3 + 1.2}] [expr {$ring_low - 0.5}] $reference3
+    wire "QR3 return" 3 $vss3 0 [expr {$vss3 + 1.2}] $ring_low v $reference3
 
     # stage meshes on Metal2, with a gap between stages
     # Every stage returns its DC westward through the joins to VSS, so channel
@@ -548,7 +604,7 @@ proc rf_draw {} {
     rect metal2 $frame_left [expr {$cd_low - 3.1}] [expr {$frame_left + 2.8}] $mesh_low
     cuts "Cd1 frame left" 2 5 [expr {$frame_left + 0.2}] [expr {$cd_low - 2.9}] [expr {$frame_left + 2.6}] [expr {$cd_high + 2.9}] $base
 
-    # Cd2's frame to Cd3's across the VB23 feed and QR23's return
+    # Cd2's frame to Cd3's across the VB3 feed and QR3's return
     # Stage 3's DC crosses here and runs along both frames' tops to their cuts.
     ground_join G2_G3 5 [expr {$cd_right(2) + 3.1}] [expr {$cd_high + 0.3}] [expr {$cd_start(3) - 3.1}] [expr {$cd_high + 3.1}] h $gain_total
     wire "Cd2 frame top" 5 [expr {$cd_start(2) - 3.1}] [expr {$cd_high + 0.3}] [expr {$cd_right(2) + 3.1}] [expr {$cd_high + 3.1}] h $gain_total
@@ -584,10 +640,12 @@ proc rf_draw {} {
     # return what was drawn at the bottom edge
     return [list width $right height $top \
         VB1 {12.0 0 13.6 1.6} \
-        VB23 [list $feed23 0 [expr {$feed23 + 1.6}] 1.6] \
+        VB2 [list $feed2 0 [expr {$feed2 + 1.6}] 1.6] \
+        VB3 [list $feed3 0 [expr {$feed3 + 1.6}] 1.6] \
         VDD [list $frame_left 0 $frame_right 4.0] \
         VSS [list $field_right 0 $field_end 2.0] \
-        VSS23 [list $vss23 0 [expr {$vss23 + 1.2}] 1.6]]
+        VSS2 [list $feed2 0 [expr {$feed2 + 1.2}] 1.6] \
+        VSS3 [list $vss3 0 [expr {$vss3 + 1.2}] 1.6]]
 }
 
 set rf(drawn) [rf_draw]
@@ -596,10 +654,12 @@ set rf(drawn) [rf_draw]
 set rf(width) 200.6
 set rf(height) 76.0
 set rf(VB1) {12.0 0 13.6 1.6}       ;# Metal4
-set rf(VB23) {151.3 0 152.9 1.6}    ;# Metal4
+set rf(VB2) {108.4 0 110.0 1.6}     ;# Metal4
+set rf(VB3) {151.3 0 152.9 1.6}     ;# Metal4
 set rf(VDD) {66.8 0 198.2 4.0}      ;# TopMetal2
 set rf(VSS) {30.9 0 60.5 2.0}       ;# Metal2, with Metal1 under it
-set rf(VSS23) {154.55 0 155.75 1.6} ;# Metal3
+set rf(VSS2) {108.4 0 109.6 1.6}    ;# Metal3
+set rf(VSS3) {154.55 0 155.75 1.6}  ;# Metal3
 
 # check them against the drawing
 dict for {key value} $rf(drawn) {

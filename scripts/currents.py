@@ -12,12 +12,12 @@ BENCH = "currents"
 MIN_SAMPLES = 30
 
 # Units of each device, from the schematic
-UNITS = {"ic1": 8, "ic2": 3, "ic3": 3, "iref1": 2, "iref23": 1}
+UNITS = {"ic1": 8, "ic2": 3, "ic3": 3, "iref1": 2, "iref2": 1, "iref3": 1}
 
 # Devices by the net that their collector, or a PMOS's drain, is on
-COLLECTORS = {"c1": "ic1", "c2": "ic2", "c3": "ic3", "vb1": "iref1", "vb23": "iref23"}
-DRAINS = {"xbias_d1a": "ileg1a", "xbias_d1b": "ileg1b", "xbias_d23a": "ileg23a", "xbias_d23b": "ileg23b",
-          "pbias": "imp1", "xptat_vbq": "imp2", "xptat_sense": "ims"}
+COLLECTORS = {"c1": "ic1", "c2": "ic2", "c3": "ic3", "vb1": "iref1", "vb2": "iref2", "vb3": "iref3"}
+DRAINS = {"xbias_d1a": "ileg1a", "xbias_d1b": "ileg1b", "xbias_d2a": "ileg2a", "xbias_d2b": "ileg2b",
+          "xbias_d3a": "ileg3a", "xbias_d3b": "ileg3b", "pbias": "imp1", "xptat_vbq": "imp2", "xptat_sense": "ims"}
 
 # Largest difference between a feed and its branches, as a share of the feed
 BALANCE = 0.01
@@ -216,13 +216,14 @@ def bench_figures(folder):
     figures["ib2_unit_ua"] = 1e3 * ib["ic2"][0]
     figures["ib3_unit_ua"] = 1e3 * ib["ic3"][0]
     figures["iref1_unit_ma"] = ic["iref1"][0]
-    figures["iref23_ma"] = ic["iref23"][0]
+    figures["iref2_ma"] = ic["iref2"][0]
+    figures["iref3_ma"] = ic["iref3"][0]
     for stage in ("ic1", "ic2", "ic3"):
         figures[f"{stage}_total_ma"] = sum(ic[stage])
-    for leg in ("ileg1a", "ileg1b", "ileg23a", "ileg23b"):
+    for leg in ("ileg1a", "ileg1b", "ileg2a", "ileg2b", "ileg3a", "ileg3b"):
         figures[f"{leg}_ma"] = legs[leg]
-    figures["ivb1_ma"] = legs["ileg1a"] + legs["ileg1b"]
-    figures["ivb23_ma"] = legs["ileg23a"] + legs["ileg23b"]
+    for stage in (1, 2, 3):
+        figures[f"ivb{stage}_ma"] = legs[f"ileg{stage}a"] + legs[f"ileg{stage}b"]
     for branch in ("imp1", "imp2", "ims"):
         figures[f"{branch}_ua"] = 1e3 * legs[branch]
     figures["ibias_ma"] = sum(legs.values())
@@ -231,8 +232,9 @@ def bench_figures(folder):
     # A device missed or counted twice on the extracted core shows here first.
     check_balance("idd_ma", printed["idd_ma"],
                   [figures["ic1_total_ma"], figures["ic2_total_ma"], figures["ic3_total_ma"], figures["ibias_ma"]])
-    check_balance("ivb1_ma", figures["ivb1_ma"], ic["iref1"] + ib["iref1"] + ib["ic1"])
-    check_balance("ivb23_ma", figures["ivb23_ma"], ic["iref23"] + ib["iref23"] + ib["ic2"] + ib["ic3"])
+    for stage in (1, 2, 3):
+        check_balance(f"ivb{stage}_ma", figures[f"ivb{stage}_ma"],
+                      ic[f"iref{stage}"] + ib[f"iref{stage}"] + ib[f"ic{stage}"])
     return figures
 
 

@@ -9,12 +9,12 @@
 
 * RF stages
 xin RFIN INAC B1 E1 C1 VB1 VSS lvb_input_stage
-xg2 C1 B2 C2 VB23 VSS G2 lvb_gain_stage
-xg3 C2 B3 C3 VB23 VSS G3 lvb_gain_stage
+xg2 C1 B2 C2 VB2 VSS G2 lvb_gain_stage
+xg3 C2 B3 C3 VB3 VSS G3 lvb_gain_stage
 
 * bias
 xptat VDD VSS PBIAS lvb_ptat
-xbias VDD VSS PBIAS HG VB1 VB23 lvb_bias_dist
+xbias VDD VSS PBIAS HG VB1 VB2 VB3 lvb_bias_dist
 
 * output DC block, about 26 fF, series arm of the output match
 XCout C3 RFOUT cap_cmim w=3.95e-6 l=3.95e-6 m=1

@@ -19,10 +19,11 @@ BENCH_FIGURES = {
     **{f"ic{stage}_unit{k}_ma": 0.75 for stage in (2, 3) for k in (1, 2, 3)},
     "iref1_unit1_ma": 0.5, "iref1_unit2_ma": 0.5,
     "ib1_unit_ua": 0.5, "ib2_unit_ua": 1.0, "ib3_unit_ua": 1.0,
-    "iref1_unit_ma": 0.5, "iref23_ma": 0.7,
+    "iref1_unit_ma": 0.5, "iref2_ma": 0.4, "iref3_ma": 0.3,
     "ic1_total_ma": 4.0, "ic2_total_ma": 2.25, "ic3_total_ma": 2.25,
-    "ileg1a_ma": 0.325, "ileg1b_ma": 0.68, "ileg23a_ma": 0.27, "ileg23b_ma": 0.4367,
-    "ivb1_ma": 1.005, "ivb23_ma": 0.7067,
+    "ileg1a_ma": 0.325, "ileg1b_ma": 0.68, "ileg2a_ma": 0.15, "ileg2b_ma": 0.2534,
+    "ileg3a_ma": 0.12, "ileg3b_ma": 0.1833,
+    "ivb1_ma": 1.005, "ivb2_ma": 0.4034, "ivb3_ma": 0.3033,
     "imp1_ua": 27.5, "imp2_ua": 27.5, "ims_ua": 2.75, "ibias_ma": 1.76945,
 }
 
@@ -74,6 +75,8 @@ def test_bench_figures(case):
     for name, value in BENCH_FIGURES.items():
         assert figures[name] == pytest.approx(value, rel=1e-6), name
     assert "idd_ma 10.269 mA, branches 10.269 mA" in err
+    assert "ivb2_ma 0.4034 mA, branches 0.4034 mA" in err
+    assert "ivb3_ma 0.3033 mA, branches 0.3033 mA" in err
 
 
 def test_bench_missing_unit(tmp_path):
@@ -82,6 +85,25 @@ def test_bench_missing_unit(tmp_path):
     code, out, err = run("bench", folder)
     assert code != 0 and not out
     assert "7 npn13G2 units on the ic1 collector, 8 expected" in err
+
+
+def test_bench_missing_reference(tmp_path):
+    folder = copy_case(CASES / "currents_bench_extracted", tmp_path)
+    edit(folder / "cells.spice", "Xbias_XQR3 vb3 xbias_br3 VSS VSS npn13g2 nx=1\n", "")
+    code, out, err = run("bench", folder)
+    assert code != 0 and not out
+    assert "0 npn13G2 units on the iref3 collector, 1 expected" in err
+
+
+def test_bench_stage_feed_out_of_balance(tmp_path):
+    # swap the high-gain legs of stages 2 and 3, which leaves the supply in balance
+    folder = copy_case(CASES / "currents_bench_schematic", tmp_path)
+    edit(folder / "mos.txt", "0.0002534", "held_leg2")
+    edit(folder / "mos.txt", "0.0001833", "0.0002534")
+    edit(folder / "mos.txt", "held_leg2", "0.0001833")
+    code, out, err = run("bench", folder)
+    assert code != 0 and not out
+    assert "ivb2_ma is 0.3333 mA but its branches carry 0.4034 mA" in err
 
 
 def test_bench_unreadable_value(tmp_path):
