@@ -66,7 +66,7 @@ proc rf_draw {} {
     set gain_unit 1.18
     set gain_total 3.15
     set reference1 0.64
-    set reference2 0.734            ;# the shared reference's current, for each
+    set reference2 0.734            ;# each as recorded for the shared QR23
     set reference3 0.734
     set vb1_feed 1.06
     set vb2_feed 0.74
