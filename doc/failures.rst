@@ -106,3 +106,35 @@ Tanks on their own pins, and the cold end of stage 1
 
 Two joins in parallel
   G2 and G3 were first joined by two bars, a Metal2 bar across the gap under QR23 (4.25 pH) and a Metal5 bar between the frames of Cd2 and Cd3 (1.24 pH). Two ideal inductors in parallel make a loop with no DC solution, and the operating point of the sp deck at ss_hot with Lc2 at 86 pH stopped with "timestep too small" on the join's branch (scratch run, extracted). The Metal2 bar was dropped, and the frame bar alone carries stage 3's DC.
+
+Compression benches stalled at ss_hot
+  At ss_hot each tone level of the ``p1db`` bench took about 10 minutes, so both it and the model bench's tone levels ran into signoff's 30-minute limit and gave no figure there. One level alone took 7508 steps with none rejected, and 587 of its 663 s went into factoring the matrix. The transient's operating point needs gmin stepping at that corner, and partway through it the default solver found no pivot at a dummy HBT's base and chose a new pivot order with about 27 times the fill-in of tt, which it kept for the whole level. Each level now selects KLU after its ``reset`` (which drops the option). The ss_hot run takes 4 min 46 s, and the gains by level at tt and ff_cold agree with the old solver's within 0.0002 dB (``signoff sim`` of the p1db bench at each corner, extracted, commits 0b5160e and 2297467). The model bench also read its ``compression`` parameter only in the form ``1``, so a value passed as ``1.0`` skipped the tone levels without a word. It now accepts any number form of 0 or 1 and stops on anything else.
+
+Shared reference of stages 2 and 3
+  Q2 and Q3 were mirrored from one npn13G2 unit, QR23. The kit's mismatch model gives every instance a 10 % area spread, so that one unit moved both stages together, and the low-power S21 at ss_hot over 30 samples ran from 6.29 to 10.47 dB with a sigma of 1.07 dB, with Q2's and Q3's currents correlated at 0.68 (``signoff sim`` of the sp and currents benches at ss_hot, low power, extracted, commit 0b5160e). On an earlier core the same run reached 4.84 dB. Each stage now has its own reference unit, RR, decoupling MIM and pair of legs (QR2 beside Q2, QR3 where QR23 stood). The run at the same corner then gives 6.35 to 10.64 dB, a sigma of 0.78 dB and a correlation of 0.23 (commit b2884b0). The second set of legs costs 0.20 mA in low power and 0.53 mA in high gain at tt. Larger references would cost more of the low-power budget, whose mismatch maximum is 3.26 mA against 3.5 mA.
+
+Output match over the band
+  The output was matched near 64 GHz only, with a worst in-band S22 of -2.10 dB at 57 GHz at ff_cold in low power. There Zout is 11.2 - j45.6 ohm, against 19.1 - j20.9 ohm at tt in high gain. Q3's collector sees the stage 2 tank through Cmu, which adds an output conductance of about its fT times Cmu, so the real part of the output moves with mode and HBT corner, and so does the resonance. Three attempts were made, all in scratch sweeps of the sp bench's extracted decks of commit 0b5160e with device lines and coil values edited, at the five corners in both modes.
+
+  The first retuned the tank and DC block without loss: Cout of 3.95 to 7 um, Ct3 removed or 2.2 to 4.5 um, Rs3 of 1.5 to 6 um and Lc3 of 60 to 200 pH, 126 points. The best worst-case S22 was -5.72 dB (Ct3 2.2 um, Rs3 2 um, Lc3 120 pH), with low-power S21 at ss_hot at 7.88 dB.
+
+  The second shunted RFOUT with a short Rpd (0.4 to 0.6 um instead of 3.62 um) so that a resistor sets the output's real part. S22 reached -8.1 to -10.3 dB and mu rose to 1.5 to 1.75, but low-power S21 at ss_hot fell to 5.3 to 6.5 dB. An optimizer that also held every gain peak inside 57 to 64 GHz found -8.72 dB with low-power S21 at 5.55 dB, under the specification's 6 dB.
+
+  The third held low-power S21 at ss_hot at 8.1 dB and the peaks in band and minimised S22. It found only -3.0 dB (Rpd 1.5 um, Lc3 110 pH, Rs3 2.5 um). Adding 25 % to Q2's and Q3's low-power current recovers about 2 dB of low-power S21, which the low-power supply budget over mismatch does not allow. The output is left as it was, and ``s22`` stays pending with -2.10 dB.
+
+Input P1dB toward the stretch row
+  The transistors compress by 1 dB at -25.73 dBm at tt and -29.09 dBm at ff_cold, the corner of most gain. Q3 is class A, and at -30 dBm in its collector swing is already about 70 % of its bias. Three attempts were made in scratch runs of the p1db bench's tone levels on the extracted netlist of commit 0b5160e with device lines edited (KLU as in the bench, the power-up skipped, the operating point current checked against the bench's). The table gives input P1dB at tt and ff_cold.
+
+  ===========================================================  ==========  ===========  ==============
+  Attempt                                                      tt (dBm)    ff_cold      Gain at tt
+  ===========================================================  ==========  ===========  ==============
+  As drawn                                                     -25.73      -29.09       24.35 dB
+  Stability loss off the output tank (Rs3 removed)             -26.29      -29.68       25.35 dB
+  Q3 15 % more current, Rs2 at 1.5 um for less stage 2 gain    -25.91      -29.61       23.77 dB
+  Resistive output shunt (Rpd 0.39 um, Rs3 1.56 um, no Ct3)    -24.18      -29.62       21.52 dB
+  ===========================================================  ==========  ===========  ==============
+
+  Removing Rs3 raised the output P1dB by 0.45 dB but the gain by 1.0 dB. The extra Q3 current was drawn as a base current into B3, a stand-in for a larger ML3B. The shunt gained 1.5 dB at tt only by losing gain, and at ff_cold every attempt stayed within 0.6 dB of -29.1 dBm, because there the PTAT bias gives the least current (-20 C) and the HBTs the most gain. The stretch row stays out of reach and pending with its best figures.
+
+Gain spread over the corners
+  High-gain S21 runs from 18.45 dB at ss_hot to 29.80 dB at ff_cold. Scratch runs of the sp bench's extracted decks (commit 0b5160e), each with one corner library or condition set back to typical, show where it comes from. At ff_cold the HBT corner carries 4.2 dB, temperature 0.7 dB, the resistor corner 0.6 dB and the supply 0.3 dB, and at ss_hot the HBT corner 4.1 dB, temperature 1.1 dB, the supply 0.4 dB and the resistor corner 0.3 dB. The stage gains rest on the HBTs' fT, not on gm against Rp, so loads against Rp cannot cancel it. Rs2 halved to 1.5 um cut the spread from 11.40 to 10.76 dB and took low-power S21 at ss_hot from 8.25 to 7.17 dB. Local feedback strong enough to hold the gain against fT would cost more than the 2.3 dB that low-power S21 has at ss_hot, so the spread stays.

@@ -162,6 +162,10 @@ def sp_figures(freq, sparams):
     points = band_points(freq, *BAND)
     s11_max_db = float(np.max(np.interp(points, freq, magnitude_db(s11, "S11"))))
 
+    # Worst output match in band, and where
+    s22_in_band = np.interp(points, freq, magnitude_db(s22, "S22"))
+    s22_worst = int(np.argmax(s22_in_band))
+
     # Stability over the whole sweep
     if not covers(freq, *STABILITY_SPAN):
         raise InputError("the data do not cover 1 to 120 GHz")
@@ -176,7 +180,9 @@ def sp_figures(freq, sparams):
     points = band_points(freq, *BAND)
     mu_band = stability_mu(*(interpolate_complex(freq, values, points) for values in (s11, s12, s21, s22)))
 
-    return {"s21_db": s21_db, "s11_max_db": s11_max_db, "mu_min": mu_min,
+    return {"s21_db": s21_db, "s11_max_db": s11_max_db,
+            "s22_max_db": float(s22_in_band[s22_worst]), "s22_max_ghz": float(points[s22_worst] / 1e9),
+            "mu_min": mu_min,
             "mu_min_ghz": float(span_points[worst] / 1e9),
             "mu_band_min": float(np.min(mu_band))}
 

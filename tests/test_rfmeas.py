@@ -113,6 +113,29 @@ def test_s11_worst_at_band_edge(tmp_path, slope, worst):
     assert figures["s11_max_db"] == pytest.approx(worst, abs=1e-6)
 
 
+@pytest.mark.parametrize("slope, worst, where", [(1.0, -6.0, 64.0), (-1.0, -3.0, 57.0)])
+def test_s22_worst_and_where(tmp_path, slope, worst, where):
+    # S22 runs linearly in dB, so its worst is at one band edge, read between grid points
+    freq = np.array([1e9, 55e9, 58e9, 61e9, 63e9, 66e9, 120e9])
+    offset = -15.0 if slope > 0 else -1.0
+    level = offset + slope * (freq - 55e9) / 1e9
+    s11 = np.full(7, 0.1)
+    path = write_s2p(tmp_path / "out.s2p", freq, s11, np.full(7, 0.5), np.full(7, 0.01), 10 ** (level / 20))
+    code, figures, _ = run("sp", path)
+    assert code == 0
+    assert figures["s22_max_db"] == pytest.approx(worst, abs=1e-6)
+    assert figures["s22_max_ghz"] == pytest.approx(where)
+    assert figures["s11_max_db"] == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_s22_from_swapped_ports(tmp_path):
+    # The output match read forward is the input match read with the ports swapped
+    _, forward, _ = run("sp", CASES / "amp_feedback.s2p")
+    _, reverse, _ = run("sp", swapped(CASES / "amp_feedback.s2p", tmp_path / "rev.s2p"))
+    assert forward["s22_max_db"] == pytest.approx(reverse["s11_max_db"], abs=1e-9)
+    assert reverse["s22_max_db"] == pytest.approx(forward["s11_max_db"], abs=1e-9)
+
+
 def test_mu_known_values():
     _, stable, _ = run("sp", CASES / "amp_stable.s2p")
     _, unstable, _ = run("sp", CASES / "amp_unstable.s2p")
