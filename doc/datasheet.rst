@@ -15,7 +15,7 @@ LugVband is a low-noise amplifier IP for the 57 to 64 GHz receive front end of a
                      E1 │            │                │       └─────┬──────┘
                      Le (coupled to Lb)                        PBIAS │
                      VSS            VSS              VSS    ┌───────┴─────────┐
-      VB1 ─2k─> B1      VB23 ─2k─> B2, B3             HG ──>│ lvb_bias_dist   │
+      VB1 ─2k─> B1      VB2 ─2k─> B2, VB3 ─2k─> B3    HG ──>│ lvb_bias_dist   │
                                                             └─────────────────┘
 
 Each collector coil has a fixed MIM and a resistor across it, so the tanks move little between the modes and the amplifier stays stable at the fast corners. The coils and the transformer are lumped models outside the drawn core. The drawn core (``lvb_core``) holds the three stages, the bias generator, the bias distribution and the supply filters. The straps from the core's devices to its coil pins and to RFOUT are part of the IP and are simulated with it (``spice/lvb_straps.spice``).

@@ -166,8 +166,8 @@ The results in this table come from the clean-clone CI run of commit fcbb184 on 
    * - D5
      - Low-power S21 at ss_hot over mismatch reaches 4.95 dB, and S11 at ff_cold reaches -8.57 dB.
      - serious
-     - Not yet addressed. It comes with later work on the gain spread.
-     - None yet.
+     - Stages 2 and 3 each have a reference unit, RR, decoupling MIM and pair of legs of their own, so the reference's area spread no longer moves both stages together (design failures, "Shared reference of stages 2 and 3"). The low-power gain was not made less sensitive to current, because the low-power supply budget over mismatch leaves no room for more current.
+     - Rows ``lp_s21_mismatch_slow`` and ``s11_mismatch_fast`` in the clean-clone CI run of commit 31ad993: low-power S21 at ss_hot over 30 seeds 6.35 dB at worst (sigma 0.78 dB), S11 at ff_cold over 30 seeds in both modes -9.53 dB at worst. Both met.
    * - D6
      - The compression model clips only at the knee and reads 5 dB above the transistors.
      - serious
@@ -179,7 +179,7 @@ The review's minor remarks were handled as follows. QR23 now stands between Q2 a
 Review of the explicit core
 ---------------------------
 
-The results in this table come from the clean-clone CI run of commit 6a258d5 on 2026-12-23, on the extracted core with the split grounds, the straps and the ground network in every bench, unless a row names another run. E3 and E5 are taken up with the next work on the gain spread and the output match.
+The results in this table come from the clean-clone CI run of commit 6a258d5 on 2026-12-23, on the extracted core with the split grounds, the straps and the ground network in every bench, unless a row names another run. E3 and E5 come from the clean-clone CI run of commit 31ad993.
 
 .. list-table::
    :header-rows: 1
@@ -205,5 +205,15 @@ The results in this table come from the clean-clone CI run of commit 6a258d5 on 
      - serious
      - Every DC path is drawn for the mean plus three sigma of 30 samples at ff_hot in high gain on the extracted core (``make currents``, ``doc/currents.rst``). The C2 and C3 buses are 2.25 um wide, the unit stubs 1.5 um with two columns of cuts, E1's and C1's TopVia1 pads larger and C1's buses wider.
      - ``make layout`` in the CI run: 1,229 paths pass, the tightest C1's left bus, 21.4 % above its current.
+   * - E3
+     - Low-power S21 at ss_hot over 30 seeds fell to 4.84 dB, because one reference unit served both Q2 and Q3.
+     - serious
+     - QR2 stands beside Q2 and QR3 where QR23 stood, each with its own RR, CB and legs (ML2A, ML2B, ML3A and ML3B, each the size of the leg it replaces), fed on its own Metal4 track and returned on its own Metal3. Q2's and Q3's currents now correlate at 0.23 instead of 0.68 over the seeds. The second set of legs costs 0.20 mA in low power and 0.53 mA in high gain at tt.
+     - Row ``lp_s21_mismatch_slow`` (30 seeds at ss_hot): 6.35 to 10.64 dB, sigma 0.78 dB, met. ``idd_lp_mismatch`` 3.26 mA and ``idd_hg_mismatch`` 8.88 mA at worst, met. ``lugvband_core`` SIGNOFF PASS.
+   * - E5
+     - S22 in the band reached -2.03 dB at 57 GHz, with the output matched near 64 GHz only.
+     - serious
+     - Not fixed. Three re-matches were tried (design failures, "Output match over the band"). A lossless retune reached -5.72 dB, and a resistive shunt at RFOUT met -8 dB only with low-power S21 at ss_hot under 6 dB, because Q3's output conductance (about its fT times Cmu) moves with mode and corner. The output is left as it was.
+     - Rows ``s22`` and ``s22_stretch`` at every corner in both modes, with the ``sp`` bench printing the worst S22 in the band and its frequency: -2.10 dB at 57 GHz at ff_cold in low power, pending.
 
 The review's minor remarks were handled as follows. Le's tap is now GIN's landing, a TopMetal2 pad whose link to G1's pin (1.72 pH) is in the network. The wide, short returns (G2, G3) and the joins are valued with Hoer and Love's exact formula for a rectangular bar, which holds at any aspect ratio, and every strap uses it too. RFIN still reaches only Cin, so the pad's ESD path lies outside the IP. The RFOUT pull-down now returns to stage 3's ground beside RFOUT's landing.

@@ -138,3 +138,6 @@ Input P1dB toward the stretch row
 
 Gain spread over the corners
   High-gain S21 runs from 18.45 dB at ss_hot to 29.80 dB at ff_cold. Scratch runs of the sp bench's extracted decks (commit 0b5160e), each with one corner library or condition set back to typical, show where it comes from. At ff_cold the HBT corner carries 4.2 dB, temperature 0.7 dB, the resistor corner 0.6 dB and the supply 0.3 dB, and at ss_hot the HBT corner 4.1 dB, temperature 1.1 dB, the supply 0.4 dB and the resistor corner 0.3 dB. The stage gains rest on the HBTs' fT, not on gm against Rp, so loads against Rp cannot cancel it. Rs2 halved to 1.5 um cut the spread from 11.40 to 10.76 dB and took low-power S21 at ss_hot from 8.25 to 7.17 dB. Local feedback strong enough to hold the gain against fT would cost more than the 2.3 dB that low-power S21 has at ss_hot, so the spread stays.
+
+Floating drive source in the model bench
+  The model bench's drive deck feeds each lone stage device from a 60 GHz current source through a 10 pF capacitor, which left the source's node without a DC path. gmin stepping usually bridged it, but in the clean-clone CI run of commit 31ad993 the DC sweep of stage 2 at ff_hot failed at its first point, so the bench gave no figure there and ``model_s21`` and the planted fault that it guards failed. The same deck converged with the collector supply 2 uV away, so the failure hung on exact values. A 1 Gohm resistor now gives the source a DC path, and the deck converges with no singular-matrix warning.

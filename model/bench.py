@@ -160,6 +160,10 @@ Rfeed bb b {feed}
 Cdrive b drive 10p
 Vdrive drive source dc 0
 Idrive 0 source dc 0 sin(0 {{amp}} 60e9 0)
+* DC path for the drive, which Cdrive otherwise leaves floating
+* A floating node made the operating point singular, and at ff_hot the DC
+* sweep of stage 2 then failed outright.
+Rdrive source 0 1g
 {devices}
 
 .control

@@ -13,7 +13,7 @@ RFIN ─Cin─ Lb ─┐  │ C1            │ C2            │ C3     │ ΔV
                   E1 │            │                │       └─────┬──────┘
                   Le (coupled to Lb)                        PBIAS │
                   VSS            VSS              VSS    ┌───────┴─────────┐
-   VB1 ─2k─> B1      VB23 ─2k─> B2, B3             HG ──>│ lvb_bias_dist   │
+   VB1 ─2k─> B1      VB2 ─2k─> B2, VB3 ─2k─> B3    HG ──>│ lvb_bias_dist   │
                                                          └─────────────────┘
 ```
 
@@ -23,55 +23,67 @@ The core is drawn as two explicit blocks, the RF row and the bias block, each in
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 6a258d5 with an empty HOME, on 2026-12-23, which took 41 min 35 s. That run ended with `lugvband` in SIGNOFF OPEN and with `lugvband_core` failing DRC on two spacing rules (a Metal2 notch under QR1B's strap and Via1 spacing at QR23's return). Commit e18b2ad fills the notch and moves the vias, and `signoff run signoff/lugvband_core.toml` then passed DRC, LVS and `core_nf` in the working tree. Every row is simulated on the extracted core with the split grounds, the drawn straps, the ground network and the lumped coils around it, and the model rows come from the Python model with its parameters taken from those transistors at each corner. "Worst" is the worst value over the five corners, or over 30 mismatch seeds at tt where the row says so.
+Every figure below comes from one `.ci/run` on a clean clone of commit 31ad993 with an empty HOME, on 2026-12-23, which took about 28 minutes. In that run `lugvband_core` ended with SIGNOFF PASS and `lugvband` with SIGNOFF FAIL, because the model bench stopped at ff_hot on a singular operating point in its stage 2 drive deck, so `model_s21` and the planted fault that it guards had no figure there. The commit after it gives the drive source a DC path, and the model bench at ff_hot then gave 0.30 dB for `model_s21` and -30.60 dBm for the model's input P1dB (`signoff sim` of the model bench at ff_hot, extracted, in the working tree of that commit). The model rows at ff_hot are quoted from that run. Every row is simulated on the extracted core with the split grounds, the drawn straps, the ground network and the lumped coils around it, and the model rows come from the Python model with its parameters taken from those transistors at each corner. "Worst" is the worst value over the five corners, or over 30 mismatch seeds where the row says so.
 
 | Row | Limit | Worst | Margin | Corner | State |
 |---|---|---|---|---|---|
-| High-gain S21 at 60 GHz | at least 12 dB | 18.39 dB | 6.39 dB | ss_hot | met |
-| High-gain NF at 60 GHz | at most 6.5 dB | 5.67 dB | 0.83 dB | ss_hot | met |
-| S11, 57 to 64 GHz, both modes | at most -8 dB | -11.05 dB | 3.05 dB | ff_cold, HG | met |
-| Low-power S21 at 60 GHz | at least 6 dB | 8.25 dB | 2.25 dB | ss_hot | met |
+| High-gain S21 at 60 GHz | at least 12 dB | 18.45 dB | 6.45 dB | ss_hot | met |
+| High-gain NF at 60 GHz | at most 6.5 dB | 5.68 dB | 0.82 dB | ss_hot | met |
+| S11, 57 to 64 GHz, both modes | at most -8 dB | -11.00 dB | 3.00 dB | ff_cold, HG | met |
+| Low-power S21 at 60 GHz | at least 6 dB | 8.30 dB | 2.30 dB | ss_hot | met |
 | Stability factor mu, 1 to 120 GHz, both modes | above 1 | 1.095 | 0.095 | ss_hot | met |
 | Start-up (PTAT ratio) | 0.9 to 1.1 | 1.032 | 0.068 | ff_hot | met |
 | Start-up at 1.14 V and -20 C | 0.9 to 1.1 | 1.008 | 0.092 | ff_cold | met |
-| High-gain supply current | at most 10 mA | 7.50 mA | 2.50 mA | tt | met |
-| Low-power supply current | at most 3.5 mA | 2.71 mA | 0.79 mA | tt | met |
-| Whole circuit, 60 GHz tone, tt | at least 12 dB | 24.41 dB | 12.41 dB | tt | met |
-| Whole circuit, 60 GHz tone | at least 12 dB | 18.35 dB | 6.35 dB | ss_hot | met |
-| High-gain S21 over mismatch | at least 12 dB | 23.08 dB | 11.08 dB | tt, 30 seeds | met |
+| High-gain supply current | at most 10 mA | 8.03 mA | 1.97 mA | tt | met |
+| Low-power supply current | at most 3.5 mA | 2.91 mA | 0.59 mA | tt | met |
+| Whole circuit, 60 GHz tone, tt | at least 12 dB | 24.44 dB | 12.44 dB | tt | met |
+| Whole circuit, 60 GHz tone | at least 12 dB | 18.41 dB | 6.41 dB | ss_hot | met |
+| High-gain S21 over mismatch | at least 12 dB | 23.39 dB | 11.39 dB | tt, 30 seeds | met |
 | High-gain NF over mismatch | at most 6.5 dB | 4.05 dB | 2.45 dB | tt, 30 seeds | met |
-| S11 over mismatch | at most -8 dB | -12.85 dB | 4.85 dB | tt, 30 seeds | met |
-| Start-up over mismatch | 0.9 to 1.1 | 1.055 | 0.045 | tt, 30 seeds | met |
-| Model against transistors, S21 at 60 GHz | at most 1 dB | 0.33 dB | 0.67 dB | ff_cold | met |
-| S11 stretch | at most -10 dB | -11.05 dB | 1.05 dB | ff_cold, HG | met (stretch row) |
-| Input P1dB stretch, on the model | at least -20 dBm | -30.48 dBm | -10.48 dB | ff_hot | missed (stretch row), pending |
+| S11 over mismatch | at most -8 dB | -12.50 dB | 4.50 dB | tt, 30 seeds | met |
+| Start-up over mismatch | 0.9 to 1.1 | 1.049 | 0.051 | tt, 30 seeds | met |
+| Model against transistors, S21 at 60 GHz | at most 1 dB | 0.31 dB | 0.69 dB | ff_cold | met |
+| S11 stretch | at most -10 dB | -11.00 dB | 1.00 dB | ff_cold, HG | met (stretch row) |
+| Input P1dB stretch, on the model | at least -20 dBm | -30.60 dBm | -10.60 dB | ff_hot | missed (stretch row), pending |
 
 The project adds rows of its own, taken in the same run:
 
 | Row | Limit | Worst | Margin | Corner | State |
 |---|---|---|---|---|---|
-| High-gain supply current over mismatch | at most 10 mA | 8.30 mA | 1.70 mA | tt, 30 seeds | met |
-| Low-power supply current over mismatch | at most 3.5 mA | 3.05 mA | 0.45 mA | tt, 30 seeds | met |
-| mu over mismatch, both modes | above 1 | 1.103 | 0.103 | tt, 30 seeds | met |
-| mu with every ground link doubled, both modes | above 1 | -1.146 | -2.146 | ff_cold, LP | missed, pending |
-| S11 with every ground link doubled, both modes | at most -8 dB | -11.43 dB | 3.43 dB | ff_cold, HG | met |
-| Start-up settling after VDD reaches 95 % | at most 2 us | 0.25 us | 1.75 us | ss_hot | met |
-| Q1 and Q3 current recovery after an HG edge | at most 1 us | 0.16 us | 0.84 us | ff_hot | met |
-| Lowest and highest PTAT ratio during HG toggles | 0.9 to 1.1 | 0.971 and 1.068 | 0.032 | ff_hot | met |
-| Q1's current over 100 ps HG edges, over its settled value | 0.8 to 1.2 | 0.918 and 1.091 | 0.109 | tt | met |
-| Supply current with HG open | at most 3.5 mA | 3.67 mA | -0.17 mA | ff_hot | missed, pending |
-| Input P1dB on the transistors, stretch | at least -20 dBm | -29.15 dBm | -9.15 dB | ff_hot | missed (stretch row), pending |
-| Model against transistors, input P1dB | at most 1 dB | 1.04 dB | -0.04 dB | ff_cold | missed, pending |
+| High-gain supply current over mismatch | at most 10 mA | 8.88 mA | 1.12 mA | tt, 30 seeds | met |
+| Low-power supply current over mismatch | at most 3.5 mA | 3.26 mA | 0.24 mA | tt, 30 seeds | met |
+| mu over mismatch, both modes | above 1 | 1.102 | 0.102 | tt, 30 seeds | met |
+| Low-power S21 over mismatch | at least 6 dB | 6.35 dB | 0.35 dB | ss_hot, 30 seeds | met |
+| S11 over mismatch, both modes | at most -8 dB | -9.53 dB | 1.53 dB | ff_cold, 30 seeds | met |
+| S22, 57 to 64 GHz, both modes | at most -8 dB | -2.10 dB at 57 GHz | -5.90 dB | ff_cold, LP | missed, pending |
+| S22 stretch | at most -10 dB | -2.10 dB | -7.90 dB | ff_cold, LP | missed (stretch row), pending |
+| mu with every ground link doubled, both modes | above 1 | -1.148 | -2.148 | ff_cold, LP | missed, pending |
+| S11 with every ground link doubled, both modes | at most -8 dB | -11.37 dB | 3.37 dB | ff_cold, HG | met |
+| Start-up settling after VDD reaches 95 % | at most 2 us | 0.33 us | 1.67 us | ss_hot | met |
+| Q1 and Q3 current recovery after an HG edge | at most 1 us | 0.22 us | 0.78 us | ff_hot | met |
+| Lowest and highest PTAT ratio during HG toggles | 0.9 to 1.1 | 0.970 and 1.069 | 0.031 | ff_hot | met |
+| Q1's current over 100 ps HG edges, over its settled value | 0.8 to 1.2 | 0.913 and 1.097 | 0.103 | tt | met |
+| Supply current with HG open | at most 3.5 mA | 3.95 mA | -0.45 mA | ff_hot | missed, pending |
+| Input P1dB on the transistors, stretch | at least -20 dBm | -29.18 dBm | -9.18 dB | ff_hot | missed (stretch row), pending |
+| Model against transistors, input P1dB | at most 1 dB | 2.12 dB | -1.12 dB | ss_hot | missed, pending |
 
-The doubled ground holds mu at tt in both modes and at ff_cold in high gain. At ff_cold in low power it oscillates at 44 GHz, because the cold end of stage 1's tank reaches Le's return through 28 pH, and three mends are recorded in `doc/failures.rst`. The transistors' input P1dB is -25.73 dBm at tt, -21.83 dBm at ss_cold, -29.09 dBm at ff_cold and -29.15 dBm at ff_hot. At ss_hot the `p1db` bench and the model bench's tone levels did not finish within signoff's 30 minutes, so that corner has no P1dB and `model_p1db` is open there; the model reads 0.44 dB (tt) and 1.04 dB (ff_cold) below the transistors. The two planted circuit faults are caught in the same run and the planted PTAT fault by LVS.
+The spread of the gain over the corners and mismatch, from the same run:
 
-The gain peaks at 57 to 60 GHz in high gain and at 59.5 to 64 GHz in low power over the corners (`signoff sim` of the sp bench, extracted, the same design). High-gain S21 runs from 18.4 dB (ss_hot) to 29.8 dB (ff_cold).
+| Figure | Value |
+|---|---|
+| High-gain S21 over the five corners | 18.45 dB (ss_hot) to 29.80 dB (ff_cold), a spread of 11.35 dB |
+| Low-power S21 over 30 mismatch seeds at ss_hot | 6.35 to 10.64 dB, mean 8.27 dB, sigma 0.78 dB |
+| Worst S22 in the band | -2.10 dB at 57 GHz (ff_cold, LP), and -3.14 dB at 57 GHz in high gain (ff_cold) |
+
+Stages 2 and 3 each have a reference of their own, so the low-power S21 at ss_hot over mismatch has a sigma of 0.78 dB, against 1.07 dB with the shared reference (`signoff sim` of the sp bench at ss_hot, 30 seeds, extracted, commit 0b5160e). Its worst seed (8) draws 0.544 and 0.551 mA in Q2 and Q3 against 0.649 mA. The high-gain spread comes from the HBT corner (about 4 dB at each end) and temperature, not from the resistors, and it was not narrowed (design failures, "Gain spread over the corners"). The output is matched near 60 to 64 GHz and not at 57 GHz, and the three attempts at matching it over the band are recorded in `doc/failures.rst` under "Output match over the band". The transistors' input P1dB is -25.78 dBm at tt, -21.79 dBm at ss_cold, -21.76 dBm at ss_hot, -29.09 dBm at ff_cold and -29.18 dBm at ff_hot, and three attempts toward the stretch row are recorded under "Input P1dB toward the stretch row". The model reads 0.58 dB (tt), 2.12 dB (ss_hot) and 1.05 dB (ff_cold) below the transistors. The doubled ground holds mu at tt in both modes and at ff_cold in high gain. At ff_cold in low power it oscillates at 44 GHz, because the cold end of stage 1's tank reaches Le's return through 28 pH. The planted PTAT fault is caught by LVS and the planted transformer fault by `s11`.
+
+The gain peaks at 57 to 60 GHz in high gain and at 60 to 64 GHz in low power over the corners (the sp bench in the same run).
 
 ## Layout
 
 ![Layout of lvb_core with its ground joins](doc/lvb_core_layout.png)
 
-The core is 237 um wide and 213.5 um high. The RF block (`layout/lvb_rf.tcl`) stands at the top edge, where the coil pins are, with Q1's references beside it and QR23 between Q2 and Q3. Only VSS taps the substrate: the rings around the rows are ptap and Metal1 on VSS, and the references' emitters and the bias block are on VSS too. Each stage's emitters, ground straps and filter MIM frame are its own ground net on Metal2 (G1 to G3). RFIN lands at the top edge beside E1, and its ground landing GIN is the pad beside it where Le's cold end lands, so the input pad's ground lands with Le's return. RFOUT lands at the right edge with its ground landing GOUT above it and stage 3's landing below it. Each tank MIM and loss resistor lands on a pin of its own (VC1 to VC3) and each filter MIM and resistor on its own strap (VF1 to VF3), so every strap has one landing, and the coil's cold end joins the two pins.
+The core is 276.5 um wide and 213.5 um high. The RF block (`layout/lvb_rf.tcl`) stands at the top edge, where the coil pins are, with Q1's references beside Q1, QR2 beside Q2 and QR3 between Q2 and Q3. Only VSS taps the substrate: the rings around the rows are ptap and Metal1 on VSS, and the references' emitters and the bias block are on VSS too. Each stage's emitters, ground straps and filter MIM frame are its own ground net on Metal2 (G1 to G3). RFIN lands at the top edge beside E1, and its ground landing GIN is the pad beside it where Le's cold end lands, so the input pad's ground lands with Le's return. RFOUT lands at the right edge with its ground landing GOUT above it and stage 3's landing below it. Each tank MIM and loss resistor lands on a pin of its own (VC1 to VC3) and each filter MIM and resistor on its own strap (VF1 to VF3), so every strap has one landing, and the coil's cold end joins the two pins.
 
 The ground nets are joined in `lvb_joins`, a cell drawn beside the core by the same script (the core's extraction would merge them), and outside the core by planned metal. `build/layout/lvb_ip.gds` holds the core and its joins. Every bench places the ground network of `spice/lvb_ground.spice`, whose links are:
 
