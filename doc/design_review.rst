@@ -167,7 +167,7 @@ The results in this table come from the clean-clone CI run of commit fcbb184 on 
      - Low-power S21 at ss_hot over mismatch reaches 4.95 dB, and S11 at ff_cold reaches -8.57 dB.
      - serious
      - Stages 2 and 3 each have a reference unit, RR, decoupling MIM and pair of legs of their own, so the reference's area spread no longer moves both stages together (design failures, "Shared reference of stages 2 and 3"). The low-power gain was not made less sensitive to current, because the low-power supply budget over mismatch leaves no room for more current.
-     - Rows ``lp_s21_mismatch_slow`` and ``s11_mismatch_fast`` in the clean-clone CI run of commit 31ad993: low-power S21 at ss_hot over 30 seeds 6.35 dB at worst (sigma 0.78 dB), S11 at ff_cold over 30 seeds in both modes -9.53 dB at worst. Both met.
+     - Rows ``lp_s21_mismatch_slow`` and ``s11_mismatch_fast`` in the clean-clone CI run of commit 9f90aa1: low-power S21 at ss_hot over 30 seeds 6.35 dB at worst (sigma 0.78 dB), S11 at ff_cold over 30 seeds in both modes -9.53 dB at worst. Both met.
    * - D6
      - The compression model clips only at the knee and reads 5 dB above the transistors.
      - serious
@@ -179,7 +179,7 @@ The review's minor remarks were handled as follows. QR23 now stands between Q2 a
 Review of the explicit core
 ---------------------------
 
-The results in this table come from the clean-clone CI run of commit 6a258d5 on 2026-12-23, on the extracted core with the split grounds, the straps and the ground network in every bench, unless a row names another run. E3 and E5 come from the clean-clone CI run of commit 31ad993.
+The results in this table come from the clean-clone CI run of commit 6a258d5 on 2026-12-23, on the extracted core with the split grounds, the straps and the ground network in every bench, unless a row names another run. E3 and E5 come from the clean-clone CI run of commit 9f90aa1.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ The core is drawn as two explicit blocks, the RF row and the bias block, each in
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 31ad993 with an empty HOME, on 2026-12-23, which took about 28 minutes. In that run `lugvband_core` ended with SIGNOFF PASS and `lugvband` with SIGNOFF FAIL, because the model bench stopped at ff_hot on a singular operating point in its stage 2 drive deck, so `model_s21` and the planted fault that it guards had no figure there. The commit after it gives the drive source a DC path, and the model bench at ff_hot then gave 0.30 dB for `model_s21` and -30.60 dBm for the model's input P1dB (`signoff sim` of the model bench at ff_hot, extracted, in the working tree of that commit). The model rows at ff_hot are quoted from that run. Every row is simulated on the extracted core with the split grounds, the drawn straps, the ground network and the lumped coils around it, and the model rows come from the Python model with its parameters taken from those transistors at each corner. "Worst" is the worst value over the five corners, or over 30 mismatch seeds where the row says so.
+Every figure below comes from one `.ci/run` on a clean clone of commit 9f90aa1 with an empty HOME, on 2026-12-23, which took 26 minutes and passed. `lugvband_core` ended with SIGNOFF PASS and `lugvband` with SIGNOFF OPEN, in which only the pending rows fail. Every row is simulated on the extracted core with the split grounds, the drawn straps, the ground network and the lumped coils around it, and the model rows come from the Python model with its parameters taken from those transistors at each corner. "Worst" is the worst value over the five corners, or over 30 mismatch seeds where the row says so.
 
 | Row | Limit | Worst | Margin | Corner | State |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The spread of the gain over the corners and mismatch, from the same run:
 | Low-power S21 over 30 mismatch seeds at ss_hot | 6.35 to 10.64 dB, mean 8.27 dB, sigma 0.78 dB |
 | Worst S22 in the band | -2.10 dB at 57 GHz (ff_cold, LP), and -3.14 dB at 57 GHz in high gain (ff_cold) |
 
-Stages 2 and 3 each have a reference of their own, so the low-power S21 at ss_hot over mismatch has a sigma of 0.78 dB, against 1.07 dB with the shared reference (`signoff sim` of the sp bench at ss_hot, 30 seeds, extracted, commit 0b5160e). Its worst seed (8) draws 0.544 and 0.551 mA in Q2 and Q3 against 0.649 mA. The high-gain spread comes from the HBT corner (about 4 dB at each end) and temperature, not from the resistors, and it was not narrowed (design failures, "Gain spread over the corners"). The output is matched near 60 to 64 GHz and not at 57 GHz, and the three attempts at matching it over the band are recorded in `doc/failures.rst` under "Output match over the band". The transistors' input P1dB is -25.78 dBm at tt, -21.79 dBm at ss_cold, -21.76 dBm at ss_hot, -29.09 dBm at ff_cold and -29.18 dBm at ff_hot, and three attempts toward the stretch row are recorded under "Input P1dB toward the stretch row". The model reads 0.58 dB (tt), 2.12 dB (ss_hot) and 1.05 dB (ff_cold) below the transistors. The doubled ground holds mu at tt in both modes and at ff_cold in high gain. At ff_cold in low power it oscillates at 44 GHz, because the cold end of stage 1's tank reaches Le's return through 28 pH. The planted PTAT fault is caught by LVS and the planted transformer fault by `s11`.
+Stages 2 and 3 each have a reference of their own, so the low-power S21 at ss_hot over mismatch has a sigma of 0.78 dB, against 1.07 dB with the shared reference (`signoff sim` of the sp bench at ss_hot, 30 seeds, extracted, commit 0b5160e). Its worst seed (8) draws 0.544 and 0.551 mA in Q2 and Q3 against 0.649 mA. The high-gain spread comes from the HBT corner (about 4 dB at each end) and temperature, not from the resistors, and it was not narrowed (design failures, "Gain spread over the corners"). The output is matched near 60 to 64 GHz and not at 57 GHz, and the three attempts at matching it over the band are recorded in `doc/failures.rst` under "Output match over the band". The transistors' input P1dB is -25.78 dBm at tt, -21.79 dBm at ss_cold, -21.76 dBm at ss_hot, -29.09 dBm at ff_cold and -29.18 dBm at ff_hot, and three attempts toward the stretch row are recorded under "Input P1dB toward the stretch row". The model reads 0.56 dB (tt), 2.12 dB (ss_hot) and 1.04 dB (ff_cold) below the transistors. The doubled ground holds mu at tt in both modes and at ff_cold in high gain. At ff_cold in low power it oscillates at 44 GHz, because the cold end of stage 1's tank reaches Le's return through 28 pH. The planted PTAT fault is caught by LVS, the planted transformer fault by `s11` and the copied tank resistor by `model_s21`.
 
 The gain peaks at 57 to 60 GHz in high gain and at 60 to 64 GHz in low power over the corners (the sp bench in the same run).
 
