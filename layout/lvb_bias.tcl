@@ -35,6 +35,23 @@ proc bias_riser {name x via_y bus_y1 bus_y2 ma} {
     cuts $name/via2 2 3 $x1 $bus_y1 $x2 $bus_y2 $ma
 }
 
+# Drain switches of stages 2 and 3 in one row (suffix A or B)
+# Each output line runs from the switch to its VB line at LINE_X, and each
+# leg bus from BUS_LEFT over the leg array to the switch.
+proc bias_stage_switches {suffix cell switch_x line_x leg_bus bottom fingers ma bus_left y1 y2} {
+    set bus [string tolower $suffix]
+    foreach stage {2 3} {
+        set name xbias/XMS${stage}${suffix}
+        bias_switch $name $cell [dict get $switch_x $stage] $bottom [dict get $leg_bus $stage] [expr {$ma / $fingers}]
+        lassign [part $name active] left - right
+        lassign [dict get $line_x $stage] lx1 lx2
+        wire $name/output 1 $left $y1 $lx2 $y2 h $ma
+        cuts $name/output_stack 1 4 $lx1 $y1 $lx2 $y2 $ma
+        lassign [dict get $leg_bus $stage] by1 by2
+        wire xbias/d${stage}${bus}_bus 3 $bus_left $by1 $right $by2 h $ma
+    }
+}
+
 # Current of each strip of a multi-finger cell, from the owner of each finger
 proc bias_strip_currents {fingers finger_ma} {
     set strips {}
@@ -217,16 +234,7 @@ proc draw_bias_block {} {
     cuts xbias/XMS1A/output_stack 1 4 [lindex $vb1_x 0] $y1 [lindex $vb1_x 1] $y2 0.339
     wire xbias/d1a_bus 3 $ms1a_left [lindex $d1a_bus 0] [expr {$mirror_right - 2.0}] [lindex $d1a_bus 1] h 0.339
     set switch_cell [pcell pmos w 80 l 0.13 ng 20]
-    foreach stage {2 3} {
-        set name xbias/XMS${stage}A
-        bias_switch $name $switch_cell [dict get $switch_x $stage] $mirror_row [dict get $leg_bus $stage] [expr {0.282 / 20}]
-        lassign [part $name active] left - right
-        lassign [dict get $line_x $stage] lx1 lx2
-        wire $name/output 1 $left $y1 $lx2 $y2 h 0.282
-        cuts $name/output_stack 1 4 $lx1 $y1 $lx2 $y2 0.282
-        lassign [dict get $leg_bus $stage] by1 by2
-        wire xbias/d${stage}a_bus 3 [expr {$mirror_left + 2.0}] $by1 $right $by2 h 0.282
-    }
+    bias_stage_switches A $switch_cell $switch_x $line_x $leg_bus $mirror_row 20 0.282 [expr {$mirror_left + 2.0}] $y1 $y2
     lassign [part xbias/XMS2A active] ms2a_left
     lassign [part xbias/XMS3A active] - - ms3a_right
 
@@ -283,16 +291,7 @@ proc draw_bias_block {} {
     cuts xbias/XMS1B/output_stack 1 4 [lindex $vb1_x 0] $y1 [lindex $vb1_x 1] $y2 0.716
     wire xbias/d1b_bus 3 $ms1b_left [lindex $d1b_bus 0] [expr {$gain_right - 2.0}] [lindex $d1b_bus 1] h 0.716
     set switch_cell [pcell pmos w 128 l 0.13 ng 32]
-    foreach stage {2 3} {
-        set name xbias/XMS${stage}B
-        bias_switch $name $switch_cell [dict get $switch_x $stage] $gain_row [dict get $leg_bus $stage] [expr {0.458 / 32}]
-        lassign [part $name active] left - right
-        lassign [dict get $line_x $stage] lx1 lx2
-        wire $name/output 1 $left $y1 $lx2 $y2 h 0.458
-        cuts $name/output_stack 1 4 $lx1 $y1 $lx2 $y2 0.458
-        lassign [dict get $leg_bus $stage] by1 by2
-        wire xbias/d${stage}b_bus 3 [expr {$gain_left + 2.0}] $by1 $right $by2 h 0.458
-    }
+    bias_stage_switches B $switch_cell $switch_x $line_x $leg_bus $gain_row 32 0.458 [expr {$gain_left + 2.0}] $y1 $y2
     lassign [part xbias/XMS2B active] ms2b_left
     lassign [part xbias/XMS3B active] - - ms3b_right
 

@@ -79,20 +79,16 @@ def test_bench_figures(case):
     assert "ivb3_ma 0.3033 mA, branches 0.3033 mA" in err
 
 
-def test_bench_missing_unit(tmp_path):
+@pytest.mark.parametrize("line, message", [
+    ("X17 C1 B1 E1 VSS npn13g2 nx=1\n", "7 npn13G2 units on the ic1 collector, 8 expected"),
+    ("Xbias_XQR3 vb3 xbias_br3 VSS VSS npn13g2 nx=1\n", "0 npn13G2 units on the iref3 collector, 1 expected"),
+])
+def test_bench_missing_device(tmp_path, line, message):
     folder = copy_case(CASES / "currents_bench_extracted", tmp_path)
-    edit(folder / "cells.spice", "X17 C1 B1 E1 VSS npn13g2 nx=1\n", "")
+    edit(folder / "cells.spice", line, "")
     code, out, err = run("bench", folder)
     assert code != 0 and not out
-    assert "7 npn13G2 units on the ic1 collector, 8 expected" in err
-
-
-def test_bench_missing_reference(tmp_path):
-    folder = copy_case(CASES / "currents_bench_extracted", tmp_path)
-    edit(folder / "cells.spice", "Xbias_XQR3 vb3 xbias_br3 VSS VSS npn13g2 nx=1\n", "")
-    code, out, err = run("bench", folder)
-    assert code != 0 and not out
-    assert "0 npn13G2 units on the iref3 collector, 1 expected" in err
+    assert message in err
 
 
 def test_bench_stage_feed_out_of_balance(tmp_path):
