@@ -5,7 +5,9 @@
 .include ../spice/lvb_straps.spice
 .include ../spice/lvb_ground.spice
 .include ../spice/lvb_lna.spice
+.include ../spice/lvb_reference.spice
 .param gscale=1
+.param ground=0
 .param hg=1
 .param pin_dbm=-45
 .param powerup=1
@@ -27,9 +29,12 @@ Cpad IN GIN 25f
 Rload OUT GOUT 50
 
 * the LNA with the core at the top level
-xcore VDD 0 HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 GIN G1 G2 G3 GOUT lvb_core
+xcore VDD VSS HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 GIN G1 G2 G3 GOUT GT2 GT3 lvb_core
 xcoils RFIN INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 RFOUT IN OUT GIN lvb_coils gscale={gscale}
-xground GIN G1 G2 G3 GOUT 0 lvb_ground scale={gscale}
+xground GIN G1 G2 G3 GOUT GT2 GT3 VSS lvb_ground scale={gscale}
+
+* reference of the run
+xreference GIN GOUT VSS lvb_reference ground={ground}
 
 .control
 save v(OUT) v(GOUT) i(Vdd)

@@ -223,6 +223,19 @@ proc ground_join {name level x1 y1 x2 y2 dir ma} {
     lappend ::dc_records [list $name wire [layer_name $level] $box $dir $ma $::dc_source]
 }
 
+# Cuts joining two ground nets on different metals, drawn in lvb_joins
+# They join a plate to the frame under it, so the link simulated is the
+# plate's own return, recorded apart. An empty current records no DC path.
+proc join_cuts {name low high x1 y1 x2 y2 ma} {
+    set box [span $x1 $y1 $x2 $y2]
+    for {set level $low} {$level < $high} {incr level} {
+        lappend ::join_rects [list via$level $box]
+    }
+    if {$ma ne ""} {
+        lappend ::dc_records [list $name cuts $low-$high $box - $ma $::dc_source]
+    }
+}
+
 # Link of the ground plane or a coil terminal outside the core, planned and not drawn
 proc planned {name layers length width} {
     lappend ::strap_records [list $name planned $layers [format %.2f $length] [format %.2f $width] "" ""]

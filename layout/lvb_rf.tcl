@@ -98,58 +98,33 @@ proc rf_draw {} {
     rf_unit xbias/XQR1A $unit(0) $row 4 3 $reference1   ;# npn13G2 Nx 1
     rf_unit xbias/XQR1B $unit(1) $row 4 3 $reference1   ;# npn13G2 Nx 1
     foreach k {2 3 4 5 6 7 8 9} {
-        rf_unit xin/XQ1_[expr {$k - 1}] $unit($k) $row 5 5 $q1_unit   ;# npn13G2 Nx 1
+        rf_unit xin/XQ1_[expr {$k - 1}] $unit($k) $row 4 4 $q1_unit   ;# npn13G2 Nx 1
     }
     rf_ring $left1 $ring_low $right1 $ring_high
 
     # join the reference emitters to the ring on Metal2
     wire "QR1 emitters" 2 $left1 [expr {$row - 0.785}] [expr {$unit(1) + 4.6}] [expr {$row + 0.77}] h [expr {2 * $reference1}]
 
-    # ground straps beside the references and through Q1's right half
-    # Stage 1 returns through the right half from Cd1 below to the Le tap
-    # above. The left half has none, as they add to C1, B1 and E1.
-    # The three straps in Q1's right half share its return, and each is
-    # drawn for half of it, more than its share.
+    # ground straps beside the references
     foreach k {0 1} {
         set between [expr {$unit($k) + $pitch / 2.0}]
         rf_ground_strap "QR1 ground strap $k" $between $ring_low $ring_high [expr {2 * $reference1}] 1
     }
-    foreach k {6 7 8} {
-        set between [expr {$unit($k) + $pitch / 2.0}]
-        rf_ground_strap "Q1 ground strap $k" $between $ring_low $ring_high $base
-    }
 
-    # stage 1 ground band over the right half, on Metal2 and Metal3
-    # Q1's current comes back through Le onto GIN and enters G1 at its pin.
-    set g1_left [expr {$unit(6) + $pitch / 2.0 - 1.25}]
-    wire "G1 band" 2 $g1_left [expr {$row + 4.38}] $right1 $band_high h [expr {$e1_total / 2}]
-    wire "G1 band" 3 $g1_left [expr {$row + 4.38}] $right1 $band_high h [expr {$e1_total / 2}]
-    stack 2 3 [expr {$g1_left + 0.2}] [expr {$row + 4.58}] [expr {$right1 - 0.2}] [expr {$band_high - 0.2}]
-
-    # collector bus on Metal5 over the units, out to the C1 riser
-    # Its left half carries at most four units, so it is half as wide.
+    # collector bus on Metal4 over the units, out to the C1 riser
+    # Metal5 above the row is the bypass's bottom plate. The bus's left half
+    # carries at most four units, so it is half as wide.
     set channel1 [expr {$right1 + 0.6}]
     set middle [expr {($unit(5) + $unit(6)) / 2.0}]
-    wire "C1 bus left" 5 [expr {$unit(2) - 0.25}] [expr {$row + 1.55}] $middle [expr {$row + 3.3}] h [expr {4 * $q1_unit}]
-    wire "C1 bus right" 5 $middle [expr {$row + 1.55}] [expr {$channel1 + 3.0}] [expr {$row + 4.5}] h $q1_total
+    wire "C1 bus left" 4 [expr {$unit(2) - 0.25}] [expr {$row + 1.55}] $middle [expr {$row + 3.3}] h [expr {4 * $q1_unit}]
+    wire "C1 bus right" 4 $middle [expr {$row + 1.55}] [expr {$channel1 + 3.0}] [expr {$row + 4.5}] h $q1_total
 
-    # base bus on Metal5 under the units
-    rect metal5 [expr {$unit(1) + 1.85}] [expr {$row - 2.2}] [expr {$unit(9) + 0.25}] [expr {$row - 1.6}]
+    # base bus on Metal4 under the units
+    rect metal4 [expr {$unit(1) + 1.85}] [expr {$row - 2.2}] [expr {$unit(9) + 0.25}] [expr {$row - 1.6}]
 
     # emitter bar on Metal2 through the pads, taken up at the middle of Q1
-    # It hops over each ground strap on a Metal3 bridge.
     wire "E1 bar left" 2 [expr {$unit(2) - 0.925}] [expr {$row - 0.785}] $middle [expr {$row + 0.77}] h [expr {$e1_total / 2}]
-    set from $middle
-    foreach k {6 7 8} {
-        set between [expr {$unit($k) + $pitch / 2.0}]
-        set through [expr {(9 - $k) * $q1_unit}]
-        wire "E1 bar $k" 2 $from [expr {$row - 0.785}] [expr {$between - 1.5}] [expr {$row + 0.77}] h [expr {$e1_total / 2}]
-        wire "E1 bridge $k" 3 [expr {$between - 2.4}] [expr {$row - 0.785}] [expr {$between + 2.4}] [expr {$row + 0.77}] h $through
-        cuts "E1 bridge $k" 2 3 [expr {$between - 2.4}] [expr {$row - 0.785}] [expr {$between - 1.5}] [expr {$row + 0.77}] $through
-        cuts "E1 bridge $k" 2 3 [expr {$between + 1.5}] [expr {$row - 0.785}] [expr {$between + 2.4}] [expr {$row + 0.77}] $through
-        set from [expr {$between + 1.5}]
-    }
-    wire "E1 bar 9" 2 $from [expr {$row - 0.785}] [expr {$unit(9) + 0.925}] [expr {$row + 0.77}] h $q1_unit
+    wire "E1 bar right" 2 $middle [expr {$row - 0.785}] [expr {$unit(9) + 0.925}] [expr {$row + 0.77}] h [expr {$e1_total / 2}]
     # Via2 to Via4 sit inset in the pad, so the corner cuts keep their endcap enclosure
     foreach level {2 3 4 5} {
         rect [metal $level] [expr {$middle - 1.8}] [expr {$row - 1.3}] [expr {$middle + 1.8}] [expr {$row + 1.3}]
@@ -169,21 +144,45 @@ proc rf_draw {} {
     rect metal6 $rfin $lead_low [expr {$rfin + 3.0}] $top
     stack 6 7 $rfin $lead_low [expr {$rfin + 3.0}] $top
     pin RFIN 7 $rfin $pin_low [expr {$rfin + 3.0}] $top
+
     strap RFIN_DOWN 6 0 66.6 2.3 $lead_low v
 
-    # input loop ground GIN beside RFIN, where Le's cold end lands
-    set tap [expr {$rfin + 5.0}]
-    rect metal7 $tap [expr {$band_high + 0.25}] [expr {$tap + 4.0}] $top
-    pin GIN 7 $tap [expr {$band_high + 0.25}] [expr {$tap + 4.0}] $top
+    # ------------------------------------------------------------------
+    # Stage 1 bypass: Cb1 over the row, from the tank's pin to GIN
+    # The bottom plates (Metal5) are VC1 and the top plates (TopMetal1) are
+    # GIN, the pad where Le's cold end and the input pad's ground land, so
+    # the tank's return closes beside Le's. Cb1A lies over Q1's left half
+    # and Cb1B over its right half, with E1's riser between them.
+    place XCb1A [pcell cmim w 18.3 l 18.6] 33.5 52.0   ;# 18.3 x 18.6
+    place XCb1B [pcell cmim w 18.3 l 18.6] 65.0 56.8   ;# 18.3 x 18.6
+    lassign [part XCb1B top] - - apron -
 
-    # stage 1 ground pin beside GIN
-    set g1 [expr {$tap + 6.0}]
-    cuts "G1 pin" 2 7 $g1 [expr {$row + 4.75}] [expr {$g1 + 4.0}] $top $e1_total
-    pin G1 7 $g1 $pin_low [expr {$g1 + 4.0}] $top
+    # join the bottom plates under E1's riser, and take VC1 to Ct1's plate
+    rect metal5 52.0 56.2 64.8 [expr {$row - 1.6}]
+    set tank1 [expr {$channel1 + 4.5 - 0.6}]
+    rect metal5 83.0 [expr {$row + 5.3}] [expr {$tank1 + 0.3}] [expr {$row + 7.9}]
+
+    # join the top plates under E1's riser
+    lassign [part XCb1A top] - - left_plate -
+    lassign [part XCb1B top] right_plate - - -
+    rect metal6 [expr {$left_plate - 0.5}] 57.4 [expr {$right_plate + 0.5}] 63.0
+
+    # GIN pad over Cb1B beside RFIN
+    set tap [expr {$rfin + 5.0}]
+    rect metal6 $tap [expr {$row + 5.3}] [expr {$tap + 4.0}] $top
+    cuts "GIN pad" 6 7 $tap [expr {$row + 5.5}] [expr {$tap + 4.0}] [expr {$top - 1.0}] $e1_total
+    pin GIN 7 $tap [expr {$row + 5.3}] [expr {$tap + 4.0}] $top
+
+    # GIN down over the G1 mesh to Cd1's frame, where it joins G1
+    # The join is drawn beside the core, so GIN stays a net of its own. The
+    # plate keeps TopMetal1's spacing from Cd1's top plate below it.
+    rect metal6 67.0 53.8 $apron 57.6
+    wire "GIN plate" 6 67.0 53.8 $apron [expr {$top - 1.0}] v $e1_total
+    join_cuts GIN_G1 5 6 67.5 54.2 [expr {$apron - 0.4}] 55.5 $e1_total
 
     # B1 riser at Q1's left end, to the B1 pin
     set b1 [expr {$unit(1) + 1.85}]
-    stack 5 7 $b1 [expr {$row - 3.4}] [expr {$b1 + 3.0}] [expr {$row - 0.9}]
+    stack 4 7 $b1 [expr {$row - 3.4}] [expr {$b1 + 3.0}] [expr {$row - 0.9}]
     strap B1 7 $b1 [expr {$row - 3.4}] [expr {$b1 + 3.0}] $top v
     pin B1 7 $b1 $pin_low [expr {$b1 + 3.0}] $top
 
@@ -222,7 +221,7 @@ proc rf_draw {} {
     # Channel 1: C1 riser, tank, coupling capacitor to Q2 and the VC1 strap
     puts "lvb_rf: stage 1 tank"
     set c1 $channel1
-    cuts "C1 riser" 5 7 $c1 [expr {$row + 1.3}] [expr {$c1 + 3.0}] [expr {$row + 4.9}] $q1_total
+    cuts "C1 riser" 4 7 $c1 [expr {$row + 1.3}] [expr {$c1 + 3.0}] [expr {$row + 4.9}] $q1_total
     strap C1 7 $c1 [expr {$row + 1.3}] [expr {$c1 + 3.0}] $top v $q1_total
     pin C1 7 $c1 $pin_low [expr {$c1 + 3.0}] $top
 
@@ -264,7 +263,7 @@ proc rf_draw {} {
     set x [expr {$left2 + 4.55}]
     foreach k {1 2 3} {
         set unit2($k) [expr {$x + ($k - 1) * $pitch}]
-        rf_unit xg2/XQ$k $unit2($k) $row 5 5 $gain_unit   ;# npn13G2 Nx 1
+        rf_unit xg2/XQ$k $unit2($k) $row 4 4 $gain_unit   ;# npn13G2 Nx 1
     }
 
     # QR2 one pitch left of Q2 in the same ring, emitter to VSS through a
@@ -286,15 +285,20 @@ proc rf_draw {} {
     wire "G2 band" 2 $left2 [expr {$row + 4.38}] $right2 $band_high h $gain_total
 
     # B2 from Cc's bottom plate along the bases, C2 out to its riser
-    rect metal5 [expr {$c1 + 8.8}] [expr {$row - 2.2}] [expr {$unit2(3) + 0.5}] [expr {$row - 1.6}]
+    # Both drop to Metal4 under the bypass. B2 stays on Metal5 past QR2's
+    # collector feed, which is Metal4.
+    set base2_drop [expr {$left2 + 0.5}]
+    rect metal5 [expr {$c1 + 8.8}] [expr {$row - 2.2}] [expr {$base2_drop + 0.8}] [expr {$row - 1.6}]
+    stack 4 5 $base2_drop [expr {$row - 2.2}] [expr {$base2_drop + 0.8}] [expr {$row - 1.6}]
+    rect metal4 $base2_drop [expr {$row - 2.2}] [expr {$unit2(3) + 0.5}] [expr {$row - 1.6}]
     set channel2 [expr {$right2 + 0.6}]
-    wire "C2 bus" 5 [expr {$unit2(1) - 0.25}] [expr {$row + 1.55}] [expr {$channel2 + 3.0}] [expr {$row + 3.8}] h $gain_total
+    wire "C2 bus" 4 [expr {$unit2(1) - 0.25}] [expr {$row + 1.55}] [expr {$channel2 + 3.0}] [expr {$row + 3.8}] h $gain_total
 
     # ------------------------------------------------------------------
     # Channel 2: C2 riser, tank, coupling capacitor to Q3 and the VC2 strap
     puts "lvb_rf: stage 2 tank"
     set c2 $channel2
-    cuts "C2 riser" 5 7 $c2 [expr {$row + 1.3}] [expr {$c2 + 3.0}] [expr {$row + 4.3}] $gain_total
+    cuts "C2 riser" 4 7 $c2 [expr {$row + 1.3}] [expr {$c2 + 3.0}] [expr {$row + 4.3}] $gain_total
     strap C2 7 $c2 [expr {$row + 1.3}] [expr {$c2 + 3.0}] $top v $gain_total
     pin C2 7 $c2 $pin_low [expr {$c2 + 3.0}] $top
 
@@ -332,7 +336,7 @@ proc rf_draw {} {
     rf_unit xbias/XQR3 $reference $row 4 3 $reference3   ;# npn13G2 Nx 1
     foreach k {1 2 3} {
         set unit3($k) [expr {$x + $k * $pitch}]
-        rf_unit xg3/XQ$k $unit3($k) $row 5 5 $gain_unit   ;# npn13G2 Nx 1
+        rf_unit xg3/XQ$k $unit3($k) $row 4 4 $gain_unit   ;# npn13G2 Nx 1
     }
     rf_ring $left3 $ring_low $right3 $ring_high
 
@@ -346,9 +350,13 @@ proc rf_draw {} {
     }
     wire "G3 band" 2 $g3_left [expr {$row + 4.38}] $right3 $band_high h $gain_total
 
-    rect metal5 [expr {$c2 + 8.8}] [expr {$row - 2.2}] [expr {$unit3(3) + 0.5}] [expr {$row - 1.6}]
+    # B3 and C3 as in stage 2, B3 dropping past the VB3 feed
+    set base3_drop [expr {$reference + 1.65}]
+    rect metal5 [expr {$c2 + 8.8}] [expr {$row - 2.2}] [expr {$base3_drop + 0.8}] [expr {$row - 1.6}]
+    stack 4 5 $base3_drop [expr {$row - 2.2}] [expr {$base3_drop + 0.8}] [expr {$row - 1.6}]
+    rect metal4 $base3_drop [expr {$row - 2.2}] [expr {$unit3(3) + 0.5}] [expr {$row - 1.6}]
     set channel3 [expr {$right3 + 0.8}]
-    wire "C3 bus" 5 [expr {$unit3(1) - 0.25}] [expr {$row + 1.55}] [expr {$channel3 + 3.0}] [expr {$row + 3.8}] h $gain_total
+    wire "C3 bus" 4 [expr {$unit3(1) - 0.25}] [expr {$row + 1.55}] [expr {$channel3 + 3.0}] [expr {$row + 3.8}] h $gain_total
 
     # VB3 feed on Metal4 straight up between Cd2 and Cd3 to QR3's collector
     set feed3 [expr {$reference - 0.25}]
@@ -428,7 +436,7 @@ proc rf_draw {} {
     # Channel 3: C3 riser, tank, output DC block and pull-down, VC3 strap
     puts "lvb_rf: stage 3 tank and output"
     set c3 $channel3
-    cuts "C3 riser" 5 7 $c3 [expr {$row + 1.3}] [expr {$c3 + 3.0}] [expr {$row + 4.3}] $gain_total
+    cuts "C3 riser" 4 7 $c3 [expr {$row + 1.3}] [expr {$c3 + 3.0}] [expr {$row + 4.3}] $gain_total
     strap C3 7 $c3 [expr {$row + 1.3}] [expr {$c3 + 3.0}] $top v $gain_total
     pin C3 7 $c3 $pin_low [expr {$c3 + 3.0}] $top
 
@@ -583,6 +591,7 @@ proc rf_draw {} {
     foreach {name x1 y1 x2 y2 dir ma} $pieces {
         wire $name 2 $x1 $y1 $x2 $y2 $dir $ma
     }
+    pin G1 2 [expr {$field_end + 1.3}] [expr {$mesh_low + 0.5}] [expr {$field_end + 4.3}] [expr {$mesh_low + 3.0}]
     pin G2 2 [expr {$left2 + 1.0}] [expr {$mesh_low + 0.5}] [expr {$left2 + 4.0}] [expr {$mesh_low + 3.0}]
     wire "G1 under channel 1" 3 $right1 $mesh_low [expr {$left2 - 0.3}] $under_channel h $gain_total
     stack 2 3 [expr {$right1 + 0.2}] [expr {$mesh_low + 0.2}] [expr {$left2 - 0.5}] [expr {$under_channel - 0.2}]
@@ -595,7 +604,7 @@ proc rf_draw {} {
 
     # each Cd's frame down to its own stage's mesh
     set stage_span [list \
-        1 $frame_left [expr {$left2 - 0.5}] $base \
+        1 $frame_left [expr {$left2 - 0.5}] $e1_total \
         2 [expr {$cd_start(2) - 2.9}] [expr {$left3 - 0.5}] $gain_total \
         3 [expr {$g3_left + 0.2}] [expr {$frame_right - 0.2}] $gain_total]
     foreach {stage x1 x2 ma} $stage_span {
@@ -615,23 +624,51 @@ proc rf_draw {} {
     pin G3 7 [expr {$right - 3.0}] $mesh_low $right $under_channel
 
     # ------------------------------------------------------------------
+    # Bypasses of stages 2 and 3 over their rows, from the tank's pin to the plate
+    # Each top plate (TopMetal1) is a ground of its own (GT2, GT3), joined
+    # beside the core to its stage's Cd frame, and each bottom plate (Metal5)
+    # reaches Ct's plate over the riser. Each is as wide as the row allows
+    # between the base's drop to Metal4 and the riser.
+    puts "lvb_rf: stage 2 and 3 bypasses"
+    set bypass_low [expr {$row - 9.2}]
+    foreach {stage cap left width channel} [list \
+            2 XCb2 [expr {$base2_drop + 1.64}] 19.2 $c2 \
+            3 XCb3 [expr {$base3_drop + 1.64}] 20.4 $c3] {
+        place $cap [pcell cmim w $width l 18.6] $left $bypass_low   ;# 19.2 and 20.4 x 18.6
+        lassign [part $cap top] - - plate_right -
+        rect metal5 [expr {$left + $width}] [expr {$row + 5.0}] [expr {$channel + 4.3}] [expr {$row + 7.6}]
+        set frame_join [expr {$stage == 2 ? $left2 + 4.2 : $g3_left + 0.55}]
+        rect metal6 $frame_join 53.8 $plate_right 57.6
+        join_cuts GT${stage}_G$stage 5 6 [expr {$frame_join + 0.5}] 54.2 [expr {$plate_right - 0.4}] 55.5 ""
+        pin GT$stage 6 $frame_join 53.8 [expr {$frame_join + 3.0}] 55.6
+
+        # return from the plate's middle to the frame, then through the mesh
+        set mesh [expr {$stage == 2 ? $right2 - $left2 : $right3 - $g3_left}]
+        ground_return GT$stage TopMetal1 [expr {$bypass_low + 9.3 - 54.85}] [expr {$plate_right - $frame_join}]
+        ground_return GT${stage}_MESH Metal2 [expr {$row - $cd_high - 1.9}] $mesh
+    }
+
+    # ------------------------------------------------------------------
     # Ground returns through the stage meshes
-    # Stage 1 returns from Cd1's frame up through the straps in Q1's right
-    # half to its pin, the others from their Cd's frame to their emitters.
-    # Stage 3's output return runs from its landing at the right edge.
-    ground_return G1 Metal2 [expr {$top - $cd_high - 1.9}] [expr {3 * 2.5}]
+    # GIN returns from its pad down its plate to Cd1's frame, the others from
+    # their Cd's frame to their emitters. Between the stages the mesh and the
+    # frame tops under each channel carry the return to the next row, and
+    # stage 3's output return runs from its landing at the right edge. The
+    # meshes under the rows are as wide as they are long and are taken as
+    # nodes.
+    ground_return GIN_G1 TopMetal1 [expr {($row + 5.3 + $top) / 2.0 - 54.85}] [expr {$apron - 67.0}]
+    ground_return G1_CHANNEL Metal2+Metal3+Metal5 [expr {$left2 - 0.3 - $right1}] [expr {$under_channel - $mesh_low}]
+    ground_return G2_CHANNEL Metal2+Metal5 [expr {$cd_right(2) + 3.1 - $right2}] [expr {$under_channel - $mesh_low}]
     ground_return G2 Metal2 [expr {$row - $cd_high - 1.9}] [expr {$right2 - $left2}]
     ground_return G3 Metal2 [expr {$row - $cd_high - 1.9}] [expr {$right3 - $g3_left}]
     ground_return G3OUT Metal2+Metal5 [expr {$right - $right3}] [expr {$under_channel - $mesh_low}]
 
     # ------------------------------------------------------------------
     # Links outside the core, planned and not drawn
-    # Le's cold end lands on a TopMetal2 pad 3 um wide across the GIN and G1
-    # pins, and GOUT joins stage 3's landing through a TopMetal1 bar 10 um
-    # wide down the right edge, past RFOUT. Each link is the length between
-    # the centres of its landings. Each coil's cold end is a TopMetal2 bar
-    # 3 um wide across its tank pin and its filter pin.
-    planned GIN_G1 TopMetal2 [expr {$g1 + 2.0 - $tap - 2.0}] 3.0
+    # GOUT joins stage 3's landing through a TopMetal1 bar 10 um wide down
+    # the right edge, past RFOUT. Each link is the length between the
+    # centres of its landings. Each coil's cold end is a TopMetal2 bar 3 um
+    # wide across its tank pin and its filter pin.
     planned G3_GOUT TopMetal1 [expr {$row + 2.4 - ($mesh_low + $under_channel) / 2.0}] 10.0
     foreach {stage tank filter} [list 1 $vc1 $vf1 2 $vc2 $vf2 3 $vc3 $vf3] {
         planned VF${stage}_BAR TopMetal2 [expr {$filter + 2.2 - $tank - 1.0}] 3.0

@@ -49,9 +49,9 @@ V1 IN GIN dc 0 ac 1 portnum=1 z0=50
 Cpad IN GIN 25f
 V2 OUT GOUT dc 0 ac 0 portnum=2 z0=50
 
-xcore VDD 0 HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 GIN G1 G2 G3 GOUT lvb_core
+xcore VDD 0 HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 GIN G1 G2 G3 GOUT GT2 GT3 lvb_core
 xcoils RFIN INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 RFOUT IN OUT GIN lvb_coils
-xground GIN G1 G2 G3 GOUT 0 lvb_ground scale=1
+xground GIN G1 G2 G3 GOUT GT2 GT3 0 lvb_ground scale=1
 
 .control
 set num_threads=1

@@ -1,11 +1,12 @@
 * LugVband LNA core
 
 * VSS alone taps the substrate and returns the bias. GIN is the input loop's
-* ground (RFIN's landing and Le's tap), G1 to G3 the stages' own grounds and
-* GOUT the output port's landing. GIN and GOUT hold metal only, and the
-* ground network joins them all outside the core.
+* ground (RFIN's landing, Le's tap and stage 1's bypass), G1 to G3 the
+* stages' own grounds, GT2 and GT3 the plates of the bypasses of stages 2
+* and 3, and GOUT the output port's landing. The ground network joins them
+* all outside the core.
 .subckt lvb_core VDD VSS HG RFIN RFOUT INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3
-+ GIN G1 G2 G3 GOUT
++ GIN G1 G2 G3 GOUT GT2 GT3
 
 * RF stages
 xin RFIN INAC B1 E1 C1 VB1 VSS lvb_input_stage
@@ -39,6 +40,16 @@ XCt3 C3 VC3 cap_cmim w=3.1e-6 l=3.1e-6 m=1
 XRs1 C1 VC1 VSS rppd w=1e-6 l=1.28e-6 m=1 b=0
 XRs2 C2 VC2 VSS rppd w=1e-6 l=3.23e-6 m=1 b=0
 XRs3 C3 VC3 VSS rppd w=1e-6 l=3.52e-6 m=1 b=0
+
+* tank bypasses, each from the coil's cold end to its own stage's return
+* Cb1 lands on GIN beside Le's return, over Q1's two halves, so the tank
+* returns to the emitter without the ground network. About 1 pF keeps Q1's
+* input from going negative below the band with every ground link doubled.
+* Cb2 and Cb3 fill their rows.
+XCb1A GIN VC1 cap_cmim w=18.3e-6 l=18.6e-6 m=1
+XCb1B GIN VC1 cap_cmim w=18.3e-6 l=18.6e-6 m=1
+XCb2 GT2 VC2 cap_cmim w=19.2e-6 l=18.6e-6 m=1
+XCb3 GT3 VC3 cap_cmim w=20.4e-6 l=18.6e-6 m=1
 
 * supply filters
 * Each lands on its own filter strap (VF1 to VF3), which meets the tank's at

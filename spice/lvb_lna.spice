@@ -25,7 +25,7 @@ xlc3 vc3_coil c3_coil lvb_coil l={lc3}
 * input pad's ground lands on GIN and the output pad's on GOUT, and VSS is
 * the supply's ground.
 .subckt lvb_lna RFIN GIN RFOUT GOUT HG VDD VSS gscale=1
-xcore VDD VSS HG core_in core_out INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 GIN G1 G2 G3 GOUT lvb_core
+xcore VDD VSS HG core_in core_out INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 GIN G1 G2 G3 GOUT GT2 GT3 lvb_core
 xcoils core_in INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 core_out RFIN RFOUT GIN lvb_coils gscale={gscale}
-xground GIN G1 G2 G3 GOUT VSS lvb_ground scale={gscale}
+xground GIN G1 G2 G3 GOUT GT2 GT3 VSS lvb_ground scale={gscale}
 .ends lvb_lna
