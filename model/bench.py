@@ -307,7 +307,8 @@ def passives(folder, header, frequency):
         elements.append(f"V{name} n{name} 0 dc 0 ac 1\nX{name} n{name} 0 cap_cmim w={width} l={length}")
         prints.append(name)
     for name, (width, length) in lvb_model.DESIGN["resistors"].items():
-        elements.append(f"V{name} n{name} 0 dc 0 ac 1\nX{name} n{name} 0 0 rppd w={width} l={length} b=0")
+        device = lvb_model.DESIGN["resistor_devices"].get(name, "rppd")
+        elements.append(f"V{name} n{name} 0 dc 0 ac 1\nX{name} n{name} 0 0 {device} w={width} l={length} b=0")
         prints.append(name)
     lines = []
     for name in prints:

@@ -28,32 +28,48 @@ DESIGN = {
     # MIM width and length
     "capacitors": {"cin": (7.85e-6, 7.85e-6), "cc2": (8.2e-6, 8.2e-6), "cc3": (8.2e-6, 8.2e-6),
                    "ct1": (5.8e-6, 5.8e-6), "ct2": (3.1e-6, 3.1e-6), "ct3": (3.1e-6, 3.1e-6),
+                   "cb1": (18.3e-6, 18.6e-6), "cb2": (19.2e-6, 18.6e-6), "cb3": (20.4e-6, 18.6e-6),
                    "cout": (3.95e-6, 3.95e-6), "cd": (36e-6, 36e-6)},
+    # Equal capacitors in parallel, simulated once at their size
+    "parallel": {"cb1": 2},
     "resistors": {"rb1": (0.5e-6, 3.62e-6), "rb2": (0.5e-6, 3.62e-6), "rb3": (0.5e-6, 3.62e-6),
                   "rs1": (1e-6, 1.28e-6), "rs2": (1e-6, 3.23e-6), "rs3": (1e-6, 3.52e-6),
-                  "rpd": (1e-6, 3.62e-6)},
+                  "rpd": (1e-6, 3.62e-6), "rf1": (7e-6, 2.8e-6), "rf2": (5e-6, 2e-6), "rf3": (5e-6, 2e-6)},
+    # Resistors drawn as a kit device other than rppd
+    "resistor_devices": {"rf1": "rsil", "rf2": "rsil", "rf3": "rsil"},
     "pad_capacitance": 25e-15,
 }
 
 # Nets whose extracted capacitance the model places, to ground or between them
-NETS = ["RFIN", "INAC", "B1", "E1", "C1", "B2", "C2", "B3", "C3", "RFOUT"]
+NETS = ["RFIN", "INAC", "B1", "E1", "C1", "B2", "C2", "B3", "C3", "RFOUT", "VC1", "VC2", "VC3"]
 COUPLINGS = {frozenset(pair) for pair in
-             [("B1", "E1"), ("B1", "C1"), ("C1", "E1"), ("B2", "C2"), ("B3", "C3")]}
+             [("B1", "E1"), ("B1", "C1"), ("C1", "E1"), ("B2", "C2"), ("B3", "C3"),
+              ("C1", "VC1"), ("C2", "VC2"), ("C3", "VC3")]}
 
 # Straps and ground links that the model places
-# Each tank sits on its own pin (VC), and the coil's cold end reaches its
-# filter MIM through the filter strap (VF), the coil's terminal bar and the
-# stage's ground return (G). Stage 1's return leads on to GIN, where Le's cold
-# end and the input port's ground land. The output port's ground reaches
-# stage 3 through G3OUT and G3_GOUT, and stage 3's base current returns to
-# stage 2 through the join between G2 and G3, as stage 2's does to stage 1.
-# The join between VSS and G1 carries only the supply and bias currents,
-# which the cascade does not hold.
+# Each tank sits on its own pin (VC), whose bypass returns to the stage's
+# ground, straight to GIN for stage 1 and through the plate (GT) and the mesh
+# for stages 2 and 3. The coil's cold end reaches its filter MIM and supply
+# resistor through the coil's terminal bar and the filter strap (VF), which
+# for stages 2 and 3 holds the return through the mesh (G2, G3). Stage 1's
+# filter MIM returns to GIN through G1's plate (GIN_G1). GIN holds Le's cold
+# end and the input port's ground. Each stage's base current returns to the
+# previous stage's ground under the channel between them. The output port's
+# ground reaches stage 3 through G3OUT and G3_GOUT. The join between VSS and
+# G1 carries only the supply and bias currents, which the cascade does not
+# hold.
 STRAPS = ["RFIN", "RFIN_DOWN", "INAC", "B1", "E1",
-          "C1", "VC1", "VF1", "VF1_BAR", "G1", "GIN_G1", "G1_G2",
-          "C2", "VC2", "VF2", "VF2_BAR", "G2", "G2_G3",
-          "C3", "VC3", "VF3", "VF3_BAR", "G3", "RFOUT", "G3OUT", "G3_GOUT"]
+          "C1", "VC1", "VF1", "VF1_BAR", "GIN_G1", "G1_CHANNEL", "G1_G2",
+          "C2", "VC2", "VF2", "VF2_BAR", "G2", "GT2", "GT2_MESH", "G2_CHANNEL", "G2_G3",
+          "C3", "VC3", "VF3", "VF3_BAR", "G3", "GT3", "GT3_MESH",
+          "RFOUT", "G3OUT", "G3_GOUT"]
 UNPLACED = ["VSS_G1"]
+
+# Each stage's bypass links, filter straps, filter return and base return
+BYPASS_LINKS = [[], ["GT2", "GT2_MESH"], ["GT3", "GT3_MESH"]]
+FILTER_STRAPS = [["VF1_BAR", "VF1"], ["VF2_BAR", "G2", "VF2"], ["VF3_BAR", "G3", "VF3"]]
+FILTER_RETURNS = [["GIN_G1"], [], []]
+BASE_RETURNS = [[], ["GIN_G1", "G1_CHANNEL", "G1_G2"], ["G2_CHANNEL", "G2_G3"]]
 
 # Position of each stage's device in the list of sections
 STAGE_SECTIONS = (1, 4, 7)
@@ -195,6 +211,11 @@ def parameters_from_dict(data, path="parameters"):
     if unknown:
         raise ParameterError(f"{path}: straps {', '.join(unknown)} are not placed by the model")
 
+    # Reject a tank strap of zero, which the tank takes as an admittance
+    for name in ("VC1", "VC2", "VC3", "VF1", "VF2", "VF3"):
+        if strap_inductance[name] == 0:
+            raise ParameterError(f"{path}: strap {name} must be positive, as the tank takes its admittance")
+
     corner = need(data, "corner", "the file")
     temp_c = number(need(data, "temp_c", "the file"), "temp_c", positive=False)
     return Parameters(str(corner), temp_c, hbts, capacitors, resistors,
@@ -261,6 +282,26 @@ def hbt_noise_z(hbt, temp_k, omega):
     noise[:, 1, 0] += thermal * hbt.re
     noise[:, 1, 1] += thermal * hbt.re
     return noise
+
+
+def links(straps, names):
+    return sum(straps[name] for name in names)
+
+
+def driving_admittance(branches):
+    # Admittance into node 0 with the other nodes eliminated, at each frequency
+    # Each branch is its two nodes, None standing for the ground, and its admittance.
+    size = 1 + max(max(first, second or 0) for first, second, _ in branches)
+    points = len(branches[0][2])
+    nodal = np.zeros((points, size, size), dtype=complex)
+    for first, second, admittance in branches:
+        nodal[:, first, first] += admittance
+        if second is not None:
+            nodal[:, second, second] += admittance
+            nodal[:, first, second] -= admittance
+            nodal[:, second, first] -= admittance
+    inner = np.linalg.solve(nodal[:, 1:, 1:], nodal[:, 1:, :1])
+    return nodal[:, 0, 0] - (nodal[:, :1, 1:] @ inner)[:, 0, 0]
 
 
 def add_pi_capacitance(admittance, omega, base_emitter, base_collector, collector_emitter):
@@ -396,31 +437,57 @@ class Lna:
         return network(frequency, abcd, noise_z_to_abcd(abcd, noise_z), f"stage {index + 1}")
 
     def tank(self, index, frequency):
-        # Coil, and tank capacitor and loss resistor on their own pin, across it
+        # Collector tank and its cold end as one shunt at the collector
         omega = 2 * np.pi * frequency.f
         name = str(index + 1)
-        collector = "C" + name
-        straps = self.parameters.straps
-        coil = coil_impedance(DESIGN["coils"]["lc" + name], omega) + 1j * omega * straps["C" + name]
-        loaded = 1 / (1 / capacitor_impedance(self.parameters.capacitors["ct" + name], omega)
-                      + resistor_admittance(self.parameters.resistors["rs" + name], omega))
-        tank = 1 / coil + 1 / (loaded + 1j * omega * straps["VC" + name])
+        parameters = self.parameters
+        straps = parameters.straps
+        capacitors = parameters.capacitors
+        collector, pin, cold, supply = 0, 1, 2, 3
 
-        # Cold end to the filter MIM and on to the stage's ground
-        cold = straps["VF" + name] + straps[f"VF{name}_BAR"] + straps["G" + name]
-        if index == 0:
-            cold += straps["GIN_G1"]
-        supply = capacitor_impedance(self.parameters.capacitors["cd"], omega) + 1j * omega * cold
-        admittance = (1 / (1 / tank + supply)
-                      + 1j * omega * self.parameters.net_capacitance[collector])
+        # Put the tank capacitor, loss resistor and their wiring between collector and pin
+        across = (1 / capacitor_impedance(capacitors["ct" + name], omega)
+                  + resistor_admittance(parameters.resistors["rs" + name], omega)
+                  + 1j * omega * coupling(parameters, "C" + name, "VC" + name))
+        coil = coil_impedance(DESIGN["coils"]["lc" + name], omega) + 1j * omega * straps["C" + name]
+        pin_strap = 1j * omega * straps["VC" + name]
+
+        # Return the bypass from the pin to the stage's ground
+        count = DESIGN["parallel"].get("cb" + name, 1)
+        bypass = (capacitor_impedance(capacitors["cb" + name], omega) / count
+                  + 1j * omega * links(straps, BYPASS_LINKS[index]))
+        pin_wiring = 1j * omega * parameters.net_capacitance["VC" + name]
+
+        # Lead the cold end to the filter MIM and the supply resistor
+        filter_strap = 1j * omega * links(straps, FILTER_STRAPS[index])
+        filter_mim = (capacitor_impedance(capacitors["cd"], omega)
+                      + 1j * omega * links(straps, FILTER_RETURNS[index]))
+
+        # Reduce to the collector and add its wiring
+        branches = [(collector, pin, across), (collector, cold, 1 / coil), (pin, cold, 1 / pin_strap),
+                    (pin, None, 1 / bypass + pin_wiring), (cold, supply, 1 / filter_strap),
+                    (supply, None, 1 / filter_mim), (supply, None, 1 / self.supply_path(index, omega))]
+        admittance = driving_admittance(branches) + 1j * omega * parameters.net_capacitance["C" + name]
         return shunt_network(frequency, admittance, self.temp_k, "tank " + name)
 
+    def supply_path(self, index, omega):
+        # Filter resistor to VDD and on through the other two filters
+        # VDD joins the three filter resistors, and their few ohms damp the
+        # resonance of the bypass and the filter MIM below the band. The
+        # cascade takes the other two filter MIMs as grounded.
+        resistors = self.parameters.resistors
+        mim = capacitor_impedance(self.parameters.capacitors["cd"], omega)
+        others = [1 / resistor_admittance(resistors[f"rf{other + 1}"], omega) + mim
+                  for other in range(3) if other != index]
+        own = 1 / resistor_admittance(resistors[f"rf{index + 1}"], omega)
+        return own + 1 / (1 / others[0] + 1 / others[1])
+
     def coupling_network(self, index, frequency):
-        # Series capacitor into the next base and the join back to the previous
+        # Series capacitor into the next base and the return to the previous
         # stage's ground, then bias resistor and base wiring
         omega = 2 * np.pi * frequency.f
         name = str(index + 1)
-        join = self.parameters.straps["G1_G2" if index == 1 else "G2_G3"]
+        join = links(self.parameters.straps, BASE_RETURNS[index])
         series = capacitor_impedance(self.parameters.capacitors["cc" + name], omega) + 1j * omega * join
         shunt = (resistor_admittance(self.parameters.resistors["rb" + name], omega)
                  + 1j * omega * self.parameters.net_capacitance["B" + name])

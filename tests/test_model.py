@@ -38,28 +38,31 @@ def stage_network(hbt, temp_k=T0):
 
 def tt_parameters():
     # Typed in from a run of the model bench at tt on the extracted core, rounded
-    stage1 = dict(units=8, ic=2.993e-3, vce=1.177, gm=0.09886, beta=693.7, cpi=53.2e-15,
-                  cmu=14.29e-15, rb=6.446, re=3.772, tau=0.2374e-12, go=2.344e-4, ccs=5.902e-15,
-                  knee=0.1066, breakdown=2.845,
-                  drive=[x * 1e-3 for x in (0.0599, 0.7492, 1.4984, 2.2477, 2.9969, 4.4954, 5.9939, 8.9908)],
-                  current_gain=[3.627, 3.583, 3.501, 3.456, 3.45, 3.418, 3.353, 3.186])
-    stage2 = dict(units=3, ic=1.604e-3, vce=1.187, gm=0.05061, beta=633.8, cpi=24.06e-15,
-                  cmu=5.368e-15, rb=17.16, re=9.975, tau=0.2243e-12, go=6.853e-5, ccs=1.94e-15,
-                  knee=0.1235, breakdown=2.839,
-                  drive=[x * 1e-3 for x in (0.032, 0.4006, 0.8012, 1.2018, 1.6024, 2.4035, 3.2048, 4.8071)],
-                  current_gain=[4.16, 4.067, 3.908, 3.827, 3.762, 3.655, 3.516, 3.13])
+    stage1 = dict(units=8, ic=2.984e-3, vce=1.180, gm=0.09858, beta=694.2, cpi=53.11e-15,
+                  cmu=14.28e-15, rb=6.445, re=3.773, tau=0.2375e-12, go=2.346e-4, ccs=5.905e-15,
+                  knee=0.1064, breakdown=2.845,
+                  drive=[x * 1e-3 for x in (0.05964, 0.7455, 1.491, 2.236, 2.982, 4.473, 5.964, 8.945)],
+                  current_gain=[3.618, 3.576, 3.495, 3.451, 3.446, 3.417, 3.353, 3.188])
+    stage2 = dict(units=3, ic=1.610e-3, vce=1.187, gm=0.05077, beta=633.1, cpi=24.10e-15,
+                  cmu=5.368e-15, rb=17.16, re=9.974, tau=0.2241e-12, go=6.832e-5, ccs=1.937e-15,
+                  knee=0.1237, breakdown=2.839,
+                  drive=[x * 1e-3 for x in (0.03218, 0.4022, 0.8045, 1.207, 1.609, 2.414, 3.218, 4.827)],
+                  current_gain=[4.166, 4.072, 3.912, 3.83, 3.764, 3.655, 3.514, 3.124])
     capacitance = {"cin": 93.69, "cc2": 102.17, "cc3": 102.17, "ct1": 51.39, "ct2": 14.91,
-                   "ct3": 14.91, "cout": 24.04, "cd": 1949.76}
+                   "ct3": 14.91, "cb1": 513.52, "cb2": 538.7, "cb3": 572.28, "cout": 24.04, "cd": 1949.76}
     resistance = {"rb1": 1976.5, "rb2": 1976.5, "rb3": 1976.5, "rs1": 398.8, "rs2": 899.5,
-                  "rs3": 973.9, "rpd": 999.5}
-    nets = {"RFIN": 12.5, "INAC": 4.98, "B1": 9.05, "E1": 10.62, "C1": 15.95, "B2": 8.03,
-            "C2": 9.35, "B3": 8.75, "C3": 8.85, "RFOUT": 4.34}
-    couplings = {"B1-C1": 1.136, "B1-E1": 2.835, "C1-E1": 3.75, "C2-B2": 0.379, "C3-B3": 0.39}
+                  "rs3": 973.9, "rpd": 999.5, "rf1": 4.08, "rf2": 4.59, "rf3": 4.59}
+    nets = {"RFIN": 13.96, "INAC": 4.98, "B1": 15.46, "E1": 10.12, "C1": 12.94, "B2": 11.52,
+            "C2": 8.97, "B3": 11.81, "C3": 8.41, "RFOUT": 4.31, "VC1": 34.51, "VC2": 17.01, "VC3": 16.93}
+    couplings = {"B1-C1": 0.969, "B1-E1": 2.821, "C1-E1": 3.768, "C2-B2": 0.326, "C3-B3": 0.335,
+                 "C1-VC1": 11.871, "C2-VC2": 6.287, "C3-VC3": 6.398}
     straps = {"RFIN": 42.408, "RFIN_DOWN": 1.695, "INAC": 2.862, "B1": 5.648, "E1": 4.123,
-              "C1": 3.015, "VC1": 2.908, "VF1": 15.212, "VF1_BAR": 1.375, "G1": 9.925, "GIN_G1": 1.718, "G1_G2": 0.008,
+              "C1": 3.015, "VC1": 2.908, "VF1": 15.212, "VF1_BAR": 1.375,
+              "GIN_G1": 5.625, "G1_CHANNEL": 11.314, "G1_G2": 0.008,
               "C2": 3.015, "VC2": 2.908, "VF2": 15.212, "VF2_BAR": 1.375, "G2": 2.362,
-              "G2_G3": 1.239,
+              "GT2": 2.459, "GT2_MESH": 2.362, "G2_CHANNEL": 13.767, "G2_G3": 1.239,
               "C3": 3.015, "VC3": 2.908, "VF3": 15.212, "VF3_BAR": 1.375, "G3": 2.541,
+              "GT3": 2.379, "GT3_MESH": 2.541,
               "RFOUT": 1.846, "G3OUT": 14.229, "G3_GOUT": 4.077}
     return {
         "corner": "tt", "temp_c": 27.0,
@@ -239,7 +242,7 @@ def test_lna_gain_peak_in_band():
     frequency = skrf.Frequency(40, 80, 81, unit="ghz")
     gain = lna.network(frequency).s_db[:, 1, 0]
     assert 57e9 <= frequency.f[np.argmax(gain)] <= 64e9
-    assert lna.s21_db() == pytest.approx(24.2, abs=0.3)
+    assert lna.s21_db() == pytest.approx(21.4, abs=0.3)
 
 
 def test_compression_is_one_db_at_ip1db():
@@ -250,9 +253,9 @@ def test_compression_is_one_db_at_ip1db():
 
 
 def test_tt_compression_against_typed_in_run():
-    # The model bench at tt on the extracted core gave -26.17 dBm with these parameters
+    # The model bench at tt on the extracted core gave -25.03 dBm with these parameters
     lna = model.Lna(model.parameters_from_dict(tt_parameters()))
-    assert lna.ip1db_dbm() == pytest.approx(-26.17, abs=0.3)
+    assert lna.ip1db_dbm() == pytest.approx(-25.03, abs=0.3)
 
 
 @pytest.mark.parametrize("offset", [2.0, -2.0])
@@ -269,7 +272,7 @@ def test_parameter_file_round_trip(tmp_path):
     path = write_parameters(tmp_path / "parameters.json", tt_parameters())
     parameters = model.load_parameters(path)
     assert parameters.stages[0].units == 8
-    assert parameters.stages[1].gm == pytest.approx(0.05061)
+    assert parameters.stages[1].gm == pytest.approx(0.05077)
 
 
 def test_missing_parameter_file(tmp_path):
@@ -390,6 +393,30 @@ def test_bench_stops_on_garbled_compression(tmp_path):
     assert not list(tmp_path.iterdir())
 
 
+# Kit passives
+
+def test_passives_at_every_design_size(tmp_path, monkeypatch):
+    # Each capacitor and resistor of the design goes into the deck at its drawn size
+    decks = []
+
+    def fake_ngspice(folder, name, deck):
+        decks.append(deck)
+        names = list(model.DESIGN["capacitors"]) + list(model.DESIGN["resistors"])
+        return "\n".join(f"passive_{name} = -1e-3\npassive_{name}_im = -1e-2" for name in names)
+
+    monkeypatch.setattr(bench, "ngspice", fake_ngspice)
+    capacitors, resistors = bench.passives(tmp_path, "header.spice", 60e9)
+    for name, (width, length) in model.DESIGN["capacitors"].items():
+        print(f"capacitor {name}: {width * 1e6:.2f} by {length * 1e6:.2f} um")
+        assert f"X{name} n{name} 0 cap_cmim w={width} l={length}" in decks[0]
+    for name, (width, length) in model.DESIGN["resistors"].items():
+        device = model.DESIGN["resistor_devices"].get(name, "rppd")
+        assert f"X{name} n{name} 0 0 {device} w={width} l={length} b=0" in decks[0]
+    assert {"cb1", "cb2", "cb3"} <= set(capacitors)
+    assert "Xrf1 nrf1 0 0 rsil" in decks[0]
+    assert resistors["rf2"]["r"] == pytest.approx(1000.0)
+
+
 # Extracted capacitance
 
 def test_read_capacitance(tmp_path):
@@ -421,23 +448,115 @@ def test_spice_number(text, value):
 
 # Straps
 
-def test_tank_on_its_own_pin():
-    data = tt_parameters()
-    data["straps"].update(C1=12e-12, VC1=5e-12, VF1=7e-12, VF1_BAR=1e-12, G1=3e-12, GIN_G1=2e-12)
-    parameters = model.parameters_from_dict(data)
-    tank = model.Lna(parameters).tank(0, F60)
+def tank_admittance(data, index):
+    lna = model.Lna(model.parameters_from_dict(data))
+    return lna.tank(index, F60).a[0, 1, 0]
 
-    # Coil and strap across the MIM and loss resistor on their pin, then the
-    # cold end's straps and ground links in series with the filter MIM
+
+def mim(data, name):
+    entry = data["capacitors"][name]
+    return entry["r"] + 1 / (1j * OMEGA[0] * entry["c"])
+
+
+def resistor(data, name):
+    entry = data["resistors"][name]
+    return 1 / (1 / entry["r"] + 1j * OMEGA[0] * entry["c"])
+
+
+def coil(data, index):
+    inductance = model.DESIGN["coils"][f"lc{index + 1}"]
+    strap = data["straps"][f"C{index + 1}"]
+    return 2 * math.pi * 60e9 * inductance / 15 + 1j * OMEGA[0] * (inductance + strap)
+
+
+def across(data, index):
+    name = str(index + 1)
+    capacitance = data["coupling_capacitance"].get(f"C{name}-VC{name}", 0.0)
+    return 1 / mim(data, "ct" + name) + 1 / resistor(data, "rs" + name) + 1j * OMEGA[0] * capacitance
+
+
+def inductance(data, *names):
+    return 1j * OMEGA[0] * sum(data["straps"][name] for name in names)
+
+
+def without_supply_path(data):
+    for name in ("rf1", "rf2", "rf3"):
+        data["resistors"][name] = {"r": 1e30, "c": 1e-45}
+    return data
+
+
+def test_tank_without_bypass_is_the_series_form():
+    # An open bypass leaves the coil across the MIM and loss resistor on their
+    # pin, in series with the cold end's straps and the filter MIM
+    data = without_supply_path(tt_parameters())
+    data["capacitors"]["cb1"]["c"] = 1e-30
+    data["net_capacitance"]["VC1"] = 0.0
+    data["straps"].update(C1=12e-12, VC1=5e-12, VF1=7e-12, VF1_BAR=1e-12, GIN_G1=2e-12)
+    tank = 1 / coil(data, 0) + 1 / (1 / across(data, 0) + inductance(data, "VC1"))
+    filter_arm = mim(data, "cd") + inductance(data, "VF1", "VF1_BAR", "GIN_G1")
+    expected = 1 / (1 / tank + filter_arm) + 1j * OMEGA[0] * data["net_capacitance"]["C1"]
+    print(f"open bypass: tank 1 admittance {expected:.6g} S")
+    assert tank_admittance(data, 0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_tank_with_ideal_bypass():
+    # A shorted bypass grounds the pin, so the MIM and loss resistor and the
+    # coil are in parallel at the collector, the coil through the pin strap
+    # and the filter side by side
+    data = without_supply_path(tt_parameters())
+    data["capacitors"]["cb2"] = {"c": 1e6, "r": 1e-18}
+    data["straps"].update(GT2=0.0, GT2_MESH=0.0)
+    filter_arm = mim(data, "cd") + inductance(data, "VF2", "VF2_BAR", "G2")
+    cold = 1 / (1 / inductance(data, "VC2") + 1 / filter_arm)
+    expected = across(data, 1) + 1 / (coil(data, 1) + cold) + 1j * OMEGA[0] * data["net_capacitance"]["C2"]
+    print(f"ideal bypass: tank 2 admittance {expected:.6g} S")
+    assert tank_admittance(data, 1) == pytest.approx(expected, rel=1e-9)
+
+
+def test_tank_by_star_transform():
+    # The triangle of MIM and loss resistor, coil and pin strap turned into a
+    # star, then the bypass of two MIMs and the pin's wiring on one far end,
+    # and the filter strap, the filter MIM and the supply path on the other
+    data = tt_parameters()
     omega = OMEGA[0]
-    lc1 = model.DESIGN["coils"]["lc1"]
-    coil = 2 * math.pi * 60e9 * lc1 / 15 + 1j * omega * (lc1 + 12e-12)
-    ct = 0.055 + 1 / (1j * omega * 51.39e-15)
-    rs = 1 / (1 / 398.8 + 1j * omega * 0.25e-15)
-    loaded = 1 / (1 / ct + 1 / rs) + 1j * omega * 5e-12
-    cd = 0.055 + 1 / (1j * omega * 1949.76e-15) + 1j * omega * 13e-12
-    admittance = 1 / (1 / (1 / coil + 1 / loaded) + cd) + 1j * omega * 15.95e-15
-    assert tank.a[0, 1, 0] == pytest.approx(admittance, rel=1e-9)
+    pin_side = 1 / across(data, 0)
+    cold_side = coil(data, 0)
+    strap = inductance(data, "VC1")
+    total = pin_side + cold_side + strap
+    bypass = 1 / (2 / mim(data, "cb1") + 1j * omega * data["net_capacitance"]["VC1"])
+    others = [resistor(data, name) + mim(data, "cd") for name in ("rf2", "rf3")]
+    supply = resistor(data, "rf1") + 1 / (1 / others[0] + 1 / others[1])
+    filter_mim = mim(data, "cd") + inductance(data, "GIN_G1")
+    filter_arm = inductance(data, "VF1", "VF1_BAR") + 1 / (1 / filter_mim + 1 / supply)
+    pin_leg = pin_side * strap / total + bypass
+    cold_leg = cold_side * strap / total + filter_arm
+    impedance = pin_side * cold_side / total + 1 / (1 / pin_leg + 1 / cold_leg)
+    expected = 1 / impedance + 1j * omega * data["net_capacitance"]["C1"]
+    print(f"star transform: tank 1 admittance {expected:.6g} S")
+    assert tank_admittance(data, 0) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("index, names", [(1, ["GIN_G1", "G1_CHANNEL", "G1_G2"]),
+                                          (2, ["G2_CHANNEL", "G2_G3"])])
+def test_base_returns_under_the_channel(index, names):
+    data = tt_parameters()
+    lna = model.Lna(model.parameters_from_dict(data))
+    series = lna.coupling_network(index, F60).a[0, 0, 1]
+    assert series == pytest.approx(mim(data, f"cc{index + 1}") + inductance(data, *names), rel=1e-9)
+
+
+def test_placed_links_are_straps():
+    for table in (model.BYPASS_LINKS, model.FILTER_STRAPS, model.FILTER_RETURNS, model.BASE_RETURNS):
+        for names in table:
+            assert set(names) <= set(model.STRAPS)
+
+
+@pytest.mark.parametrize("name", ["VC3", "VF2"])
+def test_zero_tank_strap(tmp_path, name):
+    data = tt_parameters()
+    data["straps"][name] = 0.0
+    with pytest.raises(model.ParameterError, match=f"strap {name} must be positive"):
+        model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
 
 
 def test_strap_moves_the_gain():
@@ -447,10 +566,19 @@ def test_strap_moves_the_gain():
     assert model.Lna(model.parameters_from_dict(data)).s21_db() != pytest.approx(plain, abs=0.1)
 
 
-def test_missing_strap(tmp_path):
+@pytest.mark.parametrize("name", ["VC2", "GIN_G1", "G1_CHANNEL", "GT2", "GT2_MESH", "G2_CHANNEL",
+                                  "GT3", "GT3_MESH"])
+def test_missing_strap(tmp_path, name):
     data = tt_parameters()
-    del data["straps"]["VC2"]
-    with pytest.raises(model.ParameterError, match="'straps' has no 'VC2'"):
+    del data["straps"][name]
+    with pytest.raises(model.ParameterError, match=f"'straps' has no '{name}'"):
+        model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
+
+
+def test_old_return_strap_is_unknown(tmp_path):
+    data = tt_parameters()
+    data["straps"]["G1"] = 9.925e-12
+    with pytest.raises(model.ParameterError, match="straps G1 are not placed"):
         model.load_parameters(write_parameters(tmp_path / "parameters.json", data))
 
 
@@ -480,6 +608,17 @@ def test_read_scaled_links(tmp_path):
     ground = tmp_path / "ground.spice"
     ground.write_text("LG2_G3 G2 G3 {4.25p*scale}\n")
     assert bench.read_straps(straps, ground)["G2_G3"] == pytest.approx(4.25e-12)
+
+
+def test_read_straps_missing_ground_link(tmp_path):
+    straps = tmp_path / "straps.spice"
+    lines = [f"L{name} a{index} b{index} {index + 1}.5p" for index, name in enumerate(model.STRAPS)
+             if name not in ("GT3", "GT3_MESH")]
+    straps.write_text("\n".join(lines) + "\n")
+    ground = tmp_path / "ground.spice"
+    ground.write_text("LGT3 GT3 gt3_frame {2.379p*scale}\n")
+    with pytest.raises(bench.BenchError, match="no strap GT3_MESH"):
+        bench.read_straps(straps, ground)
 
 
 def test_read_straps_missing(tmp_path):
