@@ -507,9 +507,14 @@ def main():
         (folder / "compression.csv").write_text("\n".join(rows) + "\n")
 
         # Noise budget
+        # A section whose output resistance is negative at the impedance that
+        # drives it has no available gain, so its line says so instead.
         for name, factor, gain in lna_model.noise_budget():
-            log(f"noise budget {name}: NF {10 * math.log10(factor):.2f} dB, "
-                f"available gain {10 * math.log10(gain):.2f} dB")
+            if factor > 0 and math.isfinite(gain) and gain > 0:
+                log(f"noise budget {name}: NF {10 * math.log10(factor):.2f} dB, "
+                    f"available gain {10 * math.log10(gain):.2f} dB")
+            else:
+                log(f"noise budget {name}: no available gain, as its output resistance is not positive")
         figures = {
             "s21_db": transistor_s21,
             "model_s21_db": model_s21,
