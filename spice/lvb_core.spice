@@ -41,10 +41,10 @@ XRs1 C1 VC1 VSS rppd w=1.35e-6 l=1.28e-6 m=1 b=0
 XRs2 C2 VC2 VSS rppd w=0.74e-6 l=3.23e-6 m=1 b=0
 XRs3 C3 VC3 VSS rppd w=0.68e-6 l=3.52e-6 m=1 b=0
 
-* tank bypasses, each from the coil's cold end to its own stage's return
+* tank bypasses, each from the tank's pin to its own stage's return
 * Cb1 lands on GIN beside Le's return, over Q1's two halves, so the tank
-* returns to the emitter without the ground network. About 1 pF keeps Q1's
-* input from going negative below the band with every ground link doubled.
+* returns to the emitter without the ground network. About 1 pF holds mu
+* above 1 with every ground link tripled, where it falls to 0.8 without it.
 * Cb2 and Cb3 fill their rows.
 XCb1A GIN VC1 cap_cmim w=18.3e-6 l=18.6e-6 m=1
 XCb1B GIN VC1 cap_cmim w=18.3e-6 l=18.6e-6 m=1

@@ -48,14 +48,14 @@ def tt_parameters():
                   knee=0.1237, breakdown=2.839,
                   drive=[x * 1e-3 for x in (0.03218, 0.4022, 0.8045, 1.207, 1.609, 2.414, 3.218, 4.827)],
                   current_gain=[4.166, 4.072, 3.912, 3.83, 3.764, 3.655, 3.514, 3.124])
-    capacitance = {"cin": 93.69, "cc2": 102.17, "cc3": 102.17, "ct1": 51.39, "ct2": 14.91,
-                   "ct3": 14.91, "cb1": 513.52, "cb2": 538.7, "cb3": 572.28, "cout": 24.04, "cd": 1949.76}
-    resistance = {"rb1": 1976.5, "rb2": 1976.5, "rb3": 1976.5, "rs1": 398.8, "rs2": 899.5,
-                  "rs3": 973.9, "rpd": 999.5, "rf1": 4.08, "rf2": 4.59, "rf3": 4.59}
-    nets = {"RFIN": 13.96, "INAC": 4.98, "B1": 15.46, "E1": 10.12, "C1": 12.94, "B2": 11.52,
-            "C2": 8.97, "B3": 11.81, "C3": 8.41, "RFOUT": 4.31, "VC1": 34.51, "VC2": 17.01, "VC3": 16.93}
+    capacitance = {"cin": 93.69, "cc2": 102.17, "cc3": 102.17, "ct1": 47.94, "ct2": 5.15,
+                   "ct3": 16.86, "cb1": 513.52, "cb2": 538.7, "cb3": 572.28, "cout": 24.04, "cd": 1949.76}
+    resistance = {"rb1": 1976.5, "rb2": 1976.5, "rb3": 1976.5, "rs1": 296.2, "rs2": 1210.8,
+                  "rs3": 1424.6, "rpd": 999.5, "rf1": 4.08, "rf2": 4.59, "rf3": 4.59}
+    nets = {"RFIN": 13.96, "INAC": 4.98, "B1": 15.46, "E1": 10.12, "C1": 12.99, "B2": 11.52,
+            "C2": 8.92, "B3": 11.78, "C3": 8.39, "RFOUT": 4.32, "VC1": 34.51, "VC2": 16.95, "VC3": 16.91}
     couplings = {"B1-C1": 0.969, "B1-E1": 2.821, "C1-E1": 3.768, "C2-B2": 0.326, "C3-B3": 0.335,
-                 "C1-VC1": 11.871, "C2-VC2": 6.287, "C3-VC3": 6.398}
+                 "C1-VC1": 11.902, "C2-VC2": 6.229, "C3-VC3": 6.397}
     straps = {"RFIN": 42.408, "RFIN_DOWN": 1.695, "INAC": 2.862, "B1": 5.648, "E1": 4.123,
               "C1": 3.015, "VC1": 2.908, "VF1": 15.212, "VF1_BAR": 1.375,
               "GIN_G1": 5.625, "G1_CHANNEL": 11.314, "G1_G2": 0.008,
@@ -242,7 +242,7 @@ def test_lna_gain_peak_in_band():
     frequency = skrf.Frequency(40, 80, 81, unit="ghz")
     gain = lna.network(frequency).s_db[:, 1, 0]
     assert 57e9 <= frequency.f[np.argmax(gain)] <= 64e9
-    assert lna.s21_db() == pytest.approx(21.4, abs=0.3)
+    assert lna.s21_db() == pytest.approx(23.63, abs=0.3)
 
 
 def test_compression_is_one_db_at_ip1db():
@@ -253,9 +253,9 @@ def test_compression_is_one_db_at_ip1db():
 
 
 def test_tt_compression_against_typed_in_run():
-    # The model bench at tt on the extracted core gave -25.03 dBm with these parameters
+    # The model bench at tt on the extracted core gave -24.70 dBm with these parameters
     lna = model.Lna(model.parameters_from_dict(tt_parameters()))
-    assert lna.ip1db_dbm() == pytest.approx(-25.03, abs=0.3)
+    assert lna.ip1db_dbm() == pytest.approx(-24.70, abs=0.3)
 
 
 @pytest.mark.parametrize("offset", [2.0, -2.0])
