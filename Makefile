@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists layout layout-picture sim check signoff crossings datasheet currents clean
+.PHONY: all netlists layout layout-picture sim check signoff crossings datasheet currents ground-margin clean
 
 all: netlists
 
@@ -95,6 +95,17 @@ currents: netlists layout $(VENV)/.stamp
 	signoff sim benches/currents.toml currents --corner ff_hot --at hg=1 --samples 30 -j 3 --out build/currents
 	signoff sim benches/currents.toml currents --corner ff_hot --at hg=1 --samples 0 --out build/currents_nominal
 	$(PYTHON) scripts/currents.py table build/currents --nominal build/currents_nominal > doc/currents.rst
+
+# link scale at which mu first falls to 1, outside CI
+# signoff sim exits 1 where a row misses at the larger scales, so the table
+# script decides, and it fails on any point that gave no value.
+MARGIN_SCALES := 1,1.5,2,3,4,5
+ground-margin: netlists layout $(VENV)/.stamp
+	-signoff sim $(CONFIG) sp --corner ff_cold --samples 0 --at hg=0,1 --at ground=0,1 \
+	  --at gscale=$(MARGIN_SCALES) -j 3 --out build/ground_margin > build/ground_margin.log 2>&1
+	$(PYTHON) scripts/ground_margin.py build/ground_margin/spec/values.csv --scales $(MARGIN_SCALES) \
+	  > build/ground_margin.rst
+	@echo "table in build/ground_margin.rst"
 
 # whole sign-off run
 signoff: netlists layout $(VENV)/.stamp

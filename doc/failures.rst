@@ -141,3 +141,36 @@ Gain spread over the corners
 
 Floating drive source in the model bench
   The model bench's drive deck feeds each lone stage device from a 60 GHz current source through a 10 pF capacitor, which left the source's node without a DC path. gmin stepping usually bridged it, but in the clean-clone CI run of commit 31ad993 the DC sweep of stage 2 at ff_hot failed at its first point, so the bench gave no figure there and ``model_s21`` and the planted fault that it guards failed. The same deck converged with the collector supply 2 uV away, so the failure hung on exact values. A 1 Gohm resistor now gives the source a DC path, and the deck converges with no singular-matrix warning.
+
+Interstage grounds taken as one node
+  The ground network joined G1 to G2 and G2 to G3 through the short bars of ``lvb_joins`` alone (0.008 and 1.24 pH), while the extraction held each stage's mesh and frame as one node. The interstage loops close through the mesh and the frame top under each channel, 21.1 um from Cd1's frame to Q2's mesh and 23.8 um from Q2's mesh to the join beside Cd3, about 11.3 and 13.8 pH as drawn. With these two pieces as ideal nodes, the benches could not see that the input stage and Q2's emitters share that ground. In scratch runs of the extracted sp deck of commit bc6c1e8 with ideal bypasses of 1 pF and a 5.5 pH GIN plate, 5 pH between G1 and G2 already took mu to 0.58 at 64 GHz at ff_cold in high gain with VSS on a supply pad and every link doubled, and 10 pH took it to 0.00. The two pieces are now links of the ground network (``G1_CHANNEL`` and ``G2_CHANNEL``), and the rows hold with them.
+
+Stage 1's bypass over one half of Q1
+  A bypass MIM from VC1 to GIN fits over Q1's right half with about 0.53 pF. In scratch runs of the extracted sp deck of commit bc6c1e8 with an ideal MIM and a 5.5 pH GIN plate, 0.53 pF left mu at -0.45 near 46 GHz at ff_cold in high gain with VSS on a supply pad, and 0.65 pF at -0.14, while 0.8 pF and more held every case at tt and ff_cold up to every link tripled. Cb1 is therefore drawn as two MIMs of 18.3 by 18.6 um (1.03 pF) over both halves of Q1, their bottom plates joined under E1's riser on Metal5 and their top plates on TopMetal1.
+
+Collector and base buses under the bypass plates
+  The bypass MIMs lie over the rows, so the collector and base buses moved from Metal5 to Metal4 under their bottom plates. The extraction then holds 11.9, 6.3 and 6.4 fF between each collector and its tank pin (1.2 fF before), and 6.5 fF between B1 and VC1. The first drawn core (commit 86e7aad) read an NF of 6.40 dB at ss_hot and a low-power S21 of 5.02 dB there (``signoff sim`` of the sp and noise benches, extracted), against 5.68 and 8.30 dB before. Scratch runs of the same decks with these couplings set to zero and the bypasses removed gave 5.61 dB NF, so the coupling across each tank was the cause. Since it lies across the tank as Ct does, the tanks were re-centred with it (below).
+
+Gain of the bypassed tanks
+  Before the bypasses, each tank's cold end reached its filter MIM through about 19 pH of strap and return, which added to the coil in the tank at 60 GHz and raised its impedance. The bypasses take that inductance out, so the tanks of stages 2 and 3 resonated above the band and lost gain. A search over the coils, the tank MIMs and the loss resistors on scratch decks of the extracted core of commit 86e7aad, weighing the low-power S21 and the NF at ss_hot, the worst S11 and the gain peaks, settled on Lb 112, Le 10, Lc1 64, Lc2 100 and Lc3 94 pH, Ct1 5.6, Ct2 1.8 and Ct3 3.3 um, and Rs1 296, Rs2 1211 and Rs3 1425 ohm. The low-power S21 at ss_hot ends at 7.2 dB against 8.3 dB before, and the NF at ss_hot at 5.97 dB against 5.68 dB.
+
+TopMetal1 of a small tank MIM
+  At 1.8 um the PCell's top plate of Ct2 is narrower than TopMetal1's minimum of 1.64 um once its lead joins it, and DRC reported TM1.a. Its lead now covers the whole MIM, and the leads of Ct1 and Ct3 reach their top plates at the PCell's own inset, which varies with the MIM's size.
+
+Noise budget of a section with no available gain
+  With the bypasses, stage 3's device alone has a negative output resistance at ff_cold at the impedance that drives it, so its available gain in the model's noise budget is infinite and the model bench stopped on the logarithm of its noise factor, with no figure at ff_cold (``signoff sim`` of the model bench, extracted, commit 0700321 before this fix). The budget is a log, so such a section now prints that it has no available gain.
+
+Output match over the band, second round
+  With the bypasses in place the worst S22 in the band is -2.80 dB at 57 GHz at ff_cold in low power, and the low-power S21 at ss_hot is 7.2 dB. Three more attempts were made on scratch decks of the extracted sp bench of commit 4c8b51b, each over the five corners in both modes, with the gain peaks held in 57 to 64 GHz. Q3's extra current in the second and third was a current of 100 uA into its reference node, about 45 % more in Q3, a stand-in for a larger low-power leg.
+
+  ========================================================================  ==========  ===========  ===========  ==========
+  Attempt                                                                   Worst S22   LP S21       HG S21       Worst S11
+                                                                                        (ss_hot)     (ss_hot)
+  ========================================================================  ==========  ===========  ===========  ==========
+  As drawn                                                                  -2.80 dB    7.22 dB      17.68 dB     -10.04 dB
+  Resistive shunt (Rpd 0.3 um) with Cout, Ct3, Rs3, Lc3 and Lc2 retuned     -6.07 dB    6.33 dB      16.54 dB     -8.74 dB
+  The same with Q3's low-power current raised (Rpd 0.2 um)                  -7.53 dB    6.39 dB      14.92 dB     -8.78 dB
+  Resistive feedback from C3 to B3 (600 ohm and 100 fF), with both          -7.18 dB    2.56 dB      11.39 dB     -11.29 dB
+  ========================================================================  ==========  ===========  ===========  ==========
+
+  The first searched Rpd, Cout, Ct3, the width of Rs3, Lc3 and Lc2 with the low-power S21 held at 6.2 dB or more. The second added the current and searched again, and reached -7.53 dB only at the shortest Rpd tried, with the high-gain S21 at ss_hot down by 2.8 dB and about 0.3 mA more in low power, which the low-power current over mismatch (3.26 mA against 3.5 mA) does not allow unless the same current leaves stage 1 or 2. With 2 kohm of feedback, where the low-power S21 stays above 6 dB, S22 reached only -6.37 dB. As before, Q3's output conductance, about its fT times Cmu, moves with the mode and the HBT corner, and a resistive part large enough to set the output's real part over the band takes more low-power gain than the budget holds. The output is left as drawn, and ``s22`` stays pending.

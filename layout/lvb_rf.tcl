@@ -98,7 +98,7 @@ proc rf_draw {} {
     rf_unit xbias/XQR1A $unit(0) $row 4 3 $reference1   ;# npn13G2 Nx 1
     rf_unit xbias/XQR1B $unit(1) $row 4 3 $reference1   ;# npn13G2 Nx 1
     foreach k {2 3 4 5 6 7 8 9} {
-        rf_unit xin/XQ1_[expr {$k - 1}] $unit($k) $row 4 4 $q1_unit   ;# npn13G2 Nx 1
+        rf_unit xin/XQ1_[expr {$k - 1}] $unit($k) $row 3 4 $q1_unit   ;# npn13G2 Nx 1
     }
     rf_ring $left1 $ring_low $right1 $ring_high
 
@@ -111,13 +111,14 @@ proc rf_draw {} {
         rf_ground_strap "QR1 ground strap $k" $between $ring_low $ring_high [expr {2 * $reference1}] 1
     }
 
-    # collector bus on Metal4 over the units, out to the C1 riser
-    # Metal5 above the row is the bypass's bottom plate. The bus's left half
-    # carries at most four units, so it is half as wide.
+    # collector bus on Metal3 over the units, out to the C1 riser
+    # Metal5 above the row is the bypass's bottom plate, so the bus keeps two
+    # levels from it, since its coupling lies across the tank. The bus's left
+    # half carries at most four units, so it is half as wide.
     set channel1 [expr {$right1 + 0.6}]
     set middle [expr {($unit(5) + $unit(6)) / 2.0}]
-    wire "C1 bus left" 4 [expr {$unit(2) - 0.25}] [expr {$row + 1.55}] $middle [expr {$row + 3.3}] h [expr {4 * $q1_unit}]
-    wire "C1 bus right" 4 $middle [expr {$row + 1.55}] [expr {$channel1 + 3.0}] [expr {$row + 4.5}] h $q1_total
+    wire "C1 bus left" 3 [expr {$unit(2) - 0.25}] [expr {$row + 1.55}] $middle [expr {$row + 3.3}] h [expr {4 * $q1_unit}]
+    wire "C1 bus right" 3 $middle [expr {$row + 1.55}] [expr {$channel1 + 3.0}] [expr {$row + 4.5}] h $q1_total
 
     # base bus on Metal4 under the units
     rect metal4 [expr {$unit(1) + 1.85}] [expr {$row - 2.2}] [expr {$unit(9) + 0.25}] [expr {$row - 1.6}]
@@ -221,7 +222,7 @@ proc rf_draw {} {
     # Channel 1: C1 riser, tank, coupling capacitor to Q2 and the VC1 strap
     puts "lvb_rf: stage 1 tank"
     set c1 $channel1
-    cuts "C1 riser" 4 7 $c1 [expr {$row + 1.3}] [expr {$c1 + 3.0}] [expr {$row + 4.9}] $q1_total
+    cuts "C1 riser" 3 7 $c1 [expr {$row + 1.3}] [expr {$c1 + 3.0}] [expr {$row + 4.9}] $q1_total
     strap C1 7 $c1 [expr {$row + 1.3}] [expr {$c1 + 3.0}] $top v $q1_total
     pin C1 7 $c1 $pin_low [expr {$c1 + 3.0}] $top
 
@@ -264,7 +265,7 @@ proc rf_draw {} {
     set x [expr {$left2 + 4.55}]
     foreach k {1 2 3} {
         set unit2($k) [expr {$x + ($k - 1) * $pitch}]
-        rf_unit xg2/XQ$k $unit2($k) $row 4 4 $gain_unit   ;# npn13G2 Nx 1
+        rf_unit xg2/XQ$k $unit2($k) $row 3 4 $gain_unit   ;# npn13G2 Nx 1
     }
 
     # QR2 one pitch left of Q2 in the same ring, emitter to VSS through a
@@ -286,20 +287,20 @@ proc rf_draw {} {
     wire "G2 band" 2 $left2 [expr {$row + 4.38}] $right2 $band_high h $gain_total
 
     # B2 from Cc's bottom plate along the bases, C2 out to its riser
-    # Both drop to Metal4 under the bypass. B2 stays on Metal5 past QR2's
-    # collector feed, which is Metal4.
+    # B2 drops to Metal4 and C2 runs on Metal3 under the bypass. B2 stays on
+    # Metal5 past QR2's collector feed, which is Metal4.
     set base2_drop [expr {$left2 + 0.5}]
     rect metal5 [expr {$c1 + 8.8}] [expr {$row - 2.2}] [expr {$base2_drop + 0.8}] [expr {$row - 1.6}]
     stack 4 5 $base2_drop [expr {$row - 2.2}] [expr {$base2_drop + 0.8}] [expr {$row - 1.6}]
     rect metal4 $base2_drop [expr {$row - 2.2}] [expr {$unit2(3) + 0.5}] [expr {$row - 1.6}]
     set channel2 [expr {$right2 + 0.6}]
-    wire "C2 bus" 4 [expr {$unit2(1) - 0.25}] [expr {$row + 1.55}] [expr {$channel2 + 3.0}] [expr {$row + 3.8}] h $gain_total
+    wire "C2 bus" 3 [expr {$unit2(1) - 0.25}] [expr {$row + 1.55}] [expr {$channel2 + 3.0}] [expr {$row + 3.8}] h $gain_total
 
     # ------------------------------------------------------------------
     # Channel 2: C2 riser, tank, coupling capacitor to Q3 and the VC2 strap
     puts "lvb_rf: stage 2 tank"
     set c2 $channel2
-    cuts "C2 riser" 4 7 $c2 [expr {$row + 1.3}] [expr {$c2 + 3.0}] [expr {$row + 4.3}] $gain_total
+    cuts "C2 riser" 3 7 $c2 [expr {$row + 1.3}] [expr {$c2 + 3.0}] [expr {$row + 4.3}] $gain_total
     strap C2 7 $c2 [expr {$row + 1.3}] [expr {$c2 + 3.0}] $top v $gain_total
     pin C2 7 $c2 $pin_low [expr {$c2 + 3.0}] $top
 
@@ -338,7 +339,7 @@ proc rf_draw {} {
     rf_unit xbias/XQR3 $reference $row 4 3 $reference3   ;# npn13G2 Nx 1
     foreach k {1 2 3} {
         set unit3($k) [expr {$x + $k * $pitch}]
-        rf_unit xg3/XQ$k $unit3($k) $row 4 4 $gain_unit   ;# npn13G2 Nx 1
+        rf_unit xg3/XQ$k $unit3($k) $row 3 4 $gain_unit   ;# npn13G2 Nx 1
     }
     rf_ring $left3 $ring_low $right3 $ring_high
 
@@ -358,7 +359,7 @@ proc rf_draw {} {
     stack 4 5 $base3_drop [expr {$row - 2.2}] [expr {$base3_drop + 0.8}] [expr {$row - 1.6}]
     rect metal4 $base3_drop [expr {$row - 2.2}] [expr {$unit3(3) + 0.5}] [expr {$row - 1.6}]
     set channel3 [expr {$right3 + 0.8}]
-    wire "C3 bus" 4 [expr {$unit3(1) - 0.25}] [expr {$row + 1.55}] [expr {$channel3 + 3.0}] [expr {$row + 3.8}] h $gain_total
+    wire "C3 bus" 3 [expr {$unit3(1) - 0.25}] [expr {$row + 1.55}] [expr {$channel3 + 3.0}] [expr {$row + 3.8}] h $gain_total
 
     # VB3 feed on Metal4 straight up between Cd2 and Cd3 to QR3's collector
     set feed3 [expr {$reference - 0.25}]
@@ -438,7 +439,7 @@ proc rf_draw {} {
     # Channel 3: C3 riser, tank, output DC block and pull-down, VC3 strap
     puts "lvb_rf: stage 3 tank and output"
     set c3 $channel3
-    cuts "C3 riser" 4 7 $c3 [expr {$row + 1.3}] [expr {$c3 + 3.0}] [expr {$row + 4.3}] $gain_total
+    cuts "C3 riser" 3 7 $c3 [expr {$row + 1.3}] [expr {$c3 + 3.0}] [expr {$row + 4.3}] $gain_total
     strap C3 7 $c3 [expr {$row + 1.3}] [expr {$c3 + 3.0}] $top v $gain_total
     pin C3 7 $c3 $pin_low [expr {$c3 + 3.0}] $top
 
