@@ -45,13 +45,18 @@ build/layout/lvb_core.gds: $(LAYOUT_SOURCES) layout/check_layout.py $(VENV)/.sta
 layout-picture: build/layout/lvb_core.gds
 	klayout -zz -r layout/snapshot.py -rd gds=build/layout/lvb_ip.gds -rd png=doc/lvb_core_layout.png -rd width=1400
 
-# main figures at the typical corner
+# every bench at the typical corner, in one run over the cores
+# signoff sim exits 1 on pending misses too, so first_look.py takes its status
+# and fails only on misses off the pending list and on runs that failed.
+SIM_BENCHES = $(shell awk '/^\[/ { bench = ($$0 == "[[bench]]") } bench && /^name = / { gsub(/"/, "", $$3); print $$3 }' $(CONFIG))
+CORES := $(shell nproc)
+SIM_CORES ?= $(CORES)
+SIM_JOBS = $(shell if [ "$(SIM_CORES)" -ge 1 ] && [ "$(SIM_CORES)" -lt $(CORES) ] 2>/dev/null; then echo $(SIM_CORES); else echo $(CORES); fi)
 sim: netlists layout $(VENV)/.stamp
-	signoff sim $(CONFIG) sp --corner tt
-	signoff sim $(CONFIG) noise --corner tt
-	signoff sim $(CONFIG) startup --corner tt
-	signoff sim $(CONFIG) tran --corner tt
-	signoff sim $(CONFIG) model --corner tt
+	@echo "sim: $(SIM_BENCHES) at tt on $(SIM_JOBS) cores into build/sim, figures at the end"
+	@signoff sim $(CONFIG) $(SIM_BENCHES) --corner tt --samples 0 -j $(SIM_JOBS) --out build/sim > build/sim.log 2>&1; \
+	  $(PYTHON) scripts/first_look.py build/sim.log build/sim/spec/table.md --signoff-exit $$? \
+	    --config $(CONFIG) --pending signoff/pending
 
 # measurement and layout tests
 check: netlists layout $(VENV)/.stamp
