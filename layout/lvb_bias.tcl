@@ -169,8 +169,11 @@ proc draw_bias_block {} {
 
     # currents at ff_hot in high gain, mA
     # Each stage's legs take the recorded currents of the shared legs that
-    # they replace.
-    set mirror_ma [expr {0.339 + 2 * 0.282 + 2 * 0.0288}]
+    # they replace. The always-on legs keep the recorded current of a finger
+    # and scale with their finger counts (20 for stage 1, 22 for 2 and 3).
+    set leg1_ma [expr {0.339 * 20 / 24.0}]
+    set leg_ma [expr {0.282 * 22 / 20.0}]
+    set mirror_ma [expr {$leg1_ma + 2 * $leg_ma + 2 * 0.0288}]
     set gain_ma [expr {0.716 + 2 * 0.458}]
     set supply_ma 2.61
     set ptat_ma 0.0288
@@ -204,12 +207,14 @@ proc draw_bias_block {} {
     # -----------------------------------------------------------------------
     puts "lvb_bias.tcl: mirror row"
 
-    # XMP1, XMP2 (w=8 l=2 ng=2), XML1A (w=96 l=2 ng=24), XML2A and XML3A
-    # (w=80 l=2 ng=20 each) share the 4 um by 2 um finger. Each leg's drain
+    # XMP1, XMP2 (w=8 l=2 ng=2), XML1A (w=80 l=2 ng=20), XML2A and XML3A
+    # (w=88 l=2 ng=22 each) share the 4 um by 2 um finger. Each leg's drain
     # strips are mirrored about the centre, and the mirror pair holds the two
-    # middle ones.
-    set side {ML1A ML2A ML3A ML1A ML2A ML3A ML1A ML2A ML3A ML1A ML2A ML3A ML1A ML2A ML3A ML1A}
-    set owners [concat dummy $side MP1 MP2 [lreverse $side] dummy]
+    # middle ones. XML2A and XML3A have 11 strips each, so each takes the
+    # odd one on its own side.
+    set side {ML1A ML2A ML3A ML1A ML2A ML3A ML1A ML2A ML3A ML1A ML2A ML3A ML1A ML2A ML3A ML2A}
+    set other [lreplace [lreverse $side] 0 0 ML3A]
+    set owners [concat dummy $side MP1 MP2 $other dummy]
     set top [expr {$mirror_row + 4.0}]
     set d1a_bus [list [expr {$top + 3.4}] [expr {$top + 4.0}]]
     set leg_bus [dict create \
@@ -225,16 +230,16 @@ proc draw_bias_block {} {
     wire mirror_array/vdd_bus 1 [expr {$mirror_left - 0.8}] [expr {$top + 0.8}] [lindex $vdd_low_x 1] [expr {$top + 2.4}] h $mirror_ma
     cuts mirror_array/vdd_stack 1 6 [lindex $vdd_low_x 0] [expr {$top + 0.6}] [lindex $vdd_low_x 1] [expr {$top + 2.6}] $mirror_ma
 
-    # switches XMS1A (w=96 l=0.13 ng=24), XMS2A and XMS3A (w=80 l=0.13 ng=20), gates on VSS
+    # switches XMS1A (w=80 l=0.13 ng=20), XMS2A and XMS3A (w=88 l=0.13 ng=22), gates on VSS
     set output_bus [list [expr {$top + 0.8}] [expr {$top + 2.3}]]
-    bias_switch xbias/XMS1A [pcell pmos w 96 l 0.13 ng 24] 16.5 $mirror_row $d1a_bus [expr {0.339 / 24}]
+    bias_switch xbias/XMS1A [pcell pmos w 80 l 0.13 ng 20] 16.5 $mirror_row $d1a_bus [expr {0.339 / 24}]
     lassign [part xbias/XMS1A active] ms1a_left - ms1a_right
     lassign $output_bus y1 y2
-    wire xbias/XMS1A/output 1 [lindex $vb1_x 0] $y1 $ms1a_right $y2 h 0.339
-    cuts xbias/XMS1A/output_stack 1 4 [lindex $vb1_x 0] $y1 [lindex $vb1_x 1] $y2 0.339
-    wire xbias/d1a_bus 3 $ms1a_left [lindex $d1a_bus 0] [expr {$mirror_right - 2.0}] [lindex $d1a_bus 1] h 0.339
-    set switch_cell [pcell pmos w 80 l 0.13 ng 20]
-    bias_stage_switches A $switch_cell $switch_x $line_x $leg_bus $mirror_row 20 0.282 [expr {$mirror_left + 2.0}] $y1 $y2
+    wire xbias/XMS1A/output 1 [lindex $vb1_x 0] $y1 $ms1a_right $y2 h $leg1_ma
+    cuts xbias/XMS1A/output_stack 1 4 [lindex $vb1_x 0] $y1 [lindex $vb1_x 1] $y2 $leg1_ma
+    wire xbias/d1a_bus 3 $ms1a_left [lindex $d1a_bus 0] [expr {$mirror_right - 2.0}] [lindex $d1a_bus 1] h $leg1_ma
+    set switch_cell [pcell pmos w 88 l 0.13 ng 22]
+    bias_stage_switches A $switch_cell $switch_x $line_x $leg_bus $mirror_row 22 $leg_ma [expr {$mirror_left + 2.0}] $y1 $y2
     lassign [part xbias/XMS2A active] ms2a_left
     lassign [part xbias/XMS3A active] - - ms3a_right
 
@@ -243,8 +248,8 @@ proc draw_bias_block {} {
     set y2 [expr {$mirror_row - 0.3}]
     rect metal1 [lindex $left_rail 0] $y1 [lindex [part xbias/XMS1A gate 0] 0] $y2
     stack 1 3 [lindex $left_rail 0] [expr {$y1 - 0.25}] [lindex $left_rail 1] [expr {$y2 + 0.25}]
-    rect metal1 [lindex [part xbias/XMS2A gate 19] 2] $y1 [lindex [part xbias/XMS3A gate 0] 0] $y2
-    rect metal1 [lindex [part xbias/XMS3A gate 19] 2] $y1 [lindex $right_rail 1] $y2
+    rect metal1 [lindex [part xbias/XMS2A gate 21] 2] $y1 [lindex [part xbias/XMS3A gate 0] 0] $y2
+    rect metal1 [lindex [part xbias/XMS3A gate 21] 2] $y1 [lindex $right_rail 1] $y2
     stack 1 3 [lindex $right_rail 0] [expr {$y1 - 0.25}] [lindex $right_rail 1] [expr {$y2 + 0.25}]
 
     # well ties over the switches, fed from the VDD bus

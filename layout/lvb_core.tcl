@@ -39,8 +39,8 @@ proc feed {name track half ma} {
 # VB3 takes the top track, because its rise from the bias block lies right
 # of VB2's track and its drop from the RF block right of VB2's rise.
 feed VB1 [expr {$channel + 2.0}] 1.0 1.06
-feed VB2 [expr {$channel + 4.5}] 0.8 0.74
-feed VB3 [expr {$channel + 7.0}] 0.8 0.74
+feed VB2 [expr {$channel + 4.5}] 0.8 0.77
+feed VB3 [expr {$channel + 7.0}] 0.8 0.77
 
 # join the supplies, labelled in the channel
 # The supply pads land here: VDD feeds the RF bar above and the bias
@@ -59,7 +59,7 @@ pin VSS 3 $x1 [expr {$channel + 3.0}] $x2 [expr {$channel + 5.0}]
 # each reference's return straight down to the bias block's VSS bar
 foreach stage {2 3} {
     lassign [terminal rf VSS$stage] x1 y1 x2 y2
-    wire "QR$stage return join" 3 $x1 $by1 $x2 $y2 v 0.734
+    wire "QR$stage return join" 3 $x1 $by1 $x2 $y2 v 0.762
 }
 
 # write the layout and its records

@@ -66,11 +66,13 @@ proc rf_draw {} {
     set gain_unit 1.18
     set gain_total 3.15
     set reference1 0.64
-    set reference2 0.734            ;# each as recorded for the shared QR23
-    set reference3 0.734
+    # The references and feeds of stages 2 and 3 add the 10 % that their
+    # always-on legs gained (22 fingers for 20).
+    set reference2 0.762            ;# each as recorded for the shared QR23
+    set reference3 0.762
     set vb1_feed 1.06
-    set vb2_feed 0.74
-    set vb3_feed 0.74
+    set vb2_feed 0.77
+    set vb3_feed 0.77
     set vdd_total 12.5
     set base 0.01                   ;# base currents and resistors without DC
 

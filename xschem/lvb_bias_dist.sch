@@ -11,13 +11,13 @@ C {iopin.sym} -400 -80 0 0 {name=pHG lab=HG}
 C {iopin.sym} -400 -40 0 0 {name=pVB1 lab=VB1}
 C {iopin.sym} -400 0 0 0 {name=pVB2 lab=VB2}
 C {iopin.sym} -400 40 0 0 {name=pVB3 lab=VB3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=ML1A l=2u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=ML1A l=2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=d1a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {12 always-on copies of the mirror device, 10 uA per finger} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MS1A l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 always-on copies of the mirror device, 10 uA per finger} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MS1A l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 170 0 1 {name=l7 sig_type=std_logic lab=d1a}
@@ -74,13 +74,13 @@ C {sg13g2_pr/cap_cmim.sym} 2860 600 0 0 {name=CPB model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 2860 570 0 0 {name=lpb1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2860 630 0 0 {name=lpb2 sig_type=std_logic lab=PBIAS}
 T {PBIAS held to VDD, about 1.4 pF, against the drain-switch kick through the leg Cgd} 2920 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=ML2A l=2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=ML2A l=2u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l2_1 sig_type=std_logic lab=d2a}
 C {lab_pin.sym} -20 600 0 0 {name=l2_2 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 20 570 0 1 {name=l2_3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 1 {name=l2_4 sig_type=std_logic lab=VDD}
-T {10 always-on copies of the mirror device for stage 2, 10 uA per finger} 60 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MS2A l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {11 always-on copies of the mirror device for stage 2, 10 uA per finger} 60 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MS2A l=0.13u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l2_5 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} -20 800 0 0 {name=l2_6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 770 0 1 {name=l2_7 sig_type=std_logic lab=d2a}
@@ -108,13 +108,13 @@ C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RR2 w=1e-6 l=22.5e-6 model=rppd spicep
 C {lab_pin.sym} 1400 770 0 0 {name=l2_r1 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1400 830 0 0 {name=l2_r2 sig_type=std_logic lab=br2}
 T {R_ref = 3 x Rb = 6 kohm} 1460 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=ML3A l=2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=ML3A l=2u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l3_1 sig_type=std_logic lab=d3a}
 C {lab_pin.sym} -20 1000 0 0 {name=l3_2 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 20 970 0 1 {name=l3_3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1000 0 1 {name=l3_4 sig_type=std_logic lab=VDD}
-T {10 always-on copies of the mirror device for stage 3, 10 uA per finger} 60 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MS3A l=0.13u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {11 always-on copies of the mirror device for stage 3, 10 uA per finger} 60 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MS3A l=0.13u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l3_5 sig_type=std_logic lab=VB3}
 C {lab_pin.sym} -20 1200 0 0 {name=l3_6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1170 0 1 {name=l3_7 sig_type=std_logic lab=d3a}
