@@ -233,13 +233,13 @@ proc rf_draw {} {
     rect metal6 [expr {$c1 + 0.52}] [expr {$row - 1.0}] [expr {$c1 + 3.0}] [expr {$row + 1.35}]
 
     # Ct1 beside the riser
-    place XCt1 [pcell cmim w 5.6 l 5.6] [expr {$c1 + 4.5}] [expr {$row + 2.0}]   ;# 5.6 x 5.6
+    place XCt1 [pcell cmim w 5.9 l 5.9] [expr {$c1 + 4.5}] [expr {$row + 2.0}]   ;# 5.9 x 5.9
     lassign [part XCt1 top] plate_left
     rect metal6 [expr {$c1 + 3.0}] [expr {$row + 1.55}] [expr {$plate_left + 0.4}] [expr {$row + 4.3}]
 
     # Rs1 over the riser, C1 end down onto it and VC1 end onto Ct1's bottom plate
-    place XRs1 [pcell rppd w 1.35 l 1.28 b 0] [expr {$c1 + 0.5}] [expr {$row + 5.2}]   ;# w 1.35 l 1.28
-    rf_resistor XRs1 rppd 1.35 $base
+    place XRs1 [pcell rppd w 1.65 l 1.28 b 0] [expr {$c1 + 0.5}] [expr {$row + 5.2}]   ;# w 1.65 l 1.28
+    rf_resistor XRs1 rppd 1.65 $base
     rect metal1 [expr {$c1 + 0.5}] [expr {$row + 3.6}] [expr {$c1 + 1.85}] [expr {$row + 5.07}]
     cuts "XRs1 C1" 1 5 [expr {$c1 + 0.5}] [expr {$row + 3.6}] [expr {$c1 + 1.5}] [expr {$row + 4.3}] $base
     rect metal1 [expr {$c1 + 0.5}] [expr {$row + 6.4}] [expr {$c1 + 4.4}] [expr {$row + 6.91}]
@@ -309,12 +309,12 @@ proc rf_draw {} {
     place xg3/XCc [pcell cmim w 8.2 l 8.2] [expr {$c2 + 0.2}] [expr {$row - 8.2}]   ;# 8.2 x 8.2
     rect metal6 [expr {$c2 + 0.52}] [expr {$row - 1.0}] [expr {$c2 + 3.0}] [expr {$row + 1.35}]
 
-    place XCt2 [pcell cmim w 1.8 l 1.8] [expr {$c2 + 4.5}] [expr {$row + 2.0}]   ;# 1.8 x 1.8
+    place XCt2 [pcell cmim w 2.5 l 2.5] [expr {$c2 + 4.5}] [expr {$row + 2.0}]   ;# 2.5 x 2.5
     # TopMetal1 covers the whole MIM, as its own top plate is narrower than TopMetal1's minimum
     rect metal6 [expr {$c2 + 3.0}] [expr {$row + 1.55}] [expr {$c2 + 6.3}] [expr {$row + 4.3}]
 
-    place XRs2 [pcell rppd w 0.74 l 3.23 b 0] [expr {$c2 + 1.0}] [expr {$row + 5.2}]   ;# w 0.74 l 3.23
-    rf_resistor XRs2 rppd 0.74 $base
+    place XRs2 [pcell rppd w 0.56 l 3.23 b 0] [expr {$c2 + 1.0}] [expr {$row + 5.2}]   ;# w 0.56 l 3.23
+    rf_resistor XRs2 rppd 0.56 $base
     rect metal1 [expr {$c2 + 1.0}] [expr {$row + 3.6}] [expr {$c2 + 2.0}] [expr {$row + 5.07}]
     cuts "XRs2 C2" 1 5 [expr {$c2 + 1.0}] [expr {$row + 3.6}] [expr {$c2 + 2.0}] [expr {$row + 4.3}] $base
     rect metal1 [expr {$c2 + 1.0}] [expr {$row + 8.3}] [expr {$c2 + 4.3}] [expr {$row + 8.86}]
@@ -445,11 +445,11 @@ proc rf_draw {} {
     strap C3 7 $c3 [expr {$row + 1.3}] [expr {$c3 + 3.0}] $top v $gain_total
     pin C3 7 $c3 $pin_low [expr {$c3 + 3.0}] $top
 
-    place XCt3 [pcell cmim w 3.3 l 3.3] [expr {$c3 + 4.5}] [expr {$row + 2.0}]   ;# 3.3 x 3.3
+    place XCt3 [pcell cmim w 2.9 l 2.9] [expr {$c3 + 4.5}] [expr {$row + 2.0}]   ;# 2.9 x 2.9
     rect metal6 [expr {$c3 + 3.0}] [expr {$row + 1.55}] [expr {$c3 + 5.1}] [expr {$row + 4.3}]
 
-    place XRs3 [pcell rppd w 0.68 l 3.52 b 0] [expr {$c3 + 1.0}] [expr {$row + 5.2}]   ;# w 0.68 l 3.52
-    rf_resistor XRs3 rppd 0.68 $base
+    place XRs3 [pcell rppd w 0.74 l 3.52 b 0] [expr {$c3 + 1.0}] [expr {$row + 5.2}]   ;# w 0.74 l 3.52
+    rf_resistor XRs3 rppd 0.74 $base
     rect metal1 [expr {$c3 + 1.0}] [expr {$row + 3.6}] [expr {$c3 + 2.0}] [expr {$row + 5.07}]
     cuts "XRs3 C3" 1 5 [expr {$c3 + 1.0}] [expr {$row + 3.6}] [expr {$c3 + 2.0}] [expr {$row + 4.3}] $base
     rect metal1 [expr {$c3 + 1.0}] [expr {$row + 8.6}] [expr {$c3 + 4.3}] [expr {$row + 9.15}]

@@ -21,19 +21,19 @@ F_CENTER = 60e9
 # The corner bench simulates the kit's capacitor and resistor at each of these
 # sizes, so a netlist that departs from them shows up as a model error.
 DESIGN = {
-    "coils": {"lb": 112e-12, "le": 10e-12, "k": 0.7,
-              "lc1": 64e-12, "lc2": 100e-12, "lc3": 94e-12,
+    "coils": {"lb": 118e-12, "le": 8.5e-12, "k": 0.7,
+              "lc1": 64e-12, "lc2": 100e-12, "lc3": 98e-12,
               "q": 15.0, "f_q": 60e9},
     "units": [8, 3, 3],
     # MIM width and length
     "capacitors": {"cin": (7.85e-6, 7.85e-6), "cc2": (8.2e-6, 8.2e-6), "cc3": (8.2e-6, 8.2e-6),
-                   "ct1": (5.6e-6, 5.6e-6), "ct2": (1.8e-6, 1.8e-6), "ct3": (3.3e-6, 3.3e-6),
+                   "ct1": (5.9e-6, 5.9e-6), "ct2": (2.5e-6, 2.5e-6), "ct3": (2.9e-6, 2.9e-6),
                    "cb1": (18.3e-6, 18.6e-6), "cb2": (19.2e-6, 18.6e-6), "cb3": (20.4e-6, 18.6e-6),
                    "cout": (3.95e-6, 3.95e-6), "cd": (36e-6, 36e-6)},
     # Equal capacitors in parallel, simulated once at their size
     "parallel": {"cb1": 2},
     "resistors": {"rb1": (0.5e-6, 3.62e-6), "rb2": (0.5e-6, 3.62e-6), "rb3": (0.5e-6, 3.62e-6),
-                  "rs1": (1.35e-6, 1.28e-6), "rs2": (0.74e-6, 3.23e-6), "rs3": (0.68e-6, 3.52e-6),
+                  "rs1": (1.65e-6, 1.28e-6), "rs2": (0.56e-6, 3.23e-6), "rs3": (0.74e-6, 3.52e-6),
                   "rpd": (1e-6, 3.62e-6), "rf1": (7e-6, 2.8e-6), "rf2": (5e-6, 2e-6), "rf3": (5e-6, 2e-6)},
     # Resistors drawn as a kit device other than rppd
     "resistor_devices": {"rf1": "rsil", "rf2": "rsil", "rf3": "rsil"},

@@ -28,23 +28,24 @@ XRpd RFOUT G3 VSS rppd w=1e-6 l=3.62e-6 m=1 b=0
 * collector tank capacitors
 * Fixed MIMs across the coils outweigh the next base's capacitance, so the
 * tanks and the input match move little between the modes.
-XCt1 C1 VC1 cap_cmim w=5.6e-6 l=5.6e-6 m=1
-XCt2 C2 VC2 cap_cmim w=1.8e-6 l=1.8e-6 m=1
-XCt3 C3 VC3 cap_cmim w=3.3e-6 l=3.3e-6 m=1
+XCt1 C1 VC1 cap_cmim w=5.9e-6 l=5.9e-6 m=1
+XCt2 C2 VC2 cap_cmim w=2.5e-6 l=2.5e-6 m=1
+XCt3 C3 VC3 cap_cmim w=2.9e-6 l=2.9e-6 m=1
 
 * tank loss
 * Q1 sees its collector tank through Cmu, and below the band an inductive
 * tank gives the input a negative resistance in low power. 400 ohm across
 * Lc1 keeps mu above 1 at the fast cold corners. Rs2 and Rs3 trade about
 * 3 dB of gain at every corner for mu and S22.
-XRs1 C1 VC1 VSS rppd w=1.35e-6 l=1.28e-6 m=1 b=0
-XRs2 C2 VC2 VSS rppd w=0.74e-6 l=3.23e-6 m=1 b=0
-XRs3 C3 VC3 VSS rppd w=0.68e-6 l=3.52e-6 m=1 b=0
+XRs1 C1 VC1 VSS rppd w=1.65e-6 l=1.28e-6 m=1 b=0
+XRs2 C2 VC2 VSS rppd w=0.56e-6 l=3.23e-6 m=1 b=0
+XRs3 C3 VC3 VSS rppd w=0.74e-6 l=3.52e-6 m=1 b=0
 
 * tank bypasses, each from the tank's pin to its own stage's return
 * Cb1 lands on GIN beside Le's return, over Q1's two halves, so the tank
 * returns to the emitter without the ground network. About 1 pF holds mu
-* above 1 with every ground link tripled, where it falls to 0.8 without it.
+* above 1 with VSS on a supply pad and every ground link doubled, where it
+* falls below 1 at ff_cold without it.
 * Cb2 and Cb3 fill their rows.
 XCb1A GIN VC1 cap_cmim w=18.3e-6 l=18.6e-6 m=1
 XCb1B GIN VC1 cap_cmim w=18.3e-6 l=18.6e-6 m=1

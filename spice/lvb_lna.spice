@@ -5,7 +5,7 @@
 * RFOUT to the output pad OUT, so IN and OUT are the amplifier's ports as a
 * user sees them. Le's cold end lands on GIN.
 .subckt lvb_coils RFIN INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 RFOUT IN OUT GIN
-+ lb=112p le=10p lc1=64p lc2=100p lc3=94p gscale=1
++ lb=118p le=8.5p lc1=64p lc2=100p lc3=98p gscale=1
 xstraps RFIN INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 RFOUT
 + IN inac_coil b1_coil e1_coil c1_coil c2_coil c3_coil vc1_coil vc2_coil vc3_coil OUT lvb_straps scale={gscale}
 
