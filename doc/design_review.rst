@@ -217,3 +217,30 @@ The results in this table come from the clean-clone CI run of commit 6a258d5 on 
      - Rows ``s22`` and ``s22_stretch`` at every corner in both modes, with the ``sp`` bench printing the worst S22 in the band and its frequency: -2.10 dB at 57 GHz at ff_cold in low power, pending.
 
 The review's minor remarks were handled as follows. Le's tap is now GIN's landing, a TopMetal2 pad whose link to G1's pin (1.72 pH) is in the network. The wide, short returns (G2, G3) and the joins are valued with Hoer and Love's exact formula for a rectangular bar, which holds at any aspect ratio, and every strap uses it too. RFIN still reaches only Cin, so the pad's ESD path lies outside the IP. The RFOUT pull-down now returns to stage 3's ground beside RFOUT's landing.
+
+Review of the split-ground core
+-------------------------------
+
+The split-ground core with a reference for each stage (commit bc6c1e8) was reviewed once, with scratch decks made from its sign-off run's netlists. The results in this table come from the signoff run of commit 5ef0118 on 2026-12-24, on the extracted core with the bypasses, the straps and the ground network in every bench, unless a row names another run. G3, G4 and G5 of that review concern the gain-step mode. That mode is not built, and they stay open for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covering run and result
+   * - G1
+     - Every bench held VSS at the reference, and VSS joined G1 and G2 through 0.008 pH. With the ports' grounds GIN and GOUT at the reference and VSS reaching it through an inductor, as through a supply pad, mu at ff_cold fell to 0.940 to 0.974 (100 pH to 2 nH, 46.5 GHz), because every stage reached the reference through the same links from GIN to G1 and from G3 to GOUT.
+     - serious
+     - Each tank's cold end has a bypass MIM to the return of its own stage's emitters: Cb1 (two MIMs over Q1, 1.03 pF) from VC1 to GIN, whose top plate on TopMetal1 is where Le's cold end and the input pad's ground land, and Cb2 and Cb3 (0.54 and 0.57 pF) over Q2 and Q3 to their meshes through the new core pins GT2 and GT3. The collector buses run on Metal3 and the base buses on Metal4 under the plates. The returns under each channel between the stages are links of the ground network (``G1_CHANNEL``, ``G2_CHANNEL``), no longer ideal nodes. Every bench takes both groundings through its parameter ``ground`` (``spice/lvb_reference.spice``): VSS at the reference, or GIN and GOUT at the reference with VSS through 500 pH.
+     - Rows ``mu_vss_floating`` (1.105 at worst, tt in low power) and ``mu_vss_floating_doubled`` (1.105 at worst) at tt and ff_cold in both modes: met. LVS of ``lugvband_core`` matches with the bypasses (SIGNOFF PASS). ``make ground-margin`` (the sp bench at ff_cold in both modes and groundings with the links scaled by 1 to 5, commit 5ef0118): mu holds up to twice the links, and first falls to 1 at three times (0.952 in low power with the ports' grounds at the reference).
+   * - G2
+     - With every ground link doubled, mu was -1.148 at 44 GHz at ff_cold in low power, because stage 1's tank reached Le's return through about 28 pH.
+     - serious
+     - Cb1 closes stage 1's tank on GIN beside Le's return. Its size came from the sp bench at ff_cold with the links doubled in both groundings: 0.53 and 0.65 pF over one half of Q1 left mu at -0.45 and -0.14, so it covers both halves (design failures, "Stage 1's bypass over one half of Q1"). The tanks were re-centred around the bypasses and the mismatch samples of least gain and most current (design failures, "Retune around the mismatch samples of least gain and most current").
+     - Row ``mu_ground_doubled`` at tt and ff_cold in both modes: 1.032 at ff_cold in high gain, met, and ``s11_ground_doubled`` -12.15 dB, met. The planted fault ``tests/faults/bypass_dropped.patch``, which drops Cb1 from the drawn core, fails ``mu_vss_floating_doubled`` at 0.980 (ff_cold, high gain).
+
+The review's remark on the output match was taken up: a resistive part at RFOUT with Cout, Ct3, Rs3 and Lc3 retuned, and more low-power current in Q3, were tried on the bypassed core and recorded (design failures, "Output match over the band, second round"). The best reached -7.53 dB, with the high-gain S21 at ss_hot 2.8 dB lower and more low-power current than the current rows over mismatch allow, so S22 (-2.51 dB at 57 GHz at ff_cold in low power) stays pending with the row ``s22``.

@@ -1,6 +1,6 @@
 # LugVband bias layout
 
-currents_from "signoff sim benches/currents.toml currents --corner ff_hot --at hg=1 --samples 30 (extracted, mean plus three sigma), on the core of commit 1e40eb0"
+currents_from "signoff sim benches/currents.toml currents --corner ff_hot --at hg=1 --samples 30 (extracted, mean plus three sigma), on the core of commit 5ef0118"
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -168,15 +168,12 @@ proc draw_bias_block {} {
     global bias device
 
     # currents at ff_hot in high gain, mA
-    # Each stage's legs take the recorded currents of the shared legs that
-    # they replace. The always-on legs keep the recorded current of a finger
-    # and scale with their finger counts (20 for stage 1, 22 for 2 and 3).
-    set leg1_ma [expr {0.339 * 20 / 24.0}]
-    set leg_ma [expr {0.282 * 22 / 20.0}]
-    set mirror_ma [expr {$leg1_ma + 2 * $leg_ma + 2 * 0.0288}]
-    set gain_ma [expr {0.716 + 2 * 0.458}]
+    set leg1_ma 0.285
+    set leg_ma 0.313
+    set ptat_ma 0.029
+    set mirror_ma [expr {$leg1_ma + 2 * $leg_ma + 2 * $ptat_ma}]
+    set gain_ma [expr {0.722 + 2 * 0.460}]
     set supply_ma 2.61
-    set ptat_ma 0.0288
     set sense_ma 0.0028
     set mode_ma 0.01
 
@@ -220,7 +217,7 @@ proc draw_bias_block {} {
     set leg_bus [dict create \
         2 [list [expr {$top + 4.3}] [expr {$top + 4.9}]] \
         3 [list [expr {$top + 5.2}] [expr {$top + 5.8}]]]
-    set finger_ma [dict create ML1A [expr {0.339 / 24}] ML2A [expr {0.282 / 20}] ML3A [expr {0.282 / 20}] \
+    set finger_ma [dict create ML1A [expr {$leg1_ma / 20}] ML2A [expr {$leg_ma / 22}] ML3A [expr {$leg_ma / 22}] \
         MP1 [expr {$ptat_ma / 2}] MP2 [expr {$ptat_ma / 2}]]
     set mirror_cell [pcell pmos w 288 l 2 ng 72]
     bias_finger_array mirror_array $mirror_cell 36.0 $mirror_row $owners \
@@ -278,7 +275,7 @@ proc draw_bias_block {} {
     set leg_bus [dict create \
         2 [list [expr {$gain_row + 8.6}] [expr {$gain_row + 9.2}]] \
         3 [list [expr {$gain_row + 9.5}] [expr {$gain_row + 10.1}]]]
-    set finger_ma [dict create ML1B [expr {0.716 / 50}] ML2B [expr {0.458 / 32}] ML3B [expr {0.458 / 32}]]
+    set finger_ma [dict create ML1B [expr {0.722 / 50}] ML2B [expr {0.460 / 32}] ML3B [expr {0.460 / 32}]]
     bias_finger_array gain_array [pcell pmos w 236 l 1 ng 118] 41.0 $gain_row $owners \
         [list ML1B $d1b_bus ML2B [dict get $leg_bus 2] ML3B [dict get $leg_bus 3]] $finger_ma
     lassign [part gain_array active] gain_left - gain_right

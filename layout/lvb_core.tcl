@@ -16,7 +16,7 @@ at $rf_x $rf_y
 source $root/layout/lvb_rf.tcl
 if {$rf(width) != $rf_width} { error "the RF block is $rf(width) um wide, not $rf_width" }
 at 0 0
-currents_from "signoff sim benches/currents.toml currents --corner ff_hot --at hg=1 --samples 30 (extracted, mean plus three sigma), on the core of commit 1e40eb0"
+currents_from "signoff sim benches/currents.toml currents --corner ff_hot --at hg=1 --samples 30 (extracted, mean plus three sigma), on the core of commit 5ef0118"
 
 # Terminal of a block in core coordinates
 proc terminal {block key} {

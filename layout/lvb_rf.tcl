@@ -1,6 +1,6 @@
 # LugVband RF block layout
 
-currents_from "signoff sim benches/currents.toml currents --corner ff_hot --at hg=1 --samples 30 (extracted, mean plus three sigma), on the core of commit 1e40eb0"
+currents_from "signoff sim benches/currents.toml currents --corner ff_hot --at hg=1 --samples 30 (extracted, mean plus three sigma), on the core of commit 5ef0118"
 
 # Substrate ring of ptap strips around a group of units
 # It is VSS on Metal1 alone, because only VSS may tap the substrate, and the
@@ -60,20 +60,18 @@ proc rf_draw {} {
     # Currents at ff_hot, high gain, mean plus three sigma over mismatch, in mA
     # Every path is drawn for 1.2 times the current that it records. A unit
     # takes the largest unit of its device, Q2 and Q3 the larger of the two.
-    set q1_unit 0.721
-    set q1_total 4.86
-    set e1_total 4.87
-    set gain_unit 1.18
-    set gain_total 3.15
-    set reference1 0.64
-    # The references and feeds of stages 2 and 3 add the 10 % that their
-    # always-on legs gained (22 fingers for 20).
-    set reference2 0.762            ;# each as recorded for the shared QR23
-    set reference3 0.762
-    set vb1_feed 1.06
-    set vb2_feed 0.77
-    set vb3_feed 0.77
-    set vdd_total 12.5
+    set q1_unit 0.722
+    set q1_total 4.89
+    set e1_total 4.90
+    set gain_unit 1.22
+    set gain_total 3.34
+    set reference1 0.56
+    set reference2 0.77
+    set reference3 0.77
+    set vb1_feed 1.01
+    set vb2_feed 0.78
+    set vb3_feed 0.78
+    set vdd_total 12.9
     set base 0.01                   ;# base currents and resistors without DC
 
     # ------------------------------------------------------------------

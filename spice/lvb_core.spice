@@ -27,16 +27,21 @@ XRpd RFOUT G3 VSS rppd w=1e-6 l=3.62e-6 m=1 b=0
 
 * collector tank capacitors
 * Fixed MIMs across the coils outweigh the next base's capacitance, so the
-* tanks and the input match move little between the modes.
+* tanks and the input match move little between the modes. With each
+* collector's coupling to its tank pin under the bypass plates (6.3, 3.8 and
+* 3.8 fF), Ct1 of 53 fF puts stage 1's peak near 60 GHz and Ct2 and Ct3 (10
+* and 13 fF) set stage 2's and 3's so that the gain peaks in 57 to 64 GHz
+* at every corner in both modes.
 XCt1 C1 VC1 cap_cmim w=5.9e-6 l=5.9e-6 m=1
 XCt2 C2 VC2 cap_cmim w=2.5e-6 l=2.5e-6 m=1
 XCt3 C3 VC3 cap_cmim w=2.9e-6 l=2.9e-6 m=1
 
 * tank loss
 * Q1 sees its collector tank through Cmu, and below the band an inductive
-* tank gives the input a negative resistance in low power. 400 ohm across
-* Lc1 keeps mu above 1 at the fast cold corners. Rs2 and Rs3 trade about
-* 3 dB of gain at every corner for mu and S22.
+* tank gives the input a negative resistance in low power. About 240 ohm
+* across Lc1 keeps mu above 1 at ff_cold and holds S11 at ff_cold over
+* mismatch under -8 dB. Rs2 (1.6 kohm) and Rs3 (1.3 kohm) trade gain for mu
+* and S22, and leave low-power S21 at ss_hot over mismatch above 6 dB.
 XRs1 C1 VC1 VSS rppd w=1.65e-6 l=1.28e-6 m=1 b=0
 XRs2 C2 VC2 VSS rppd w=0.56e-6 l=3.23e-6 m=1 b=0
 XRs3 C3 VC3 VSS rppd w=0.74e-6 l=3.52e-6 m=1 b=0

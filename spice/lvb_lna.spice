@@ -4,6 +4,11 @@
 * The straps join the core's pins to the coils, the input pad IN to RFIN and
 * RFOUT to the output pad OUT, so IN and OUT are the amplifier's ports as a
 * user sees them. Le's cold end lands on GIN.
+
+* coil values, centred with the straps in series
+* Lb 118 pH and Le 8.5 pH with k of 0.7 give the 50 ohm input over the band
+* at every corner. Lc1 64 pH, Lc2 100 pH and Lc3 98 pH resonate with Ct1 to
+* Ct3, the collector couplings and the next base near 60 GHz.
 .subckt lvb_coils RFIN INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 RFOUT IN OUT GIN
 + lb=118p le=8.5p lc1=64p lc2=100p lc3=98p gscale=1
 xstraps RFIN INAC B1 E1 C1 C2 C3 VC1 VC2 VC3 VF1 VF2 VF3 RFOUT

@@ -37,33 +37,33 @@ def stage_network(hbt, temp_k=T0):
 
 
 def tt_parameters():
-    # Typed in from a run of the model bench at tt on the extracted core, rounded
-    stage1 = dict(units=8, ic=2.984e-3, vce=1.180, gm=0.09858, beta=694.2, cpi=53.11e-15,
-                  cmu=14.28e-15, rb=6.445, re=3.773, tau=0.2375e-12, go=2.346e-4, ccs=5.905e-15,
-                  knee=0.1064, breakdown=2.845,
-                  drive=[x * 1e-3 for x in (0.05964, 0.7455, 1.491, 2.236, 2.982, 4.473, 5.964, 8.945)],
-                  current_gain=[3.618, 3.576, 3.495, 3.451, 3.446, 3.417, 3.353, 3.188])
-    stage2 = dict(units=3, ic=1.610e-3, vce=1.187, gm=0.05077, beta=633.1, cpi=24.10e-15,
-                  cmu=5.368e-15, rb=17.16, re=9.974, tau=0.2241e-12, go=6.832e-5, ccs=1.937e-15,
-                  knee=0.1237, breakdown=2.839,
-                  drive=[x * 1e-3 for x in (0.03218, 0.4022, 0.8045, 1.207, 1.609, 2.414, 3.218, 4.827)],
-                  current_gain=[4.166, 4.072, 3.912, 3.83, 3.764, 3.655, 3.514, 3.124])
-    capacitance = {"cin": 93.69, "cc2": 102.17, "cc3": 102.17, "ct1": 47.94, "ct2": 5.15,
-                   "ct3": 16.86, "cb1": 513.52, "cb2": 538.7, "cb3": 572.28, "cout": 24.04, "cd": 1949.76}
-    resistance = {"rb1": 1976.5, "rb2": 1976.5, "rb3": 1976.5, "rs1": 296.2, "rs2": 1210.8,
-                  "rs3": 1424.6, "rpd": 999.5, "rf1": 4.08, "rf2": 4.59, "rf3": 4.59}
-    nets = {"RFIN": 13.96, "INAC": 4.98, "B1": 15.46, "E1": 10.12, "C1": 12.99, "B2": 11.52,
-            "C2": 8.92, "B3": 11.78, "C3": 8.39, "RFOUT": 4.32, "VC1": 34.51, "VC2": 16.95, "VC3": 16.91}
-    couplings = {"B1-C1": 0.969, "B1-E1": 2.821, "C1-E1": 3.768, "C2-B2": 0.326, "C3-B3": 0.335,
-                 "C1-VC1": 11.902, "C2-VC2": 6.229, "C3-VC3": 6.397}
+    # Typed in from the model bench at tt on the extracted core (signoff run of
+    # commit 5ef0118), rounded
+    stage1 = dict(units=8, ic=2.827e-3, vce=1.182, gm=0.09396, beta=701.9, cpi=51.71e-15,
+                  cmu=14.27e-15, rb=6.442, re=3.777, tau=0.2386e-12, go=2.418e-4, ccs=6.006e-15,
+                  knee=0.1043, breakdown=2.847,
+                  drive=[x * 1e-3 for x in (0.05651, 0.7063, 1.413, 2.119, 2.825, 4.238, 5.651, 8.476)],
+                  current_gain=[3.53, 3.495, 3.43, 3.398, 3.399, 3.413, 3.344, 3.208])
+    stage2 = dict(units=3, ic=1.671e-3, vce=1.187, gm=0.05242, beta=626.1, cpi=24.61e-15,
+                  cmu=5.371e-15, rb=17.15, re=9.965, tau=0.2223e-12, go=0.6642e-4, ccs=1.909e-15,
+                  knee=0.1259, breakdown=2.840,
+                  drive=[x * 1e-3 for x in (0.03341, 0.4176, 0.8353, 1.253, 1.671, 2.506, 3.341, 5.012)],
+                  current_gain=[4.223, 4.122, 3.948, 3.86, 3.779, 3.656, 3.5, 3.067])
+    capacitance = {"cin": 93.69, "cc2": 102.17, "cc3": 102.17, "ct1": 53.16, "ct2": 9.77, "ct3": 13.08,
+                   "cb1": 513.52, "cb2": 538.7, "cb3": 572.28, "cout": 24.04, "cd": 1949.76}
+    resistance = {"rb1": 1976.5, "rb2": 1976.5, "rb3": 1976.5, "rs1": 242.7, "rs2": 1592.2, "rs3": 1310.8,
+                  "rpd": 999.5, "rf1": 4.08, "rf2": 4.59, "rf3": 4.59}
+    nets = {"RFIN": 13.87, "INAC": 4.98, "B1": 16.24, "E1": 10.09, "C1": 14.01, "B2": 11.82, "C2": 10.32,
+            "B3": 12.1, "C3": 9.73, "RFOUT": 4.31, "VC1": 34.68, "VC2": 17.01, "VC3": 16.95}
+    couplings = {"B1-C1": 0.428, "B1-E1": 2.822, "C1-E1": 3.859, "C1-VC1": 6.282,
+                 "C2-VC2": 3.792, "C2-B2": 0.15, "C3-VC3": 3.848, "C3-B3": 0.158}
     straps = {"RFIN": 42.408, "RFIN_DOWN": 1.695, "INAC": 2.862, "B1": 5.648, "E1": 4.123,
-              "C1": 3.015, "VC1": 2.908, "VF1": 15.212, "VF1_BAR": 1.375,
-              "GIN_G1": 5.625, "G1_CHANNEL": 11.314, "G1_G2": 0.008,
-              "C2": 3.015, "VC2": 2.908, "VF2": 15.212, "VF2_BAR": 1.375, "G2": 2.362,
-              "GT2": 2.459, "GT2_MESH": 2.362, "G2_CHANNEL": 13.767, "G2_G3": 1.239,
-              "C3": 3.015, "VC3": 2.908, "VF3": 15.212, "VF3_BAR": 1.375, "G3": 2.541,
-              "GT3": 2.379, "GT3_MESH": 2.541,
-              "RFOUT": 1.846, "G3OUT": 14.229, "G3_GOUT": 4.077}
+              "C1": 3.015, "VC1": 2.908, "VF1": 15.212, "VF1_BAR": 1.375, "C2": 3.015,
+              "VC2": 2.908, "VF2": 15.212, "G2": 2.362, "VF2_BAR": 1.375, "C3": 3.015,
+              "VC3": 2.908, "VF3": 15.212, "G3": 2.541, "VF3_BAR": 1.375, "RFOUT": 1.846,
+              "GIN_G1": 5.625, "VSS_G1": 0.008, "G1_CHANNEL": 11.314, "G1_G2": 0.008, "G2_CHANNEL": 13.767,
+              "G2_G3": 1.239, "GT2": 2.459, "GT2_MESH": 2.362, "GT3": 2.379, "GT3_MESH": 2.541,
+              "G3OUT": 14.229, "G3_GOUT": 4.077}
     return {
         "corner": "tt", "temp_c": 27.0,
         "stages": [stage1, stage2, {**stage2, "drive": list(stage2["drive"]),
@@ -242,7 +242,7 @@ def test_lna_gain_peak_in_band():
     frequency = skrf.Frequency(40, 80, 81, unit="ghz")
     gain = lna.network(frequency).s_db[:, 1, 0]
     assert 57e9 <= frequency.f[np.argmax(gain)] <= 64e9
-    assert lna.s21_db() == pytest.approx(23.63, abs=0.3)
+    assert lna.s21_db() == pytest.approx(23.77, abs=0.3)
 
 
 def test_compression_is_one_db_at_ip1db():
@@ -253,15 +253,15 @@ def test_compression_is_one_db_at_ip1db():
 
 
 def test_tt_compression_against_typed_in_run():
-    # The model bench at tt on the extracted core gave -24.70 dBm with these parameters
+    # The model bench at tt on the extracted core gave -25.66 dBm with these parameters
     lna = model.Lna(model.parameters_from_dict(tt_parameters()))
-    assert lna.ip1db_dbm() == pytest.approx(-24.70, abs=0.3)
+    assert lna.ip1db_dbm() == pytest.approx(-25.66, abs=0.3)
 
 
 @pytest.mark.parametrize("offset", [2.0, -2.0])
 def test_p1db_error_of_either_sign_fails_the_row(offset):
     # The row model_p1db allows 1 dB between the model's and the transistors' input P1dB
-    transistors = -25.39
+    transistors = -25.98
     assert model.model_error_db(transistors + offset, transistors) == pytest.approx(2.0)
     assert model.model_error_db(transistors + offset, transistors) > 1.0
 
@@ -272,7 +272,7 @@ def test_parameter_file_round_trip(tmp_path):
     path = write_parameters(tmp_path / "parameters.json", tt_parameters())
     parameters = model.load_parameters(path)
     assert parameters.stages[0].units == 8
-    assert parameters.stages[1].gm == pytest.approx(0.05077)
+    assert parameters.stages[1].gm == pytest.approx(0.05242)
 
 
 def test_missing_parameter_file(tmp_path):
