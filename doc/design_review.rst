@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, a second review of the plan followed, the first cut was reviewed once it ran, and the drawn core was reviewed once it was signed off. Each table keeps the failing case, its severity, the fix as built and the run that covers it. Every result is from the clean-clone CI run of commit 98805f4 on 2026-12-22, taken on the extracted core, unless a row names another run.
+The plan was reviewed before design, a second review of the plan followed, the first cut was reviewed once it ran, the drawn core was reviewed once it was signed off, and the explicit core and the split-ground core were each reviewed once. Each table keeps the failing case, its severity, the fix as built and the run that covers it. The results of the first tables are from the clean-clone CI run of commit 98805f4 on 2026-12-22, taken on the extracted core, and each later table names its own run.
 
 .. list-table::
    :header-rows: 1

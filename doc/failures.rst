@@ -176,7 +176,7 @@ Output match over the band, second round
   The first searched Rpd, Cout, Ct3, the width of Rs3, Lc3 and Lc2 with the low-power S21 held at 6.2 dB or more. The second added the current and searched again, and reached -7.53 dB only at the shortest Rpd tried, with the high-gain S21 at ss_hot down by 2.8 dB and about 0.3 mA more in low power, which the low-power current over mismatch (3.26 mA against 3.5 mA) does not allow unless the same current leaves stage 1 or 2. With 2 kohm of feedback, where the low-power S21 stays above 6 dB, S22 reached only -6.37 dB. As before, Q3's output conductance, about its fT times Cmu, moves with the mode and the HBT corner, and a resistive part large enough to set the output's real part over the band takes more low-power gain than the budget holds. The output is left as drawn, and ``s22`` stays pending.
 
 Retune around the mismatch samples of least gain and most current
-  In the signoff run of commit b3b745a, with the sizes above, the worst of 30 seeds at ss_hot gave a low-power S21 of 5.26 dB (``lp_s21_mismatch_slow``) and the worst at ff_cold an S11 of -7.95 dB (``s11_mismatch_fast``), while every nominal row was met. Seed 2 draws 16 % more supply current than nominal at tt, because the PMOS mirrors and legs run in weak inversion, where their threshold mismatch moves the current most, and its extra gain at ff_cold pulls the input match. The low-power gain over mismatch was bought back first with current: two always-on leg fingers moved from stage 1's reference to stages 2 and 3 (ML1A and MS1A from 96 to 80 um, ML2A, MS2A, ML3A and MS3A from 80 to 88 um, commit e8a27a7), which keeps the low-power supply current over mismatch under 3.5 mA. The coils, tank MIMs and loss resistors were then searched again on scratch decks of the extracted sp bench that held the five corners in both modes and the decks of the two worst seeds, weighing their S21 and S11 with the nominal NF at ss_hot, the worst nominal S11 and the gain peaks. It settled on Lb 118, Le 8.5, Lc1 64, Lc2 100 and Lc3 98 pH, Ct1 5.9, Ct2 2.5 and Ct3 2.9 um, and Rs1 243, Rs2 1592 and Rs3 1311 ohm (commit 5ef0118). In the signoff run of that commit the worst low-power S21 over mismatch at ss_hot is 6.34 dB (seed 20), the worst S11 over mismatch at ff_cold -8.23 dB (seed 2), the low-power supply current over mismatch 3.41 mA (seed 2) and the NF at ss_hot 6.04 dB. The nominal S11 at ff_cold in low power is -9.90 dB, so the stretch row of -10 dB, met at -11.00 dB before the bypasses, is now missed and listed. Seed 2 also has the least mu over mismatch at ff_cold, 1.004 at 51 GHz in high gain (1.22 in the band), which the new row ``mu_mismatch_fast`` holds.
+  In the signoff run of commit b3b745a, with the sizes above, the worst of 30 seeds at ss_hot gave a low-power S21 of 5.26 dB (``lp_s21_mismatch_slow``) and the worst at ff_cold an S11 of -7.95 dB (``s11_mismatch_fast``), while every nominal row was met. Seed 2 draws 17 % more supply current than nominal at tt in high gain and 19 % more in low power, because the PMOS mirrors and legs run in weak inversion, where their threshold mismatch moves the current most, and its extra gain at ff_cold pulls the input match. The low-power gain over mismatch was bought back first with current: two always-on leg fingers moved from stage 1's reference to stages 2 and 3 (ML1A and MS1A from 96 to 80 um, ML2A, MS2A, ML3A and MS3A from 80 to 88 um, commit e8a27a7), which keeps the low-power supply current over mismatch under 3.5 mA. The coils, tank MIMs and loss resistors were then searched again on scratch decks of the extracted sp bench that held the five corners in both modes and the decks of the two worst seeds, weighing their S21 and S11 with the nominal NF at ss_hot, the worst nominal S11 and the gain peaks. It settled on Lb 118, Le 8.5, Lc1 64, Lc2 100 and Lc3 98 pH, Ct1 5.9, Ct2 2.5 and Ct3 2.9 um, and Rs1 243, Rs2 1592 and Rs3 1311 ohm (commit 5ef0118). In the signoff run of that commit the worst low-power S21 over mismatch at ss_hot is 6.34 dB (seed 20), the worst S11 over mismatch at ff_cold -8.23 dB (seed 2), the low-power supply current over mismatch 3.41 mA (seed 2) and the NF at ss_hot 6.04 dB. The nominal S11 at ff_cold in low power is -9.90 dB, so the stretch row of -10 dB, met at -11.00 dB before the bypasses, is now missed and listed. Seed 2 also has the least mu over mismatch at ff_cold, 1.004 at 51 GHz in high gain (1.22 in the band), which the new row ``mu_mismatch_fast`` holds.
 
 Ground links tripled
   A project row with every ground link tripled in both groundings (``mu_ground_tripled``) was added with stage 1's bypass and its planted fault (commit b3b745a). After the retune above, mu with tripled links and the ports' grounds at the reference is 0.952 at ff_cold in low power (``make ground-margin``, commit 5ef0118), while every case holds at doubled links (1.032 at worst). The retune was not undone for it, because the tripled case is no requirement and the rows over mismatch are. The row was removed before this work landed, the planted fault is judged by ``mu_vss_floating_doubled`` (it fails that row at 0.980 at ff_cold in high gain), and the tripled case is reported as the amplifier's ground margin.
