@@ -81,6 +81,8 @@ The spread of the gain over the corners and mismatch, from the same run:
 
 The tightest margins are these. The low-power supply current over mismatch (3.41 mA) and S11 at ff_cold over mismatch (-8.23 dB) both come from seed 2, which draws 17 % more than nominal in high gain and 19 % more in low power at tt, because the PMOS mirrors and legs run in weak inversion. The same seed has the least mu over mismatch at ff_cold, 1.004 at 51 GHz in high gain, just below the band, where mu is 1.22. The worst low-power S21 over mismatch at ss_hot is seed 20 (6.34 dB). The high-gain NF at ss_hot rose from 5.68 to 6.04 dB with the bypasses, because each collector now couples to its tank pin under the bypass plates (design failures, "Collector and base buses under the bypass plates"). The high-gain spread comes from the HBT corner (about 4 dB at each end) and temperature, not from the resistors, and it was not narrowed (design failures, "Gain spread over the corners"). The output is matched near 60 to 64 GHz and not at 57 GHz: six attempts at matching it over the band are recorded in `doc/failures.rst` under "Output match over the band" and its second round, and the best, -7.53 dB, cost 2.8 dB of high-gain S21 at ss_hot and more low-power current than the current rows over mismatch allow. The transistors' input P1dB is -25.98 dBm at tt, -21.51 dBm at ss_cold, -21.16 dBm at ss_hot, -29.58 dBm at ff_cold and -30.03 dBm at ff_hot, and three attempts toward the stretch row are recorded under "Input P1dB toward the stretch row". The model's input P1dB lies 0.32 dB (tt), 1.46 dB (ss_hot) and 1.12 dB (ff_cold) from the transistors'. The planted PTAT fault is caught by LVS, the planted transformer fault by `s11` (-1.87 dB), the copied tank resistor by `model_s21` (5.14 dB) and the dropped stage 1 bypass by `mu_vss_floating_doubled` (0.980 at ff_cold in high gain).
 
+`make crossings` at commit 3dc5201 (the same circuits and layout, extracted) ran the sp, noise, start-up and mode benches at eight crossings of the corners. Every binding RF row holds there. mu is 1.093 or more, 1.041 or more with every link doubled and 1.078 or more with VSS on a supply pad and every link doubled, and S11 is -9.84 dB at worst. S22 misses at every crossing, and the supply currents, which bind at tt only, reach 10.43 mA and 3.77 mA at ff_hot_lowv (`doc/crossings.rst`).
+
 ### Grounding and ground margin
 
 The benches take two groundings through their parameter `ground` (`spice/lvb_reference.spice`). With `ground=0`, VSS is the reference, as a plane under the core is, and the ports' grounds GIN and GOUT reach it through the ground network. With `ground=1`, GIN and GOUT are the reference, as the grounds of the probe or the package's RF lines are, and VSS reaches it through 500 pH, as through a supply pad or a plane joined at one side. Each stage closes its RF loop on its own ground through a bypass MIM from its tank's cold end, so neither grounding carries the RF current of one stage through another's return.
