@@ -174,6 +174,6 @@ make sim      # netlists, layout, Python environment, main figures and the model
 make check    # netlists, layout, Python environment, measurement and layout tests
 ```
 
-`make sim` runs every bench at tt in one `signoff sim` call on all of the machine's cores (`SIM_CORES=N` takes fewer), with no mismatch samples, and prints each bench's figures. It names each missed row with its reason from `signoff/pending`, and fails only on a miss that is not on that list or on a run that failed. On a fresh clone it takes about 11 minutes on 3 cores, most of it the `p1db` bench and the model's tone levels (about 7 minutes each). `make layout` writes the core layout to `build/layout/lvb_core.gds` and checks its current limits. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` runs everything that CI runs. Four targets run outside CI and record their results in the documents: `make crossings` runs the crossing corners, `make datasheet` runs the benches at every corner, draws `doc/plots/` and copies the DC path table (about 9 min on 3 cores), `make currents` runs the 30 mismatch samples at ff_hot that the layout is drawn for and writes `doc/currents.rst`, and `make ground-margin` runs the sp bench at ff_cold in both modes and groundings with the ground links scaled by 1 to 5 and writes `build/ground_margin.rst` (the table under Results). After `make signoff`, `scripts/datasheet_table.py build/signoff/lugvband` prints the datasheet's table.
+`make sim` runs every bench at tt in one `signoff sim` call on all of the machine's cores (`SIM_CORES=N` takes fewer), with no mismatch samples, and prints each bench's figures. It names each missed row with its reason from `signoff/pending`, and fails only on a miss that is not on that list or on a run that failed. On a fresh clone with an empty HOME it took 9 min 28 s on 8 cores and about 11 minutes on 3 cores, most of it the `p1db` bench and the model's tone levels (about 7 minutes each), which run side by side. `make layout` writes the core layout to `build/layout/lvb_core.gds` and checks its current limits. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` runs everything that CI runs. Four targets run outside CI and record their results in the documents: `make crossings` runs the crossing corners, `make datasheet` runs the benches at every corner, draws `doc/plots/` and copies the DC path table (about 9 min on 3 cores), `make currents` runs the 30 mismatch samples at ff_hot that the layout is drawn for and writes `doc/currents.rst`, and `make ground-margin` runs the sp bench at ff_cold in both modes and groundings with the ground links scaled by 1 to 5 and writes `build/ground_margin.rst` (the table under Results). After `make signoff`, `scripts/datasheet_table.py build/signoff/lugvband` prints the datasheet's table.
 
 The IP has no digital logic: HG drives a transistor inverter, so there is no RTL, logic testbench or digital flow.
