@@ -1,11 +1,13 @@
 # Branch current tests
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from case_files import copy_case, edit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "currents.py"
@@ -50,18 +52,6 @@ def table_rows(text):
         if cells and not set(line) <= {"=", " "}:
             rows[cells[0]] = cells[1:]
     return rows
-
-
-def copy_case(source, tmp_path):
-    target = tmp_path / source.name
-    shutil.copytree(source, target)
-    return target
-
-
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
 
 
 # Device figures of one run folder

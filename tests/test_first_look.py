@@ -1,11 +1,13 @@
 # First look tests
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from case_files import copy_case, edit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "first_look.py"
@@ -20,18 +22,6 @@ NF_LINE = "row hg_nf, met: 3.9328 dB (at most 6.5) at tt hg=1"
 NF_STATUS = "| 3.9328 | 3.9328 | met |"
 
 
-def copy_case(tmp_path):
-    target = tmp_path / "run"
-    shutil.copytree(CASE, target)
-    return target
-
-
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
-
-
 def run(case, exit_status=1):
     result = subprocess.run([sys.executable, str(SCRIPT), str(case / "sim.log"), str(case / "table.md"),
                              "--signoff-exit", str(exit_status), "--config", str(CONFIG),
@@ -43,7 +33,7 @@ def run(case, exit_status=1):
 # Verdicts of a real run at tt
 
 def test_known_run(tmp_path):
-    code, out = run(copy_case(tmp_path))
+    code, out = run(copy_case(CASE, tmp_path))
     assert code == 0, out
     assert "first_look: 27 rows, 23 met, 1 missed and pending, 3 missed on stretch rows, 0 failures" in out
     assert "pending miss s22: output match above -8 dB at 57 GHz in low power" in out
@@ -51,7 +41,7 @@ def test_known_run(tmp_path):
 
 
 def test_stretch_misses_never_fail(tmp_path):
-    case = copy_case(tmp_path)
+    case = copy_case(CASE, tmp_path)
     edit(case / "sim.log", S22_LINE, S22_MET)
     edit(case / "table.md", S22_STATUS, "| -5.6739 | -3.0094 | met |")
     (case / "pending").write_text("")
@@ -63,7 +53,7 @@ def test_stretch_misses_never_fail(tmp_path):
 
 
 def test_pending_wildcard(tmp_path):
-    case = copy_case(tmp_path)
+    case = copy_case(CASE, tmp_path)
     (case / "pending").write_text("lugvband:spec:s2*  output match\n")
     code, out = run(case)
     assert code == 0, out
@@ -75,7 +65,7 @@ def test_pending_wildcard(tmp_path):
 @pytest.mark.parametrize("pending", ["", "lugvband_core:spec:s22  another configuration\n",
                                      "s22  the project's own key\n", "lugvband:spec:s22_stretch  stretch only\n"])
 def test_miss_not_pending_fails(tmp_path, pending):
-    case = copy_case(tmp_path)
+    case = copy_case(CASE, tmp_path)
     (case / "pending").write_text(pending)
     code, out = run(case)
     assert code == 1
@@ -96,7 +86,7 @@ def test_miss_not_pending_fails(tmp_path, pending):
     ("table.md", NF_STATUS, "| 3.9328 | 3.9328 | missed |", "the table and the printed rows disagree"),
 ])
 def test_broken_output_fails(tmp_path, file, old, new, message):
-    case = copy_case(tmp_path)
+    case = copy_case(CASE, tmp_path)
     edit(case / file, old, new)
     code, out = run(case)
     assert code == 1
@@ -108,7 +98,7 @@ def test_broken_output_fails(tmp_path, file, old, new, message):
     ("table.md", "signoff sim wrote no table"),
 ])
 def test_missing_file_fails(tmp_path, missing, message):
-    case = copy_case(tmp_path)
+    case = copy_case(CASE, tmp_path)
     (case / missing).unlink()
     code, out = run(case)
     assert code == 1
@@ -116,7 +106,7 @@ def test_missing_file_fails(tmp_path, missing, message):
 
 
 def test_empty_log_fails(tmp_path):
-    case = copy_case(tmp_path)
+    case = copy_case(CASE, tmp_path)
     (case / "sim.log").write_text("")
     code, out = run(case)
     assert code == 1
@@ -124,7 +114,7 @@ def test_empty_log_fails(tmp_path):
 
 
 def test_signoff_error_fails(tmp_path):
-    case = copy_case(tmp_path)
+    case = copy_case(CASE, tmp_path)
     (case / "sim.log").write_text("SIGNOFF ERROR: there is no bench rf; there are: sp, noise\n")
     code, out = run(case, exit_status=2)
     assert code == 1
@@ -139,13 +129,13 @@ def test_signoff_error_fails(tmp_path):
     (137, "exited with status 137"),
 ])
 def test_exit_status_must_match(tmp_path, exit_status, message):
-    code, out = run(copy_case(tmp_path), exit_status)
+    code, out = run(copy_case(CASE, tmp_path), exit_status)
     assert code == 1
     assert message in out
 
 
 def test_unexplained_exit_fails(tmp_path):
-    case = copy_case(tmp_path)
+    case = copy_case(CASE, tmp_path)
     edit(case / "sim.log", S22_LINE, S22_MET)
     edit(case / "table.md", S22_STATUS, "| -5.6739 | -3.0094 | met |")
     code, out = run(case, exit_status=1)
