@@ -160,6 +160,8 @@ Groundings of the benches
 
 Every bench takes one of two groundings through its parameter ``ground`` (``spice/lvb_reference.spice``). With ``ground=0``, VSS is the reference, as a plane under the core is, and GIN and GOUT reach it through the ground network. With ``ground=1``, GIN and GOUT are the reference, as the grounds of a probe or of the package's RF lines are, and VSS reaches it through 500 pH, as through a supply pad or a plane joined at one side. Every bench also takes ``gscale``, which multiplies every ground link. The rows are taken with ``ground=0`` and ``gscale=1`` unless they name another setting.
 
+The rows other than mu are taken with VSS at the reference. A check run outside CI took the sp bench in the second grounding at the three corners that the rows ``mu_vss_floating`` and ``mu_vss_floating_doubled`` leave out: ``signoff sim signoff/lugvband.toml sp --corner C --samples 0 --at hg=0,1 --at ground=1 --at gscale=1,2`` at ss_cold, ss_hot and ff_hot on commit e433ee4 (extracted), beside the runs at tt and ff_cold of that commit's CI sign-off. With VSS through 500 pH, mu is 1.095 or more at all five corners in both modes, with the links as drawn and doubled. With the links as drawn, the worst high-gain S21 is 17.49 dB and the worst low-power S21 7.42 dB (both at ss_hot), against 17.97 and 7.90 dB with VSS at the reference, S11 is -9.97 dB at worst (ff_cold, low power), and S22 is -4.16 dB at worst (57 GHz, ff_hot, low power), against -2.51 dB. The noise bench at ss_hot in high gain (the same command with ``noise``, ``--at hg=1`` and ``--at ground=0,1``) gave 6.04 dB in both groundings. So the binding S-parameter and noise rows hold in the second grounding too, by this run, while the output match misses in both. The tone, start-up, mode, P1dB and model benches were not run in the second grounding.
+
 Ground margin
 ~~~~~~~~~~~~~
 

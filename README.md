@@ -98,6 +98,8 @@ The benches take two groundings through their parameter `ground` (`spice/lvb_ref
 
 mu first falls to 1 at three times the drawn links, in low power with the ports' grounds at the reference. That is the amplifier's ground margin: mu holds with every link at twice its drawn value in both groundings (the rows `mu_ground_doubled` and `mu_vss_floating_doubled`), so the links may be off by that much, or your metal outside the core may add that much in series with them, before the amplifier oscillates at ff_cold. The links are listed under Layout. Inductance between a port's ground and the reference was not swept on its own. The runs bracket it: with `ground=1` GIN and GOUT reach the reference through nothing, and with `ground=0` GIN reaches it through 5.6 pH (11.3 pH with the links doubled) and GOUT through the whole network from VSS.
 
+The rows other than mu are taken with VSS at the reference. A check run outside CI took the sp bench in the second grounding at the three corners that the rows `mu_vss_floating` and `mu_vss_floating_doubled` leave out: `signoff sim signoff/lugvband.toml sp --corner C --samples 0 --at hg=0,1 --at ground=1 --at gscale=1,2` at ss_cold, ss_hot and ff_hot on commit e433ee4 (extracted), beside the runs at tt and ff_cold of that commit's CI sign-off. With VSS through 500 pH, mu is 1.095 or more at all five corners in both modes, with the links as drawn and doubled. With the links as drawn, the worst high-gain S21 is 17.49 dB and the worst low-power S21 7.42 dB (both at ss_hot), against 17.97 and 7.90 dB with VSS at the reference, S11 is -9.97 dB at worst (ff_cold, low power), and S22 is -4.16 dB at worst (57 GHz, ff_hot, low power), against -2.51 dB. The noise bench at ss_hot in high gain (the same command with `noise`, `--at hg=1` and `--at ground=0,1`) gave 6.04 dB in both groundings. So the binding S-parameter and noise rows hold in the second grounding too, by this run, while the output match misses in both. The tone, start-up, mode, P1dB and model benches were not run in the second grounding.
+
 Land the three grounds so:
 
 - GIN is the input pad's ground, the TopMetal1 plate at the core's top edge beside RFIN, where Le's cold end and stage 1's bypass land. Join the RF input line's ground to it directly, with less than the 11.3 pH of the runs, and join nothing else to it.
