@@ -18,7 +18,7 @@ LugVband is a low-noise amplifier IP for the 57 to 64 GHz receive front end of a
       VB1 ─2k─> B1      VB2 ─2k─> B2, VB3 ─2k─> B3    HG ──>│ lvb_bias_dist   │
                                                             └─────────────────┘
 
-Each collector coil has a fixed MIM (Ct1 to Ct3) and a resistor (Rs1 to Rs3) across it, so the tanks move little between the modes and the amplifier stays stable at the fast corners. A bypass MIM from each tank's cold end to the return of its own stage's emitters closes each stage's RF loop beside the stage. Cb1 (1.03 pF) runs from VC1 to GIN, where Le's cold end lands, and Cb2 (0.54 pF) and Cb3 (0.57 pF) run from VC2 and VC3 to their top plates GT2 and GT3, which reach the meshes of stages 2 and 3. No stage's RF current therefore returns through another stage's ground, and the amplifier is stable with VSS as the reference and with VSS reaching the reference through a supply pad. RFOUT has a 1 kohm pull-down to stage 3's ground (G3).
+Each collector coil has a fixed MIM (Ct1 to Ct3) and a resistor (Rs1 to Rs3) across it, so the tanks move little between the modes and the amplifier stays stable at the fast corners. A bypass MIM from each tank's cold end to the return of its own stage's emitters closes each stage's RF loop beside the stage. Cb1 (1.03 pF) runs from VC1 to GIN, where Le's cold end lands, and Cb2 (0.54 pF) and Cb3 (0.57 pF) run from VC2 and VC3 to their top plates GT2 and GT3, which reach the meshes of stages 2 and 3. No stage's RF current therefore returns through another stage's ground, and the amplifier is stable with VSS as the reference and with VSS reaching the reference through a supply pad, with VDD fed through its own pad or decoupled to VSS. RFOUT has a 1 kohm pull-down to stage 3's ground (G3).
 
 The coils and the transformer are lumped models outside the drawn core. The drawn core (``lvb_core``) holds the three stages, the tank and bypass MIMs, the bias generator, the bias distribution and the supply filters. Each stage closes its RF loop on a ground net of its own, and a ground network joins these nets to each other and to VSS. The straps from the core's devices to its coil pins and pads and the ground network are part of the IP, and every bench simulates them with it (``spice/lvb_straps.spice`` and ``spice/lvb_ground.spice``).
 
@@ -101,6 +101,8 @@ Operating conditions
      - Value
    * - Supply
      - 1.14 to 1.26 V
+   * - VDD feed
+     - its own supply pad (the benches feed VDD through 0.5 nH and 0.2 ohm from the reference), or decoupled to VSS on chip
    * - Temperature
      - -20 to 85 C
    * - Source and load
@@ -154,11 +156,12 @@ The core has three kinds of ground, and you must land them as follows:
 - GOUT is the output pad's ground, at the right edge above RFOUT. Join the RF output line's ground to it directly.
 - VSS is the supply's ground, the substrate and the bias. It may be a plane under the core, or it may reach the board through a supply pad. Both are simulated, the pad as 500 pH.
 - The ports' grounds and VSS meet off the core, at the board's or the probe's ground. Within the core they meet only through the ground network (see Layout).
+- Bring VDD in through its own supply pad, as the benches do, or decouple it to VSS on chip. VDD held at GIN and GOUT with nothing between them, while VSS reaches them through a pad, fails: mu falls below 1 at ff_cold in high gain.
 
 Groundings of the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every bench takes one of two groundings through its parameter ``ground`` (``spice/lvb_reference.spice``). With ``ground=0``, VSS is the reference, as a plane under the core is, and GIN and GOUT reach it through the ground network. With ``ground=1``, GIN and GOUT are the reference, as the grounds of a probe or of the package's RF lines are, and VSS reaches it through 500 pH, as through a supply pad or a plane joined at one side. Every bench also takes ``gscale``, which multiplies every ground link. The rows are taken with ``ground=0`` and ``gscale=1`` unless they name another setting.
+Every bench takes one of two groundings through its parameter ``ground`` (``spice/lvb_reference.spice``). With ``ground=0``, VSS is the reference, as a plane under the core is, and GIN and GOUT reach it through the ground network. With ``ground=1``, GIN and GOUT are the reference, as the grounds of a probe or of the package's RF lines are, and VSS reaches it through 500 pH, as through a supply pad or a plane joined at one side. In both groundings every bench feeds VDD from the reference through 0.5 nH and 0.2 ohm. Every bench also takes ``gscale``, which multiplies every ground link. The rows are taken with ``ground=0`` and ``gscale=1`` unless they name another setting.
 
 The rows other than mu are taken with VSS at the reference. A check run outside CI took the sp bench in the second grounding at the three corners that the rows ``mu_vss_floating`` and ``mu_vss_floating_doubled`` leave out: ``signoff sim signoff/lugvband.toml sp --corner C --samples 0 --at hg=0,1 --at ground=1 --at gscale=1,2`` at ss_cold, ss_hot and ff_hot on commit e433ee4 (extracted), beside the runs at tt and ff_cold of that commit's CI sign-off. With VSS through 500 pH, mu is 1.095 or more at all five corners in both modes, with the links as drawn and doubled. With the links as drawn, the worst high-gain S21 is 17.49 dB and the worst low-power S21 7.42 dB (both at ss_hot), against 17.97 and 7.90 dB with VSS at the reference, S11 is -9.97 dB at worst (ff_cold, low power), and S22 is -4.16 dB at worst (57 GHz, ff_hot, low power), against -2.51 dB. The noise bench at ss_hot in high gain (the same command with ``noise``, ``--at hg=1`` and ``--at ground=0,1``) gave 6.04 dB in both groundings. So the binding S-parameter and noise rows hold in the second grounding too, by this run, while the output match misses in both. The tone, start-up, mode, P1dB and model benches were not run in the second grounding.
 
@@ -218,7 +221,7 @@ Inductance between a port's ground and the reference was not swept on its own. T
 Performance
 -----------
 
-Every figure in the table below comes from the signoff run of commit 5ef0118 (``signoff run signoff/lugvband.toml`` on 2026-12-24), which ended with SIGNOFF OPEN, so only rows on the pending list failed. Every row is simulated on the extracted core with the bypasses, its split grounds, the drawn straps, the ground network and the lumped coils around it, with VSS as the reference unless the row names ``ground=1``. ``signoff run signoff/lugvband_core.toml`` of the same commit, which judges the drawn core alone (DRC, LVS, extraction, the core's rows and the planted PTAT fault), ended with SIGNOFF PASS. The corners are these:
+Every figure in the table below comes from the signoff run of commit 5ef0118 (``signoff run signoff/lugvband.toml`` on 2026-12-24), which ended with SIGNOFF OPEN, so only rows on the pending list failed. Every row is simulated on the extracted core with the bypasses, its split grounds, the drawn straps, the ground network and the lumped coils around it, with VSS as the reference unless the row names ``ground=1``, and with VDD fed from the reference through 0.5 nH and 0.2 ohm. ``signoff run signoff/lugvband_core.toml`` of the same commit, which judges the drawn core alone (DRC, LVS, extraction, the core's rows and the planted PTAT fault), ended with SIGNOFF PASS. The corners are these:
 
 .. list-table::
    :header-rows: 1

@@ -17,13 +17,13 @@ RFIN ─Cin─ Lb ─┐  │ C1            │ C2            │ C3     │ ΔV
                                                          └─────────────────┘
 ```
 
-Each collector coil has a fixed MIM (Ct1 to Ct3) and a resistor (Rs1 to Rs3) across it, so the tanks move little between the modes and the amplifier stays stable at the fast corners. RFOUT has a 1 kohm pull-down to stage 3's ground. A bypass MIM from each tank's cold end to its own stage's emitter return (Cb1 to GIN beside Le's return, Cb2 and Cb3 to their meshes) closes each stage's RF loop locally, so the amplifier is stable with VSS as the reference or reaching it through a supply pad.
+Each collector coil has a fixed MIM (Ct1 to Ct3) and a resistor (Rs1 to Rs3) across it, so the tanks move little between the modes and the amplifier stays stable at the fast corners. RFOUT has a 1 kohm pull-down to stage 3's ground. A bypass MIM from each tank's cold end to its own stage's emitter return (Cb1 to GIN beside Le's return, Cb2 and Cb3 to their meshes) closes each stage's RF loop locally, so the amplifier is stable with VSS as the reference or reaching it through a supply pad, with VDD fed through its own pad or decoupled to VSS.
 
 The core is drawn as two explicit blocks, the RF row and the bias block, each in its own Magic script. Every stage closes its RF loop on a ground net of its own, and every bench simulates the straps to the coil pins and the ground network that joins the nets.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/lugvband.toml` of commit 5ef0118 on 2026-12-24, whose circuits, layout, benches and model the present commit keeps; it ended with SIGNOFF OPEN, in which only the pending rows fail, and `signoff run signoff/lugvband_core.toml` of the same commit ended with SIGNOFF PASS. Every row is simulated on the extracted core with the bypasses, the split grounds, the drawn straps, the ground network and the lumped coils around it, and the model rows come from the Python model with its parameters taken from those transistors at each corner. "Worst" is the worst value over the five corners, or over 30 mismatch seeds where the row says so. Every row is taken with VSS at the reference, unless it names the second grounding.
+Every figure below comes from one `signoff run signoff/lugvband.toml` of commit 5ef0118 on 2026-12-24, whose circuits, layout, benches and model the present commit keeps; it ended with SIGNOFF OPEN, in which only the pending rows fail, and `signoff run signoff/lugvband_core.toml` of the same commit ended with SIGNOFF PASS. Every row is simulated on the extracted core with the bypasses, the split grounds, the drawn straps, the ground network and the lumped coils around it, and the model rows come from the Python model with its parameters taken from those transistors at each corner. "Worst" is the worst value over the five corners, or over 30 mismatch seeds where the row says so. Every row is taken with VSS at the reference, unless it names the second grounding, and with VDD fed from the reference through 0.5 nH and 0.2 ohm.
 
 | Row | Limit | Worst | Margin | Corner | State |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The tightest margins are these. The low-power supply current over mismatch (3.41
 
 ### Grounding and ground margin
 
-The benches take two groundings through their parameter `ground` (`spice/lvb_reference.spice`). With `ground=0`, VSS is the reference, as a plane under the core is, and the ports' grounds GIN and GOUT reach it through the ground network. With `ground=1`, GIN and GOUT are the reference, as the grounds of the probe or the package's RF lines are, and VSS reaches it through 500 pH, as through a supply pad or a plane joined at one side. Each stage closes its RF loop on its own ground through a bypass MIM from its tank's cold end, so neither grounding carries the RF current of one stage through another's return.
+The benches take two groundings through their parameter `ground` (`spice/lvb_reference.spice`). With `ground=0`, VSS is the reference, as a plane under the core is, and the ports' grounds GIN and GOUT reach it through the ground network. With `ground=1`, GIN and GOUT are the reference, as the grounds of the probe or the package's RF lines are, and VSS reaches it through 500 pH, as through a supply pad or a plane joined at one side. In both groundings every bench feeds VDD from the reference through 0.5 nH and 0.2 ohm. Each stage closes its RF loop on its own ground through a bypass MIM from its tank's cold end, so neither grounding carries the RF current of one stage through another's return.
 
 `make ground-margin` runs the sp bench at ff_cold, the corner of most gain, in both modes and both groundings, with every ground link scaled by 1, 1.5, 2, 3, 4 and 5 (commit 5ef0118, extracted):
 
@@ -106,6 +106,7 @@ Land the three grounds so:
 - GOUT is the output pad's ground, at the right edge above RFOUT. Join the RF output line's ground to it directly.
 - VSS is the supply's ground, the substrate and the bias. It may be a plane under the core or reach the board through a supply pad. Both are simulated, the pad as 500 pH.
 - The ports' grounds and VSS meet off the core, at the board's or the probe's ground. Within the core they meet only through the ground network.
+- Bring VDD in through its own supply pad, as the benches do, or decouple it to VSS on chip. VDD held at GIN and GOUT with nothing between them, while VSS reaches them through a pad, fails: mu falls below 1 at ff_cold in high gain.
 
 ## Layout
 
